@@ -1,0 +1,90 @@
+# esker-pi
+
+SHELL := /bin/sh
+BUILD := build/cmake
+ESKER := $(BUILD)/esker-pi
+JOBS ?= $(shell nproc)
+TIMED := scripts/timed
+
+LIBRARIES := hd hdll
+CELLS := inv_2
+CORNERS := tt ss ff
+CONDITIONS_tt := tt_025C_1v80
+CONDITIONS_ss := ss_n40C_1v44
+CONDITIONS_ff := ff_100C_1v95
+
+PREFIX_hd := sky130_fd_sc_hd__
+PREFIX_hdll := sky130_fd_sc_hdll__
+
+TT_LIBS := $(foreach library,$(LIBRARIES),build/lib/esker_$(library)__$(CONDITIONS_tt).lib)
+
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+
+.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean
+
+all: build
+
+deps:
+	@$(TIMED) deps scripts/install_deps
+
+build:
+	@$(TIMED) build sh -c 'cmake -S . -B $(BUILD) -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null && cmake --build $(BUILD) -j $(JOBS)'
+
+test: build
+	@$(TIMED) unit-tests sh -c 'cd $(BUILD) && ctest --output-on-failure -j $(JOBS)'
+
+# netlists that sign-off simulates, from the kit's layouts
+extract:
+	@$(TIMED) extract sh -c 'signoff extract signoff/hd.toml $(addprefix $(PREFIX_hd),$(CELLS)) && \
+		signoff extract signoff/hdll.toml $(addprefix $(PREFIX_hdll),$(CELLS))'
+
+# tt sample on the committed grid, one library per core
+build/lib/esker_%__$(CONDITIONS_tt).lib: build extract FORCE
+	@$(TIMED) characterise-$*-tt $(ESKER) characterise --library $* --corner tt --cells $(CELLS) \
+		--grid-from lib/esker_$*__$(CONDITIONS_tt).lib --jobs 1 --output $@ \
+		--report build/lib/esker_$*__$(CONDITIONS_tt).md
+
+lib:
+	@$(MAKE) --no-print-directory -j 2 $(TT_LIBS)
+
+# grid growth at every corner; the libraries and their grid reports become the committed sample
+MODEL_LIBS := $(foreach corner,$(CORNERS),$(foreach library,$(LIBRARIES),build/models/esker_$(library)__$(CONDITIONS_$(corner)).lib))
+
+build/models/esker_%.lib: build extract FORCE
+	@$(TIMED) models-$* $(ESKER) characterise --library $(firstword $(subst __, ,$*)) \
+		--corner $(firstword $(subst _, ,$(lastword $(subst __, ,$*)))) --cells $(CELLS) --grow --jobs 1 \
+		--output $@ --report $(@:.lib=.md)
+
+models:
+	@$(MAKE) --no-print-directory -j $(JOBS) $(MODEL_LIBS)
+	cp $(MODEL_LIBS) lib/
+	mkdir -p doc/results && cp $(MODEL_LIBS:.lib=.md) doc/results/
+
+# the committed ss and ff libraries against the kit's tables
+study: build
+	@$(TIMED) corner-study scripts/corner_study
+
+crosscheck: build extract
+	@$(TIMED) crosscheck $(ESKER) crosscheck --library hd --corner tt --cell inv_2 \
+		--liberty lib/esker_hd__$(CONDITIONS_tt).lib --work build/crosscheck
+
+# both libraries are judged even when the first one fails
+signoff:
+	@status=0; \
+	$(TIMED) signoff-hd signoff run signoff/hd.toml || status=1; \
+	$(TIMED) signoff-hdll signoff run signoff/hdll.toml || status=1; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+run: deps build lib
+
+check: deps build test crosscheck lib signoff
+
+clean:
+	rm -rf build
+
+FORCE:

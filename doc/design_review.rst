@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4). Rows C1 to C3 were found while the drivers were characterised. Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 1
+     - The default hybrid window between two minimum met1 wires spans z = 1.3761 to 1.7361 um, so its horizontal edges lie on slab interfaces and its sides are conductor faces.
+     - high
+     - One default window per group of facing wires, from mid-slab below to mid-slab above the plane (met1 nominal: 1.2061 to 1.8711 um). Edges on conductor faces are Dirichlet edges; no panels on edges shared by two windows.
+     - Hybrid solver, not built: its unit test of default windows for one, two and three met1 wires and one wire per layer, and the xsection bench on the met1 pair.
+   * - 2
+     - The stack equations as first written can't be solved on the installed tech file: diff has no area lines and touches poly, and the level-slab rule left out the gap above the plane (li 0.96, met1 2.22 instead of 3.77 and 3.74).
+     - high
+     - Cut at poly, li and met1 to met5. Bottom slab from poly's area line, gap slabs from adjacent overlaps, level slabs as the remainder after the slabs below and the gap above; slabs above met5 take met5's value.
+     - Stack inference, not built: its unit test on (), (hrhc) and (lrlc) with met1 at 3.74, and a copy with poly's area line deleted that must fail and name the line.
+   * - 3
+     - hdll's Liberty has a slew derate of 0.75. A real 0.5 ns input slew looked up at index 0.5 instead of 0.667 reads hdll inv_2 rising at 29.7 fF as 0.291 ns instead of 0.346 ns.
+     - medium
+     - The Liberty reader applies derate and thresholds on both axes, and each written library keeps the conventions of the kit library it twins.
+     - ``LibertyKit.HdllInv2RiseAtRealSlew`` reads 0.346 ns by hand calculation on the kit's file; ``LibertyKit.HdllTransitionComesBackAsRealSlew``.
+   * - 4
+     - The Ceff pi held the wire only, so inv_2 driving 50 um of met1 into an inv_2 reads 59 ps instead of about 73 ps.
+     - high
+     - The Ceff pi is reduced from the ladder with the receivers' pin capacitance on the far node and the driver's output pin capacitance on the near node. The SPEF ``*D_NET`` stays wire-only.
+     - Effective capacitance, not built: the stage bench on the 50 um net and a unit test that a zero-length net gives the receiver's pin capacitance.
+   * - 5
+     - The kit indexes ebufn_2's tables by total load including Z's own 2.754 fF, and OpenSTA adds Z's capacitance to the net. With the external load as the index, the lookup reads 140 ps or 88 ps where the stage is about 114 ps.
+     - high
+     - The load index is the total net capacitance including the output pin's own. The deck attaches the index less the pin's capacitance, and an index that doesn't exceed it is an error.
+     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected). The OpenSTA total-load test and the stage bench points come with SPEF and ebufn_2.
+   * - 6
+     - three_state_disable has no output crossing, since nothing moves Z once the driver is off, so the rule that a failed measure stops the cell would remove ebufn_2 at every corner.
+     - high
+     - Disable arcs are not written and are listed as left out. A failed measure on a listed arc leaves that arc out; any other failure still stops the cell.
+     - ebufn_2 characterisation, not built: its deck at ss and a unit test that feeds a failed disable measure.
+   * - 7
+     - Every cell at three corners with midpoints in CI is about 17,000 transients, past an hour on 2 cores with grid growth.
+     - high
+     - Step and stop time per point from the expected delay and slew. CI rebuilds the tt sample on the committed grid; grid growth and ss and ff run in ``make models``.
+     - ``.ci/run`` prints each step's time; see the CI timing in ``doc/results/ci_timing.md``.
+   * - 8
+     - A fault planted in a copy can't reuse a CMake build tree tied to absolute paths, and four fresh compiles and bench reruns take 25 to 35 minutes.
+     - high
+     - Each fault configures and builds only the esker-pi target in a new folder of the copy through ccache, with its base at the project root, and runs one case at tt.
+     - The first fault, with the stack bench, not built. The Makefile already sets ``CCACHE_BASEDIR`` to the project root.
+   * - 9
+     - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
+     - high
+     - The driver of Qian, Pullela and Pillage, a ramp to 50% and an exponential tail, with a second Ceff for slew.
+     - Stage bench, not built: clkbuf_8 and inv_2 on minimum met1 at 0.5, 1 and 2 mm and li at 50 um, at tt and ff.
+   * - 10
+     - The kit's tables differ from ngspice on the extracted layouts by 8 to 9% at tt, 13.5% at ss and 15 to 16% at ff, so libraries that match ngspice miss 10% at ss and ff.
+     - medium
+     - No change to the bound. A library that misses is left out of sign-off and listed as ``NAME:liberty:CORNER/present`` with its median.
+     - Sign-off's reference check in ``make check`` (tt) and ``make study``, which wrote ``doc/results/corners.md``: hd 6.68, 10.72 and 17.84%, hdll 5.20, 17.30 and 13.00% at tt, ss and ff.
+   * - 11
+     - The layered Green's function removed images of the source's slab for every field point, leaving a log singularity in the remainder where an image falls inside another slab.
+     - medium
+     - The subtracted terms are chosen by the slab pair of z and z'. The table builder fails if the spectral tail exceeds 1e-9 at any node.
+     - Green's function, not built: its unit test at dx = 0, z = 1.700 um, z' = 2.3122 um against direct quadrature.
+   * - R1
+     - The layered G fills the window interiors with dielectric, and the FEM network of the same region is added on top, so a dielectric-only window over the middle third between wide plates gives 1.2 ε/d instead of ε/d.
+     - high
+     - Join H - H0, where H0 is the window's FEM network filled with the undisturbed stack and no conductors, reduced to its boundary nodes. Not simulated, since the hybrid solver isn't built; the rule is in its pending row.
+     - Hybrid solver, not built: a unit test that a dielectric-only window changes nothing.
+   * - R2
+     - The ``*R_NET`` pi is written wire-only, but OpenSTA adds pin capacitance only to ``*D_NET``. A short net with 1 fF of wire and a 4.3 fF receiver is timed at 1 fF from ``*R_NET``.
+     - high
+     - ``*R_NET`` pi and ``*RC`` values come from the ladder with the pins' capacitance; ``*D_NET`` stays wire-only. Not simulated, since SPEF isn't built; the rule is in its pending row.
+     - SPEF, not built: OpenSTA delays from both files on a short net where pin capacitance dominates.
+   * - R3
+     - The stage and path benches run at three corners but own driver tables exist only where a library passes the kit median, which ss and ff are expected to miss.
+     - high
+     - ``make models`` generates and commits the ss and ff libraries whatever their median, and only the libraries in sign-off are held to the kit bound. The inv_2 libraries of both kits at ss and ff are in ``lib/``.
+     - ``make models``; the stage and path benches at all three corners come with those benches (pending).
+   * - R4
+     - The solver-spread and refinement rows compare entries of Cs, but ground capacitance is a row sum. Two minimum met1 wires can pass 2% spread with ground capacitances 11% apart.
+     - high
+     - Each conductor's ground capacitance is compared too, by the same entry rule. Not simulated, since no solver is built; the rule is in the pending rows of both figures.
+     - The xsection bench, not built.
+   * - C1
+     - Without the kit's ngspice setting ``ngbehavior=hsa``, hdll inv_2 at ss rose in 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's ngspice gives 290.9 ps, so the ss arcs failed.
+     - high
+     - Every run folder gets the kit's ``libs.tech/combined/spinit`` as its ``.spiceinit``.
+     - Sign-off's arcs check at tt in ``make check``, and at ss and ff in ``make study``, all passing.
+   * - C2
+     - At ngspice's default gmin of 1e-12 the leakage of hd inv_2 with A low reads 6.9 pW, where the cell leaks 0.41 pW. The Liberty would hold mostly gmin current.
+     - medium
+     - Leakage is taken at gmin 1e-15 and the transients keep the default.
+     - ``esker-pi crosscheck`` against the kit's schematic netlist, and sign-off's leakage items.
+   * - C3
+     - OpenSTA 3.1.0 uses an hdll input slew as the table index without the 0.75 derate, and reports the table's transition as it is, so its slews are 0.75 of the real 20 to 80% time.
+     - medium
+     - Slews from OpenSTA are converted by the library's derate before they are compared with ngspice or with esker-pi's own lookups.
+     - Stage bench, not built (pending row of effective capacitance).

@@ -1,0 +1,79 @@
+// Driver characterisation
+#pragma once
+
+#include "characterise/logic.h"
+#include "characterise/setup.h"
+#include "timing/liberty.h"
+
+#include <string>
+#include <vector>
+
+namespace esker::characterise {
+
+struct Options {
+    std::string setup = "config/characterise.toml";
+    std::string decks = "decks";
+    std::string library;             // hd
+    std::string corner;              // tt
+    std::vector<std::string> cells;  // inv_2
+    std::string grid_from;           // a Liberty whose grid is reused; empty: the kit's
+    bool grow = false;               // add points until every midpoint is within the bound
+    int rounds = 4;                  // most grid growth rounds
+    std::size_t most_indices = 14;   // most indices in one axis
+    int jobs = 2;
+    std::string work = "build/char";
+};
+
+struct Grid {
+    std::vector<double> slews;  // table index, ns
+    std::vector<double> loads;  // total output net capacitance, pF
+};
+
+// The worst midpoint miss of one table after growth
+struct MidpointError {
+    std::string table;  // A->Y cell_rise
+    double slew = 0.0;
+    double load = 0.0;
+    double table_value = 0.0;
+    double simulated = 0.0;
+    double error_ps() const;
+    double error_pct() const;
+    bool within_bound() const;  // 5% or 2 ps, whichever is larger
+    double bound_ratio() const;  // error over that bound
+};
+
+struct CellOutcome {
+    std::string name;  // full kit name
+    bool written = false;
+    std::string reason;  // why it was left out
+    Grid grid;
+    int rounds = 0;
+    std::size_t transients = 0;
+    std::vector<MidpointError> worst;  // one per table, grow mode only
+};
+
+struct Outcome {
+    timing::Library library;
+    std::vector<CellOutcome> cells;
+};
+
+// Index of the midpoint furthest past its bound; the first wins a tie.
+// Throws on an empty list.
+std::size_t worst_midpoint(const std::vector<MidpointError>& errors);
+
+// Arc bound on a delay or slew: 5% of the simulated value or 2 ps
+bool within_arc_bound(double table_ns, double simulated_ns);
+
+// Capacitance a deck attaches for a load index. The index is the total net
+// capacitance, the output pin's own included, as the kit and OpenSTA count it,
+// so the index must exceed the pin's capacitance.
+double attached_load(double index_pf, double pin_capacitance_pf);
+
+// Points added to an axis: the midpoint of every interval marked true
+std::vector<double> split_intervals(const std::vector<double>& axis, const std::vector<bool>& marked);
+
+Outcome characterise(const Options& options);
+
+std::string growth_report(const Outcome& outcome, const Options& options);
+
+}  // namespace esker::characterise

@@ -1,0 +1,24 @@
+// SPICE deck templates
+#pragma once
+
+#include <map>
+#include <string>
+
+namespace esker::characterise {
+
+using Fields = std::map<std::string, std::string>;
+
+// Replaces every {{name}} with its field. A placeholder with no field, a field
+// that the template never uses, or an unclosed {{ throws and names the
+// template, so a renamed placeholder can't leave a deck half filled.
+std::string fill(const std::string& text, const Fields& fields, const std::string& template_name);
+
+std::string read_text(const std::string& path);
+void write_text(const std::string& path, const std::string& text);
+
+std::string lower(std::string text);
+
+// SPICE number in engineering form with enough digits for a rebuild to match
+std::string spice_number(double value);
+
+}  // namespace esker::characterise

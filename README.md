@@ -1,0 +1,51 @@
+# esker-pi
+
+esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
+
+This release characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners. The field solvers, interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
+
+## Getting started
+
+On a fresh Debian machine with the sky130 kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice, OpenSTA, Yosys, Magic and `signoff` on the path, two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make run` | installs missing Debian packages, builds `esker-pi`, and characterises the tt sample of both libraries into `build/lib/` |
+| `make check` | the same, then the unit tests, the second-simulation checks and the sign-off runs of both libraries |
+
+`.ci/run` calls `make check` and prints the time of each step and the pending list.
+
+## Sign-off
+
+The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. `make check` runs it whole on what was just built:
+
+    signoff run signoff/hd.toml
+    signoff run signoff/hdll.toml
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason, and `SIGNOFF FAIL` fails `make check`.
+
+## Other targets
+
+| target | use |
+|---|---|
+| `make models` | grows the grid of every cell at every corner until each interval's midpoint is within 5% or 2 ps of ngspice, writes the libraries to `lib/` and their grid reports to `doc/results/` |
+| `make lib` | rebuilds the tt sample on the grid that the committed libraries hold, as CI does |
+| `make test` | unit tests only |
+| `make crosscheck` | pin capacitance, leakage and energy against a second simulation |
+| `make pending` | prints the open items |
+
+The characteriser can also be run by hand, for example:
+
+    build/cmake/esker-pi characterise --library hdll --corner ss --cells inv_2 --grow --output build/lib/test.lib
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/` | the C++ sources, one folder a stage |
+| `decks/` | SPICE deck templates |
+| `config/characterise.toml` | corners, libraries and the cells' functions |
+| `lib/` | generated Liberty, committed |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, test inputs, deliberate test bugs |
+| `doc/` | method, results and the design review |
