@@ -54,7 +54,7 @@ MODEL_LIBS := $(foreach corner,$(CORNERS),$(foreach library,$(LIBRARIES),build/m
 build/models/esker_%.lib: build extract FORCE
 	@$(TIMED) models-$* $(ESKER) characterise --library $(firstword $(subst __, ,$*)) \
 		--corner $(firstword $(subst _, ,$(lastword $(subst __, ,$*)))) --cells $(CELLS) --grow --jobs 1 \
-		--output $@ --report $(@:.lib=.md)
+		--work build/char-models --output $@ --report $(@:.lib=.md)
 
 models:
 	@$(MAKE) --no-print-directory -j $(JOBS) $(MODEL_LIBS)

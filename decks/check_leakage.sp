@@ -15,11 +15,11 @@ vvgnd vgnd 0 0
 
 xdut {{ports}} {{cell}}
 
-* Taken at gmin 1e-15 as the characteriser does: the default 1e-12 on every
-* junction draws more than the cell leaks.
+* Taken at gmin 1e-21, where the characteriser's leakage has converged: the
+* default 1e-12 on every junction draws more than the cell leaks.
 .control
 set noaskquit
-option gmin=1e-15
+option gmin=1e-21
 {{states}}
 .endc
 .end

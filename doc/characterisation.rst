@@ -15,7 +15,7 @@ A table's slew index is the real 20 to 80% time divided by the derate, and a tra
 Running it
 ----------
 
-You normally run it through ``make``. ``make lib`` rebuilds the tt sample on the grid that the committed libraries in ``lib/`` hold, which is what CI does. ``make models`` starts from the kit's index values for each cell, grows the grid at every corner, and copies the libraries to ``lib/`` and their grid reports to ``doc/results/``. By hand::
+You normally run it through ``make``. ``make lib`` rebuilds the tt sample on the grid that the committed libraries in ``lib/`` hold, which is what CI does. A cell that the committed library lacks is left out of the rebuild and listed, so a cell that growth left out can't come back on the kit's grid. ``make models`` starts from the kit's index values for each cell, grows the grid at every corner, and copies the libraries to ``lib/`` and their grid reports to ``doc/results/``. By hand::
 
     build/cmake/esker-pi characterise --library hd --corner tt --cells inv_2 \
         --grid-from lib/esker_hd__tt_025C_1v80.lib --output build/lib/esker_hd__tt_025C_1v80.lib
@@ -35,7 +35,7 @@ template         holds
 ``transient.sp`` one point: the input rises and falls back, both edges measured
 ================ ============================================================
 
-Each transient measures both output edges, so a point costs one run. The step and the stop time of a point follow from the kit's delay and slew at that point, so the long points at large slew and load don't set the length of every run. A measure that fails, is missing or holds no number stops the cell with an error that names the deck and the measure, and the cell is left out of the library.
+Each transient measures both output edges, so a point costs one run. That scheme can't give a three-state enable arc, whose output must start at the other rail with the driver off; ebufn_2 needs a block of its own that holds Z at the other rail until TE_B falls. The step and the stop time of a point follow from the kit's delay and slew at that point, so the long points at large slew and load don't set the length of every run. A measure that fails, is missing or holds no number stops the cell with an error that names the deck and the measure, and the cell is left out of the library.
 
 Measurements
 ------------
@@ -47,19 +47,19 @@ delay                     input 50% to output 50%
 slew                      output 20% to 80%, divided by the library's derate
 side state                every state is simulated and the slowest delay and slew are written
 input capacitance         charge drawn from the input's source over a full swing, divided by the swing; the median over the grid
-leakage                   power from VPWR at each input state, at gmin 1e-15
+leakage                   power from VPWR at each input state, at gmin 1e-21, checked against 1e-24
 internal energy           energy from VPWR over the edge, less leakage; the output-rising edge also less the load's C·V²
 load index                the total net capacitance, an output pin's own capacitance included
 ========================= ==================================================================
 
-Leakage is taken at gmin 1e-15 because ngspice's default of 1e-12 on every junction draws more current than the cell leaks. At tt the default gives 6.9 pW for ``inv_2`` with A low, where 1e-15 gives 0.41 pW.
+Leakage is taken at gmin 1e-21 because ngspice's default of 1e-12 on every junction draws more current than the cell leaks. For hd ``inv_2`` with A low the default gives 6.9 pW at tt, where the converged figure is 0.408 pW, and at ss even gmin 1e-15 gives 4.3 fW against a converged 0.11 fW. Each state is solved again at 1e-24, and a difference of more than 2% stops the cell. Sign-off's own leakage figure is taken at 1e-15, which is close enough at tt and ff but not at ss.
 
 Internal energy per edge can be negative: with the input rising, charge is pushed back into VPWR through the pull-up's gate capacitance, and it is drawn again when the input falls. OpenSTA adds the load's switching energy itself, so the tables hold only what the cell spends.
 
 Grid growth
 -----------
 
-``--grow`` simulates the midpoint of every interval in both axes and at every cell centre, and compares ngspice with bilinear interpolation of the tables there. Where a midpoint misses 5% or 2 ps, the intervals around it are split at that midpoint and the new grid points are simulated. This repeats for at most four rounds and 14 indices an axis. A cell whose midpoints still miss is left out of the library and its worst miss is listed. The reports in ``doc/results/`` give each table's worst midpoint after growth.
+``--grow`` simulates the midpoint of every interval in both axes and at every cell centre, and compares ngspice with bilinear interpolation of the tables there. Where a midpoint misses 5% or 2 ps, the intervals around it are split at that midpoint and the new grid points are simulated. This repeats for at most four rounds and 14 indices an axis. A cell whose midpoints still miss is left out of the library and its worst miss is listed. Two limits are known: a split that would pass 14 indices is not made at all, even where some of the intervals could still be split, and a miss on one arc leaves the whole cell out, where leaving out only that arc would do. Neither bears on ``inv_2``, which has one arc and grows to at most 10 by 12. The reports in ``doc/results/`` give each table's worst midpoint after growth.
 
 Second simulation
 -----------------
@@ -69,4 +69,4 @@ Sign-off compares pin capacitance, leakage and energy with its own ngspice runs 
 Corners
 -------
 
-The ss and ff libraries are generated by ``make models`` and committed as inputs for the stage and path benches, whatever their kit median. While a corner misses the 10% kit median it stays out of ``signoff/hd.toml`` and ``signoff/hdll.toml`` and stands on ``signoff/pending``. ``make study`` runs sign-off's reference and arcs checks on all three corners in a configuration of its own and writes ``doc/results/corners.md``.
+The ss and ff libraries are generated by ``make models`` and committed as inputs for the stage and path benches, whatever their kit median. While an ss or ff library misses the 10% kit median it stays out of ``signoff/hd.toml`` and ``signoff/hdll.toml`` and stands on ``signoff/pending``. The tt corner is never dropped: if tt misses the median, the cells that drive the miss are left out and listed by name, and the cause is studied. CI doesn't re-simulate or read the ss and ff libraries; the readers bench, which is not built yet, must read them with the other files written. ``make study`` runs sign-off's reference and arcs checks on all three corners in a configuration of its own and writes ``doc/results/corners.md``.

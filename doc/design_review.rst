@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4). Rows C1 to C3 were found while the drivers were characterised. Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan was reviewed before design work by three reviewers who were given only 
      - medium
      - Slews from OpenSTA are converted by the library's derate before they are compared with ngspice or with esker-pi's own lookups.
      - Stage bench, not built (pending row of effective capacitance).
+   * - V1
+     - Growth leaves a cell out of the committed tt library, but ``make lib`` passes every cell and the rebuild fell back to the kit's grid, so the built library held a cell with no midpoint check that the committed one lacks.
+     - high
+     - With ``--grid-from``, a cell that the committed library lacks is left out and listed, not an error; only ``--grow`` starts from the kit's grid. A failed run still fails the command.
+     - ``Rebuild.CellAbsentFromTheCommittedLibraryStaysOut``.
+   * - V2
+     - At ss, gmin 1e-15 still gives mostly gmin current: hd inv_2 with A low reads 4.27 fW at 1e-15 and 0.111 fW converged, so the ss library held 38 times the leakage.
+     - medium
+     - Leakage at gmin 1e-21 and again at 1e-24; a difference of more than 2% stops the cell. Sign-off takes leakage at 1e-15, so if ss joins sign-off its leakage items will disagree at ss for that reason.
+     - ``Leakage.TwoGminsMustAgree``; ``esker-pi crosscheck`` at 1e-21 against the schematic netlist.
+   * - V3
+     - The rule that drops a corner that misses the kit median, applied to tt, would leave a configuration with no corner to judge and an OPEN verdict.
+     - medium
+     - tt is never dropped. A tt miss leaves out the cells that drive it, listed by name, and is studied.
+     - ``doc/characterisation.rst``, section Corners; sign-off's reference check at tt in ``make check``.
+   * - V4
+     - The committed ss and ff libraries feed the stage and path benches but no CI step reads or re-simulates them.
+     - medium
+     - The readers bench must read them with every other file written; ``make study`` re-simulates their arcs by sign-off.
+     - Readers bench, not built (pending row ``esker:spec:reader_warnings``); ``make study``.
+   * - V5
+     - The two-edge transient can't give ebufn_2's enable arcs: TE_B rising first is a disable with no crossing, and when TE_B falls Z is already at its rail.
+     - medium
+     - A block of its own that holds Z at the other rail until TE_B falls, with the disable arcs listed as left out and Z's capacitance taken with TE_B high.
+     - ebufn_2 characterisation, not built (pending rows of ebufn_2).
+   * - V6
+     - Growth is all or nothing: a split that would pass 14 indices is not made at all, and a miss on one arc leaves out the whole cell.
+     - low
+     - None yet: neither bears on inv_2, which has one arc and grows to at most 10 by 12. Split up to the cap, and leave out the arc rather than the cell, when the multi-arc cells are built.
+     - ``doc/characterisation.rst``, section Grid growth, names both limits.
+   * - V7
+     - ``make models`` and ``make lib`` shared run folders, and each empties its round folder first, so running both at once deleted the other's runs.
+     - low
+     - ``make models`` works in ``build/char-models``.
+     - Makefile.

@@ -48,6 +48,15 @@ def main():
                 raise SystemExit(f"{library}: signoff judged no arcs at {corner}")
             passed = sum(item["status"] == "pass" for item in judged)
             lines.append(f"| {library} | {corner} | {median:.2f} | {cells} | {passed} of {len(judged)} |")
+    # every arcs item that failed, by name
+    failed = []
+    for library in ["hd", "hdll"]:
+        report = json.loads((root / f"{library}-corners" / "report.json").read_text())
+        for item in report["checks"]["arcs"]["items"]:
+            if item["status"] != "pass":
+                failed.append(f"- {item['name']}: {item['text']}")
+    if failed:
+        lines += ["", "Arcs items that failed:", ""] + failed
     print("\n".join(lines))
 
 

@@ -26,6 +26,7 @@ namespace {
 constexpr double arc_bound_fraction = 0.05;
 constexpr double arc_bound_ns = 0.002;
 constexpr double input_start_ns = 0.02;
+constexpr double leakage_agreement = 0.02;
 
 // What one transient gives for one edge, in ns, real slew ns, J and C
 struct Edge {
@@ -149,6 +150,7 @@ std::string build_deck(const Context& context, const CellWork& cell, const std::
                           {"vdd", spice_number(vdd)}};
             blocks << fill(context.leakage_template, fields, "decks/leakage.sp") << "\n";
             expected.push_back(id);
+            expected.push_back(id + "_check");
         }
     }
 
@@ -278,8 +280,9 @@ void collect(const Context& context, CellWork& cell, const std::string& deck_pat
     for (std::size_t index = 0; index < cell.leakage_states.size(); ++index) {
         std::string id = "leak_s" + std::to_string(index);
         auto found = values.find(id);
-        if (found != values.end())
-            cell.leakage_nw[when_text(cell.leakage_states[index], cell.setup.inputs)] = found->second * 1e9;
+        if (found == values.end()) continue;
+        std::string when = when_text(cell.leakage_states[index], cell.setup.inputs);
+        cell.leakage_nw[when] = converged_leakage(found->second, values.at(id + "_check"), deck_path + " " + id) * 1e9;
     }
 
     for (const auto& [id, point] : by_id) {
@@ -507,6 +510,7 @@ void run_round(Context& context, std::vector<CellWork>& cells, const std::map<st
         } catch (const std::exception& error) {
             cell.failed = true;
             cell.outcome.reason = error.what();
+            cell.outcome.error = true;
             continue;
         }
         cell.outcome.transients += points.size();
@@ -530,6 +534,7 @@ void run_round(Context& context, std::vector<CellWork>& cells, const std::map<st
         } catch (const std::exception& error) {
             item.cell->failed = true;
             item.cell->outcome.reason = error.what();
+            item.cell->outcome.error = true;
         }
     }
 }
@@ -620,6 +625,17 @@ double MidpointError::bound_ratio() const {
     return std::abs(table_value - simulated) / std::max(arc_bound_fraction * std::abs(simulated), arc_bound_ns);
 }
 
+double converged_leakage(double value, double check, const std::string& what) {
+    double scale = std::max(std::abs(value), std::abs(check));
+    if (std::abs(value - check) > leakage_agreement * scale) {
+        std::ostringstream message;
+        message << what << ": leakage " << value << " W at gmin 1e-21 and " << check
+                << " W at 1e-24 differ by more than 2%";
+        throw std::runtime_error(message.str());
+    }
+    return value;
+}
+
 std::size_t worst_midpoint(const std::vector<MidpointError>& errors) {
     if (errors.empty()) throw std::runtime_error("no midpoint to judge");
     std::size_t worst = 0;
@@ -695,11 +711,14 @@ Outcome characterise(const Options& options) {
         }
         cell.leakage_states = all_states(cell.setup.inputs);
 
+        // a cell that growth left out of the committed library stays out
         const timing::Cell* committed = previous ? previous->cell(cell.full_name) : nullptr;
         if (committed) {
             cell.grid = grid_of(*committed, options.grid_from);
+        } else if (previous && !options.grow) {
+            cell.failed = true;
+            cell.outcome.reason = "not in " + options.grid_from + ", so it has no grid to rebuild on";
         } else {
-            if (previous) std::cout << cell.full_name << " is not in " << options.grid_from << ": kit grid" << std::endl;
             cell.grid = grid_of(*cell.kit, kit_path->second);
         }
         cells.push_back(std::move(cell));
@@ -771,6 +790,7 @@ Outcome characterise(const Options& options) {
                 cell.outcome.written = true;
             } catch (const std::exception& error) {
                 cell.outcome.reason = error.what();
+                cell.outcome.error = true;
             }
         }
         outcome.cells.push_back(cell.outcome);
@@ -794,7 +814,7 @@ std::string growth_report(const Outcome& outcome, const Options& options) {
     for (const auto& cell : outcome.cells) any = any || !cell.worst.empty();
     if (any) {
         report << "\nWorst midpoint of each table against ngspice (bound: 5% or 2 ps):\n\n";
-        report << "| cell | table | slew (ns) | load (pF) | table (ps) | ngspice (ps) | error (ps) | error (%) |\n";
+        report << "| cell | table | slew index (ns) | load (pF) | table (ps) | ngspice (ps) | error (ps) | error (%) |\n";
         report << "|---|---|---|---|---|---|---|---|\n";
         for (const auto& cell : outcome.cells)
             for (const auto& error : cell.worst)

@@ -45,6 +45,7 @@ struct MidpointError {
 struct CellOutcome {
     std::string name;  // full kit name
     bool written = false;
+    bool error = false;  // a failed run, not a listed miss
     std::string reason;  // why it was left out
     Grid grid;
     int rounds = 0;
@@ -56,6 +57,11 @@ struct Outcome {
     timing::Library library;
     std::vector<CellOutcome> cells;
 };
+
+// Leakage from the operating points at two gmins; throws naming `what` when
+// they differ by more than 2% of the larger, since gmin current is then part
+// of the figure
+double converged_leakage(double value, double check, const std::string& what);
 
 // Index of the midpoint furthest past its bound; the first wins a tie.
 // Throws on an empty list.

@@ -28,13 +28,14 @@ int run_characterise(const characterise::Options& options, const std::string& ou
     }
     std::cout << text;
 
-    int left_out = 0;
-    for (const auto& cell : outcome.cells)
-        if (!cell.written) {
-            std::cerr << "left out " << cell.name << ": " << cell.reason << std::endl;
-            ++left_out;
-        }
-    return left_out ? 1 : 0;
+    // a listed miss leaves the cell out; a failed run fails the command
+    int errors = 0;
+    for (const auto& cell : outcome.cells) {
+        if (cell.written) continue;
+        std::cerr << (cell.error ? "failed " : "left out ") << cell.name << ": " << cell.reason << std::endl;
+        errors += cell.error ? 1 : 0;
+    }
+    return errors ? 1 : 0;
 }
 
 int run_lookup(const std::string& path, const std::string& cell_name, const std::string& related,

@@ -2,6 +2,7 @@
 #include "characterise/characterise.h"
 #include "characterise/setup.h"
 
+#include <filesystem>
 #include <gtest/gtest.h>
 
 using namespace esker::characterise;
@@ -55,6 +56,18 @@ TEST(Midpoint, WorstIsFurthestPastItsBoundInEitherOrder) {
     EXPECT_THROW(worst_midpoint({}), std::runtime_error);
 }
 
+TEST(Leakage, TwoGminsMustAgree) {
+    // hd inv_2 at ss with A low: 1.212e-16 W at 1e-18 against 1.112e-16 W at 1e-21
+    EXPECT_THROW(converged_leakage(1.21153e-16, 1.11161e-16, "ss"), std::runtime_error);
+    EXPECT_THROW(converged_leakage(1.11161e-16, 1.21153e-16, "ss"), std::runtime_error);
+    EXPECT_DOUBLE_EQ(converged_leakage(4.08442e-13, 4.08442e-13, "tt"), 4.08442e-13);
+    // 2% of the larger value is the limit
+    EXPECT_NO_THROW(converged_leakage(1.0e-12, 0.981e-12, "edge"));
+    EXPECT_THROW(converged_leakage(1.0e-12, 0.979e-12, "edge"), std::runtime_error);
+    EXPECT_THROW(converged_leakage(0.979e-12, 1.0e-12, "edge"), std::runtime_error);
+    EXPECT_DOUBLE_EQ(converged_leakage(0.0, 0.0, "zero"), 0.0);
+}
+
 TEST(Setup, ProjectSetupReads) {
     auto setup = read_setup(std::string(ESKER_SOURCE_DIR) + "/config/characterise.toml");
     EXPECT_DOUBLE_EQ(setup.corner("ss").vdd, 1.44);
@@ -82,4 +95,23 @@ TEST(Lef, AreaFromSize) {
     EXPECT_NEAR(lef_area(lef, "demo_inv_4"), 1.84 * 2.72, 1e-12);
     EXPECT_THROW(lef_area(lef, "demo_bad"), std::runtime_error);
     EXPECT_THROW(lef_area(lef, "demo_absent"), std::runtime_error);
+}
+
+TEST(Rebuild, CellAbsentFromTheCommittedLibraryStaysOut) {
+    // the committed library lacks inv_2, so nothing is simulated and nothing fails
+    std::filesystem::current_path(ESKER_SOURCE_DIR);
+    Options options;
+    options.setup = "tests/cases/setup_rebuild.toml";
+    options.library = "hd";
+    options.corner = "tt";
+    options.cells = {"inv_2"};
+    options.grid_from = "tests/cases/nand2_liberty_gaps.lib";
+    options.work = std::filesystem::temp_directory_path() / "esker_rebuild_test";
+    Outcome outcome = characterise(options);
+    ASSERT_EQ(outcome.cells.size(), 1u);
+    EXPECT_FALSE(outcome.cells[0].written);
+    EXPECT_FALSE(outcome.cells[0].error);
+    EXPECT_NE(outcome.cells[0].reason.find("not in tests/cases/nand2_liberty_gaps.lib"), std::string::npos);
+    EXPECT_EQ(outcome.cells[0].transients, 0u);
+    EXPECT_TRUE(outcome.library.cells.empty());
 }

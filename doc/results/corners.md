@@ -7,8 +7,13 @@ The median is signoff's figure (unsigned). The other columns are the signed medi
 | library | corner | signoff median (%) | cell_rise | cell_fall | rise_transition | fall_transition | arcs items passed |
 |---|---|---|---|---|---|---|---|
 | hd | tt | 6.68 | -13.6 | +1.1 | -8.6 | -2.5 | 13 of 13 |
-| hd | ss | 10.72 | -8.5 | +22.1 | -9.1 | +2.7 | 13 of 13 |
+| hd | ss | 10.72 | -8.5 | +22.1 | -9.1 | +2.7 | 12 of 13 |
 | hd | ff | 17.84 | -21.6 | -12.4 | -22.8 | -0.8 | 13 of 13 |
 | hdll | tt | 5.20 | -12.7 | +1.4 | -8.0 | -0.6 | 13 of 13 |
-| hdll | ss | 17.30 | -12.3 | +22.1 | -20.6 | +2.9 | 13 of 13 |
+| hdll | ss | 17.30 | -12.3 | +22.1 | -20.6 | +2.9 | 12 of 13 |
 | hdll | ff | 13.00 | -17.5 | -10.8 | -12.3 | +0.2 | 13 of 13 |
+
+Arcs items that failed:
+
+- sky130_fd_sc_hd__inv_2/ss/leakage/!A: Liberty gives 0.0001112 pW; all sources in ngspice give 4.147 pW at the configured gmin and 0.004279 pW at 1e-15
+- sky130_fd_sc_hdll__inv_2/ss/leakage/!A: Liberty gives 0.0001174 pW; all sources in ngspice give 4.147 pW at the configured gmin and 0.004274 pW at 1e-15
