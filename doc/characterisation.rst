@@ -52,7 +52,7 @@ internal energy           energy from VPWR over the edge, less leakage; the outp
 load index                the total net capacitance, an output pin's own capacitance included
 ========================= ==================================================================
 
-Leakage is taken at gmin 1e-21 because ngspice's default of 1e-12 on every junction draws more current than the cell leaks. For hd ``inv_2`` with A low the default gives 6.9 pW at tt, where the converged figure is 0.408 pW, and at ss even gmin 1e-15 gives 4.3 fW against a converged 0.11 fW. Each state is solved again at 1e-24, and a difference of more than 2% stops the cell. Sign-off's own leakage figure is taken at 1e-15, which is close enough at tt and ff but not at ss.
+Leakage is taken at gmin 1e-21 because ngspice's default of 1e-12 on every junction draws more current than the cell leaks. For hd ``inv_2`` with A low, sign-off's leakage items report 6.9 pW at tt at the default gmin, where the committed library holds the converged 0.408 pW, and at ss sign-off reads 4.3 fW at gmin 1e-15 against the 0.11 fW of the committed library (``make study``, listed in ``doc/results/corners.md``). Each state is solved again at 1e-24, and a difference of more than 2% stops the cell. Sign-off's own leakage figure is taken at 1e-15, which is close enough at tt and ff but not at ss.
 
 Internal energy per edge can be negative: with the input rising, charge is pushed back into VPWR through the pull-up's gate capacitance, and it is drawn again when the input falls. OpenSTA adds the load's switching energy itself, so the tables hold only what the cell spends.
 

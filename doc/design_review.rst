@@ -88,12 +88,12 @@ The plan was reviewed before design work by three reviewers who were given only 
      - Each conductor's ground capacitance is compared too, by the same entry rule. Not simulated, since no solver is built; the rule is in the pending rows of both figures.
      - The xsection bench, not built.
    * - C1
-     - Without the kit's ngspice setting ``ngbehavior=hsa``, hdll inv_2 at ss rose in 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's ngspice gives 290.9 ps, so the ss arcs failed.
+     - Without the kit's ngspice setting ``ngbehavior=hsa``, the hdll inv_2 library at ss gave a rise delay of 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's arcs item, in a sign-off run of that library, gave 290.8 ps, so the ss arcs failed. The same point run by hand with ``ngbehavior=hsa`` gave 290.9 ps.
      - high
      - Every run folder gets the kit's ``libs.tech/combined/spinit`` as its ``.spiceinit``.
      - Sign-off's arcs check at tt in ``make check``, and at ss and ff in ``make study``, all passing.
    * - C2
-     - At ngspice's default gmin of 1e-12 the leakage of hd inv_2 with A low reads 6.9 pW, where the cell leaks 0.41 pW. The Liberty would hold mostly gmin current.
+     - At ngspice's default gmin of 1e-12 the leakage of hd inv_2 with A low reads 6.9 pW, where the cell leaks 0.41 pW (both from sign-off's leakage item at tt in ``make check``). The Liberty would hold mostly gmin current.
      - medium
      - Leakage is taken at gmin 1e-15 and the transients keep the default.
      - ``esker-pi crosscheck`` against the kit's schematic netlist, and sign-off's leakage items.
@@ -108,7 +108,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - With ``--grid-from``, a cell that the committed library lacks is left out and listed, not an error; only ``--grow`` starts from the kit's grid. A failed run still fails the command.
      - ``Rebuild.CellAbsentFromTheCommittedLibraryStaysOut``.
    * - V2
-     - At ss, gmin 1e-15 still gives mostly gmin current: hd inv_2 with A low reads 4.27 fW at 1e-15 and 0.111 fW converged, so the ss library held 38 times the leakage.
+     - At ss, gmin 1e-15 still gives mostly gmin current: hd inv_2 with A low reads 4.28 fW at 1e-15 (sign-off's leakage item in ``make study``) and 0.111 fW converged (the committed ss library), so the ss library taken at 1e-15 held 38 times the leakage.
      - medium
      - Leakage at gmin 1e-21 and again at 1e-24; a difference of more than 2% stops the cell. Sign-off takes leakage at 1e-15, so if ss joins sign-off its leakage items will disagree at ss for that reason.
      - ``Leakage.TwoGminsMustAgree``; ``esker-pi crosscheck`` at 1e-21 against the schematic netlist.

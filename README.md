@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-This release characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners. The field solvers, interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. The field solvers, interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 

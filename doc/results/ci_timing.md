@@ -1,15 +1,16 @@
 # CI step times
 
-Measured with `env HOME=<empty folder> taskset -c 0,1 .ci/run` on a fresh clone of commit 3a34b89, on 2 cores of this machine, with the Debian packages already installed and an empty ccache. The budget column is the plan's, for the whole project on 2 cores.
+Measured with `env HOME=<empty folder> taskset -c 0,1 .ci/run` on a fresh clone of commit b9ed3a3, on 2 cores of this machine, with the Debian packages already installed and an empty ccache. The budget column is the plan's, for the whole project on 2 cores.
 
 | step | time (s) | budget |
 |---|---|---|
 | apt-get update and install | 2 | 6 min with the build |
-| build | 46 | |
-| unit tests (88) | 2 | 2 min |
-| crosscheck of hd inv_2 at tt (3 ngspice decks) | 8 | |
-| characterisation of the tt sample, hd and hdll inv_2 side by side (120 and 108 transients) | 11 | 12 min for 12 cells |
-| sign-off of hd and hdll | 6 | 8 min |
-| whole `.ci/run` | 80 | under 60 min |
+| build | 43 | |
+| unit tests (90) | 2 | 2 min |
+| netlist extraction by `signoff extract` | 3 | |
+| crosscheck of hd inv_2 at tt (3 ngspice decks) | 11 | |
+| characterisation of the tt sample, hd and hdll inv_2 side by side (120 and 108 transients) | 12 | 12 min for 12 cells |
+| sign-off of hd and hdll | 9 | 8 min |
+| whole `.ci/run` | 84 | under 60 min |
 
-An estimate, not a run: the six cells of a library have about 18 pairs of arc and side state, so the 12 cells at tt on grids of about 120 points come to roughly 4,300 transients. At 0.1 s a transient, more than the 11 s for 120 transients and the model load seen here, that is about 4 minutes on 2 cores, inside the 12 minutes of the budget.
+An estimate, not a run: the six cells of a library have about 18 pairs of arc and side state, so the 12 cells at tt on grids of about 120 points come to roughly 4,300 transients. At 0.1 s a transient, more than the 12 s for 120 transients and the model load seen here, that is about 4 minutes on 2 cores, inside the 12 minutes of the budget.
