@@ -15,11 +15,11 @@ vvgnd vgnd 0 0
 
 xdut {{ports}} {{cell}}
 
-* Taken at gmin 1e-21, where the characteriser's leakage has converged: the
+* Taken at the characteriser's leakage gmin, where it has converged: the
 * default 1e-12 on every junction draws more than the cell leaks.
 .control
 set noaskquit
-option gmin=1e-21
+option gmin={{gmin}}
 {{states}}
 .endc
 .end

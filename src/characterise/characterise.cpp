@@ -147,7 +147,9 @@ std::string build_deck(const Context& context, const CellWork& cell, const std::
             Fields fields{{"when", when_text(state, cell.setup.inputs)},
                           {"levels", levels_lines(cell, state, state, vdd)},
                           {"id", id},
-                          {"vdd", spice_number(vdd)}};
+                          {"vdd", spice_number(vdd)},
+                          {"gmin", spice_number(leakage_gmin)},
+                          {"check_gmin", spice_number(leakage_check_gmin)}};
             blocks << fill(context.leakage_template, fields, "decks/leakage.sp") << "\n";
             expected.push_back(id);
             expected.push_back(id + "_check");
@@ -629,8 +631,8 @@ double converged_leakage(double value, double check, const std::string& what) {
     double scale = std::max(std::abs(value), std::abs(check));
     if (std::abs(value - check) > leakage_agreement * scale) {
         std::ostringstream message;
-        message << what << ": leakage " << value << " W at gmin 1e-21 and " << check
-                << " W at 1e-24 differ by more than 2%";
+        message << what << ": leakage " << value << " W at gmin " << leakage_gmin << " and " << check
+                << " W at " << leakage_check_gmin << " differ by more than 2%";
         throw std::runtime_error(message.str());
     }
     return value;

@@ -58,6 +58,10 @@ struct Outcome {
     std::vector<CellOutcome> cells;
 };
 
+// gmin of the leakage operating points, and of the solve that checks them
+constexpr double leakage_gmin = 1e-21;
+constexpr double leakage_check_gmin = 1e-24;
+
 // Leakage from the operating points at two gmins; throws naming `what` when
 // they differ by more than 2% of the larger, since gmin current is then part
 // of the figure

@@ -236,6 +236,7 @@ std::string leakage_deck(const Work& work, const std::string& text, const std::s
     Fields fields = common_fields(work, "leakage", schematic);
     fields["sources"] = join_lines(sources);
     fields["states"] = join_lines(states);
+    fields["gmin"] = spice_number(leakage_gmin);
     return fill(text, fields, "decks/check_leakage.sp");
 }
 
@@ -683,8 +684,8 @@ std::string crosscheck_report(const CrosscheckOutcome& outcome, const Crosscheck
     report << "The pin capacitance, leakage and switching energy of `" << options.liberty
            << "` were compared with second ngspice runs. Pin capacitance is the mean over the swing of an AC "
               "small-signal capacitance on the extracted netlist. Leakage is an operating point of the kit's "
-              "schematic netlist at gmin 1e-21. Energy is taken over the last of "
-           << pulse_periods << " periods of a pulse on the extracted netlist.\n\n";
+              "schematic netlist at gmin "
+           << leakage_gmin << ". Energy is taken over the last of " << pulse_periods << " periods of a pulse on the extracted netlist.\n\n";
     report << "Written by `esker-pi crosscheck --library " << options.library << " --corner " << options.corner
            << " --cell " << options.cell << " --liberty " << options.liberty << " --work " << options.work
            << "`.\n\n";

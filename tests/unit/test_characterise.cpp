@@ -99,6 +99,7 @@ TEST(Lef, AreaFromSize) {
 
 TEST(Rebuild, CellAbsentFromTheCommittedLibraryStaysOut) {
     // the committed library lacks inv_2, so nothing is simulated and nothing fails
+    auto previous = std::filesystem::current_path();
     std::filesystem::current_path(ESKER_SOURCE_DIR);
     Options options;
     options.setup = "tests/cases/setup_rebuild.toml";
@@ -108,6 +109,7 @@ TEST(Rebuild, CellAbsentFromTheCommittedLibraryStaysOut) {
     options.grid_from = "tests/cases/nand2_liberty_gaps.lib";
     options.work = std::filesystem::temp_directory_path() / "esker_rebuild_test";
     Outcome outcome = characterise(options);
+    std::filesystem::current_path(previous);
     ASSERT_EQ(outcome.cells.size(), 1u);
     EXPECT_FALSE(outcome.cells[0].written);
     EXPECT_FALSE(outcome.cells[0].error);

@@ -32,7 +32,7 @@ TEST(Fill, UnclosedPlaceholderFails) {
 TEST(Fill, ShippedTemplatesFillWithTheirFields) {
     std::string leakage = read_text(std::string(ESKER_SOURCE_DIR) + "/decks/leakage.sp");
     std::string deck = fill(leakage, {{"when", "!A"}, {"levels", "alterparam a_lo=0"}, {"id", "leak_s0"},
-                                      {"vdd", "1.8"}},
+                                      {"vdd", "1.8"}, {"gmin", "1e-21"}, {"check_gmin", "1e-24"}},
                             "leakage.sp");
     EXPECT_NE(deck.find("let leak_s0 = -i(vvpwr)*1.8"), std::string::npos);
 }
