@@ -21,7 +21,7 @@ TT_LIBS := $(foreach library,$(LIBRARIES),build/lib/esker_$(library)__$(CONDITIO
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean
+.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports
 
 all: build
 
@@ -69,12 +69,26 @@ crosscheck: build extract
 	@$(TIMED) crosscheck $(ESKER) crosscheck --library hd --corner tt --cell inv_2 \
 		--liberty lib/esker_hd__$(CONDITIONS_tt).lib --work build/crosscheck
 
-# both libraries are judged even when the first one fails
+# every configuration is judged even when an earlier one fails
 signoff:
 	@status=0; \
 	$(TIMED) signoff-hd signoff run signoff/hd.toml || status=1; \
 	$(TIMED) signoff-hdll signoff run signoff/hdll.toml || status=1; \
+	$(TIMED) signoff-interconnect signoff run signoff/interconnect.toml || status=1; \
 	exit $$status
+
+# study cross-sections from the technology LEF
+cases:
+	scripts/study_cases.py
+
+# stack and convergence reports of every corner, committed under doc/results
+reports: build
+	@for corner in $(CORNERS); do \
+		$(TIMED) stack-$$corner $(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null && \
+		$(TIMED) plates-$$corner $(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null && \
+		$(TIMED) xsection-$$corner $(ESKER) bench xsection --corner $$corner --report doc/results/xsection_fem_$$corner.md \
+			> /dev/null || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending"

@@ -1,0 +1,2 @@
+name = "no_wire"
+description = "a case without wires"

@@ -1,0 +1,7 @@
+name = "syntax_error"
+
+[[wire]
+net = "a"
+layer = "met1"
+x = 0.0
+width = 0.14

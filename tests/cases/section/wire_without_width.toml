@@ -1,0 +1,12 @@
+name = "wire_without_width"
+
+[[wire]]
+net = "a"
+layer = "met1"
+x = 0.0
+width = 0.14
+
+[[wire]]
+net = "b"
+layer = "met1"
+x = 0.28

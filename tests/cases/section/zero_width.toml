@@ -1,0 +1,7 @@
+name = "zero_width"
+
+[[wire]]
+net = "a"
+layer = "met1"
+x = 0.0
+width = 0.0

@@ -1,0 +1,196 @@
+// Case file and cross-section tests
+#include "geometry/section.h"
+#include "stack/stack.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using esker::geometry::Case;
+using esker::geometry::Conductor;
+using esker::geometry::Section;
+using esker::geometry::Wire;
+using esker::geometry::build_section;
+using esker::geometry::read_case;
+using esker::stack::Stack;
+using esker::stack::read_stack;
+
+namespace {
+
+std::string case_path(const std::string& name) {
+    return std::string(ESKER_SOURCE_DIR) + "/tests/cases/section/" + name + ".toml";
+}
+
+std::string kit_tech() {
+    const char* root = std::getenv("PDK_ROOT");
+    return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.tech/magic/sky130A.tech";
+}
+
+// The kit's nominal stack, read once; a missing tech file throws in every test that needs it
+const Stack& nominal_stack() {
+    static const Stack stack = read_stack(kit_tech(), "");
+    return stack;
+}
+
+void expect_wire(const Wire& wire, const std::string& net, const std::string& layer, double x, double width) {
+    std::cout << "  wire " << wire.net << " on " << wire.layer << " at " << wire.x << " width " << wire.width << '\n';
+    EXPECT_EQ(wire.net, net);
+    EXPECT_EQ(wire.layer, layer);
+    EXPECT_DOUBLE_EQ(wire.x, x);
+    EXPECT_DOUBLE_EQ(wire.width, width);
+}
+
+void expect_failure(const std::function<void()>& action, const std::vector<std::string>& parts) {
+    try {
+        action();
+        ADD_FAILURE() << "no error was raised";
+    } catch (const std::runtime_error& error) {
+        const std::string message = error.what();
+        std::cout << "  " << message << '\n';
+        for (const std::string& part : parts)
+            EXPECT_NE(message.find(part), std::string::npos) << "message lacks '" << part << "'";
+    }
+}
+
+void expect_build_failure(const std::string& name, const std::vector<std::string>& parts) {
+    const std::string path = case_path(name);
+    Case study;
+    ASSERT_NO_THROW(study = read_case(path)) << path;
+    std::vector<std::string> expected = parts;
+    expected.push_back(path);
+    const Stack& stack = nominal_stack();
+    expect_failure([&] { build_section(study, stack); }, expected);
+}
+
+void expect_read_failure(const std::string& name, const std::vector<std::string>& parts) {
+    const std::string path = case_path(name);
+    std::vector<std::string> expected = parts;
+    expected.push_back(path);
+    expect_failure([&] { read_case(path); }, expected);
+}
+
+// Wires on met1 at (x, width)
+Case wires_on_met1(const std::vector<std::pair<double, double>>& placements) {
+    Case study;
+    study.name = "met1 wires";
+    study.path = "met1 wires";
+    for (std::size_t index = 0; index < placements.size(); ++index)
+        study.wires.push_back({"n" + std::to_string(index), "met1", placements[index].first, placements[index].second});
+    return study;
+}
+
+}  // namespace
+
+TEST(Section, GoodCaseReads) {
+    const std::string path = case_path("met1_pair");
+    const Case study = read_case(path);
+    std::cout << "  " << study.name << ": " << study.description << '\n';
+    EXPECT_EQ(study.name, "met1_pair");
+    EXPECT_EQ(study.path, path);
+    EXPECT_EQ(study.description, "two met1 wires 0.14 um wide, 0.14 um apart");
+    EXPECT_EQ(study.variant, "");
+    EXPECT_EQ(study.truncation, 0.0);
+    EXPECT_TRUE(study.windows.empty());
+
+    // Integer x = 0 is read as a number
+    ASSERT_EQ(study.wires.size(), 2u);
+    expect_wire(study.wires[0], "a", "met1", 0.0, 0.14);
+    expect_wire(study.wires[1], "b", "m1", 0.28, 0.14);
+}
+
+TEST(Section, VariantAndTruncationRead) {
+    const Case nominal = read_case(case_path("nominal_variant"));
+    std::cout << "  " << nominal.name << " variant '" << nominal.variant << "'\n";
+    EXPECT_EQ(nominal.variant, "");
+    EXPECT_EQ(nominal.description, "");
+
+    const Case corner = read_case(case_path("corner_truncated"));
+    std::cout << "  " << corner.name << " variant '" << corner.variant << "', truncation " << corner.truncation
+              << " um\n";
+    EXPECT_EQ(corner.variant, "hrhc");
+    EXPECT_DOUBLE_EQ(corner.truncation, 50.0);
+}
+
+TEST(Section, OverlapFails) {
+    // met1 and its alias metal1 are one plane, and 0.4 < 0.5 overlaps
+    expect_build_failure("overlap", {"wire 2", "overlaps a wire of net a", "met1"});
+}
+
+TEST(Section, UnknownLayerFails) { expect_build_failure("unknown_layer", {"wire 1", "met9"}); }
+
+TEST(Section, NegativeWidthFails) { expect_build_failure("negative_width", {"wire 2", "width must be positive"}); }
+
+TEST(Section, ZeroWidthFails) { expect_build_failure("zero_width", {"wire 1", "width must be positive"}); }
+
+TEST(Section, MissingNameFails) { expect_read_failure("no_name", {"'name'"}); }
+
+TEST(Section, MissingWireFails) { expect_read_failure("no_wire", {"[[wire]]"}); }
+
+TEST(Section, WireWithoutWidthFails) { expect_read_failure("wire_without_width", {"wire 2", "'width'"}); }
+
+TEST(Section, UnknownKeyFails) { expect_read_failure("unknown_key", {"unknown key 'thickness'"}); }
+
+TEST(Section, SyntaxErrorFails) { expect_read_failure("syntax_error", {"line 3"}); }
+
+TEST(Section, MissingFileFails) { expect_read_failure("absent", {}); }
+
+TEST(Section, NetOnTwoPlanes) {
+    const Section section = build_section(read_case(case_path("two_planes")), nominal_stack());
+    ASSERT_EQ(section.conductors.size(), 2u);
+    const Conductor& a = section.conductors[0];
+    const Conductor& b = section.conductors[1];
+    EXPECT_EQ(a.name, "a");
+    EXPECT_EQ(b.name, "b");
+    ASSERT_EQ(a.rects.size(), 2u);
+    ASSERT_EQ(b.rects.size(), 1u);
+    for (const auto& rect : a.rects)
+        std::cout << "  a: x " << rect.x0 << " to " << rect.x1 << ", z " << rect.z0 << " to " << rect.z1 << '\n';
+
+    // met1 1.3761 to 1.7361, met2 2.0061 to 2.3661 at nominal
+    EXPECT_NEAR(a.rects[0].x0, 0.0, 1e-12);
+    EXPECT_NEAR(a.rects[0].x1, 0.5, 1e-12);
+    EXPECT_NEAR(a.rects[0].z0, 1.3761, 1e-9);
+    EXPECT_NEAR(a.rects[0].z1, 1.7361, 1e-9);
+    EXPECT_NEAR(a.rects[1].z0, 2.0061, 1e-9);
+    EXPECT_NEAR(a.rects[1].z1, 2.3661, 1e-9);
+    EXPECT_NEAR(b.rects[0].x0, 1.0, 1e-12);
+    EXPECT_NEAR(b.rects[0].x1, 1.14, 1e-12);
+    EXPECT_NEAR(b.rects[0].z0, 1.3761, 1e-9);
+    EXPECT_NEAR(b.rects[0].z1, 1.7361, 1e-9);
+
+    // Layers are the stack's slabs
+    EXPECT_EQ(section.layers.size(), nominal_stack().slabs.size());
+    EXPECT_NEAR(section.permittivity_at(1.5), nominal_stack().slabs[nominal_stack().slab_at(1.5)].permittivity,
+                1e-12);
+}
+
+TEST(Section, TruncationFromStackHeight) {
+    // Width 0.14 and spacing 0.14 are under the met5 top 6.6311, so 40 x 6.6311
+    const Section section = build_section(read_case(case_path("met1_pair")), nominal_stack());
+    std::cout << "  met1 pair truncation " << section.truncation_distance() << " um\n";
+    EXPECT_NEAR(section.truncation_distance(), 265.244, 1e-9);
+}
+
+TEST(Section, TruncationFromWidthAndSpacing) {
+    // One wire 10 um wide: 40 x 10
+    const Section wide = build_section(wires_on_met1({{0.0, 10.0}}), nominal_stack());
+    std::cout << "  10 um wire truncation " << wide.truncation_distance() << " um\n";
+    EXPECT_NEAR(wide.truncation_distance(), 400.0, 1e-9);
+
+    // Two narrow wires 20 um apart: 40 x 20
+    const Section apart = build_section(wires_on_met1({{0.0, 0.14}, {20.14, 0.14}}), nominal_stack());
+    std::cout << "  20 um spacing truncation " << apart.truncation_distance() << " um\n";
+    EXPECT_NEAR(apart.truncation_distance(), 800.0, 1e-9);
+}
+
+TEST(Section, ExplicitTruncationWins) {
+    const Section section = build_section(read_case(case_path("corner_truncated")), nominal_stack());
+    std::cout << "  explicit truncation " << section.truncation_distance() << " um\n";
+    EXPECT_DOUBLE_EQ(section.truncation_distance(), 50.0);
+}
