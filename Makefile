@@ -75,6 +75,9 @@ signoff:
 	$(TIMED) signoff-hd signoff run signoff/hd.toml || status=1; \
 	$(TIMED) signoff-hdll signoff run signoff/hdll.toml || status=1; \
 	$(TIMED) signoff-interconnect signoff run signoff/interconnect.toml || status=1; \
+	echo "== fault build and bench times"; \
+	grep -h "fault build:" build/signoff/interconnect/faults/*/build.log || status=1; \
+	grep -h "bench:" build/signoff/interconnect/faults/*/run/spec/*/*/command.log || status=1; \
 	exit $$status
 
 # study cross-sections from the technology LEF
@@ -84,10 +87,10 @@ cases:
 # stack and convergence reports of every corner, committed under doc/results
 reports: build
 	@for corner in $(CORNERS); do \
-		$(TIMED) stack-$$corner $(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null && \
-		$(TIMED) plates-$$corner $(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null && \
-		$(TIMED) xsection-$$corner $(ESKER) bench xsection --corner $$corner --report doc/results/xsection_fem_$$corner.md \
-			> /dev/null || exit 1; \
+		$(TIMED) stack-$$corner sh -c "$(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null" && \
+		$(TIMED) plates-$$corner sh -c "$(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null" && \
+		$(TIMED) xsection-$$corner sh -c "$(ESKER) bench xsection --corner $$corner \
+			--report doc/results/xsection_fem_$$corner.md > /dev/null" || exit 1; \
 	done
 
 pending:

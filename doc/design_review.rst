@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - 2
      - The stack equations as first written can't be solved on the installed tech file: diff has no area lines and touches poly, and the level-slab rule left out the gap above the plane (li 0.96, met1 2.22 instead of 3.77 and 3.74).
      - high
-     - Cut at poly, li and met1 to met5. Bottom slab from poly's area line, gap slabs from adjacent overlaps, level slabs as the remainder after the slabs below and the gap above; slabs above met5 take met5's value.
-     - Stack inference, not built: its unit test on (), (hrhc) and (lrlc) with met1 at 3.74, and a copy with poly's area line deleted that must fail and name the line.
+     - Cut at poly, li and met1 to met5. Bottom slab from poly's area line, gap slabs from adjacent overlaps, level slabs as the remainder after the slabs below and the gap above. The met5 level and the space above take the met4 to met5 gap's value (row 17).
+     - ``StackKit.NominalSlabs`` and ``StackKit.CornerSlabs`` on the kit's file for (), (hrhc) and (lrlc), with met1 at 3.736 and every line used reproduced within 0.1%; ``StackErrors.MissingPolyArea`` names the missing line.
    * - 3
      - hdll's Liberty has a slew derate of 0.75. A real 0.5 ns input slew looked up at index 0.5 instead of 0.667 reads hdll inv_2 rising at 29.7 fF as 0.291 ns instead of 0.346 ns.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A fault planted in a copy can't reuse a CMake build tree tied to absolute paths, and four fresh compiles and bench reruns take 25 to 35 minutes.
      - high
      - Each fault configures and builds only the esker-pi target in a new folder of the copy through ccache, with its base at the project root, and runs one case at tt.
-     - The first fault, with the stack bench, not built. The Makefile already sets ``CCACHE_BASEDIR`` to the project root.
+     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints the fault's build and bench times (30 s and 1 s in the first sign-off run of it).
    * - 9
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
@@ -70,8 +70,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - R1
      - The layered G fills the window interiors with dielectric, and the FEM network of the same region is added on top, so a dielectric-only window over the middle third between wide plates gives 1.2 ε/d instead of ε/d.
      - high
-     - Join H - H0, where H0 is the window's FEM network filled with the undisturbed stack and no conductors, reduced to its boundary nodes. Not simulated, since the hybrid solver isn't built; the rule is in its pending row.
-     - Hybrid solver, not built: a unit test that a dielectric-only window changes nothing.
+     - Replaced by row 16: joining H - H0 leaves the alternating boundary mode without stiffness. The outside region takes the direct boundary formulation on window panels and the window joins as H.
+     - Hybrid solver, not built (pending row ``esker:hybrid``): a unit test that a window of the stack's own dielectric reproduces the BEM.
    * - R2
      - The ``*R_NET`` pi is written wire-only, but OpenSTA adds pin capacitance only to ``*D_NET``. A short net with 1 fF of wire and a 4.3 fF receiver is timed at 1 fF from ``*R_NET``.
      - high
@@ -85,8 +85,38 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - R4
      - The solver-spread and refinement rows compare entries of Cs, but ground capacitance is a row sum. Two minimum met1 wires can pass 2% spread with ground capacitances 11% apart.
      - high
-     - Each conductor's ground capacitance is compared too, by the same entry rule. Not simulated, since no solver is built; the rule is in the pending rows of both figures.
-     - The xsection bench, not built.
+     - Each conductor's ground capacitance is compared too, by the same entry rule, in the refinement figure now and in the spread figure when the BEM exists.
+     - ``Capacitance.GroundDifferenceOutweighsEntries`` reports 11.04% for that pair of matrices; the xsection bench's refinement figure. The spread row is pending with the BEM.
+   * - 16
+     - Joining H - H0 leaves the alternating boundary mode of a window (+1, -1 around it) without stiffness, so the minimum met1 pair in its default window gave unequal ground capacitances and no convergence in a scratch model.
+     - high
+     - The outside region uses C_out = sym(G^-1 (I/2 + Gn)) on window panels and the window joins as H. Touching windows are merged.
+     - Hybrid solver, not built (pending row ``esker:hybrid``). The FEM grid is mirror-symmetric (row S2), so a symmetric pair's ground capacitances agree to 1e-9 in ``Fem.SymmetricPair``.
+   * - 17
+     - The met5 level slab and the space above it have no area line to be solved from.
+     - medium
+     - They take the met4 to met5 gap's permittivity of the same variant, printed as an assumption.
+     - ``StackKit.CornerSlabs`` (3.897 at (), 6.559 at (hrhc), 2.778 at (lrlc)) and ``StackKit.AssumptionInReport``; the met5 cases of the xsection bench solve by FEM at every corner. BEM and hybrid are pending.
+   * - 18
+     - Plates on adjacent planes fill the level slabs, so a wrong level permittivity leaves every pair's error unchanged.
+     - medium
+     - The stack bench also solves a wide plate on each plane over the substrate against its ``defaultareacap``.
+     - The ``plate_error`` row of ``signoff/interconnect.toml``; under the fault ``slab_permittivity`` on the met1 level the met2 plate over the substrate reads 2.90% high at tt, 17.77% at ss and 5.59% at ff, and the row fails.
+   * - 19
+     - The Green's function remainder jumps at a slab interface, where every horizontal conductor face lies, so interpolating across it is wrong by about half its value.
+     - medium
+     - The remainder is tabulated per slab pair with one-sided nodes on both interfaces.
+     - Green's function, not built (pending row ``esker:bem``).
+   * - S1
+     - The plate bench as planned differences the total capacitance of a plate at two widths. The plate's top face sees open space and carries a charge that grows with the logarithm of the width, so on a correct stack the difference reads 0.14% high for poly, 1.15% for met3 and 2.16% for met5 (100 and 200 um plates, nominal), past the 1% limit.
+     - high
+     - The bench takes the charge on the plate's lower face only, from the elements below it, and differences that. Every plate then lies within 0.017% of its line at every corner.
+     - ``Fem.SeriesSlabsUseLowerFace`` (lower face within 0.002% of the series formula, total charge 0.67% off); the stack bench.
+   * - S2
+     - The grid was graded by marching a quadrature from the left end of each interval, so a mirror-symmetric pair got a grid whose nodes missed their mirror images by up to 5e-4 um, and ground capacitances 6.8e-8 apart.
+     - low
+     - The grading is worked out in closed form on each piece between corners, so mirrored sections grid alike.
+     - ``Fem.SymmetricPair`` (equal ground capacitances within 1e-9).
    * - C1
      - Without the kit's ngspice setting ``ngbehavior=hsa``, the hdll inv_2 library at ss gave a rise delay of 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's arcs item, in a sign-off run of that library, gave 290.8 ps, so the ss arcs failed. The same point run by hand with ``ngbehavior=hsa`` gave 290.9 ps.
      - high
@@ -137,3 +167,38 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - ``make models`` works in ``build/char-models``.
      - Makefile.
+   * - F1
+     - A fault built one folder deeper than the main build misses ccache on every file, so each fault compiles from scratch.
+     - medium
+     - None needed: ``build/fault`` lies as deep as ``build/cmake`` and the build is Release without ``-g``, so paths relative to the project root match. A trial copy got 16 of 19 hits in 9 s. The fault build prints its time and its ccache hits.
+     - ``make check`` prints the fault's build and bench times.
+   * - F2
+     - A case cut 5 um from a met5 wire changes 0.09% over the last grid step and passes the refinement row, yet reads 34% low. The domain check was computed and never gated.
+     - medium
+     - The refinement figure is the larger of the grid change and the domain change at twice the distance. Fewer than three steps is an error.
+     - ``Fem.SmallDomainShowsInTheFigure`` (domain change 28.8%), ``Fem.RefinementNeedsThreeSteps``; the xsection bench's figure.
+   * - F3
+     - The plate bench compares the FEM with lines of the variant it parsed, so a corner that read the wrong variant would still pass (the met1 to met2 gap is 9.545 at ss and 4.082 at tt).
+     - medium
+     - Each corner's values are pinned by hand in a unit test, the benches print the variant they solved, and a corner on the command line wins over a case's own variant.
+     - ``StackKit.CornerGapsByHand`` (gap by hand from each variant's overlap line, met1 level 3.736, 3.583 and 4.286 against a second solve).
+   * - F4
+     - The extract section holds 73 ``device`` lines with backslash continuations and many sidewall and perimeter lines, which a reader of four keywords would stop on or drop.
+     - medium
+     - Continuation lines are joined, the four keywords are parsed strictly and every other line is kept with its line number. The stack report counts the kept lines by keyword.
+     - ``StackKit.PlateLines`` (every line read is accounted for), ``StackErrors.GarbledLine``; the stack reports in ``doc/results/``.
+   * - F5
+     - Two wires that touch: of two nets they short through a shared node column, and a zero gap could give a zero cell size.
+     - medium
+     - Two nets that touch on one plane are an error. Wires of one net may abut, and a zero gap is not a feature, so the smallest cell stays positive.
+     - ``Section.TouchingNetsFail``, ``Section.AbuttingWiresOfOneNet``.
+   * - F6
+     - The plan did not say that the configuration states ``no_liberty``, that the other interconnect rows are pending, or that the reports name their command.
+     - low
+     - All three hold and are now written in the user guide and the pending list.
+     - ``signoff/interconnect.toml``, ``signoff/pending``, the first line of each report in ``doc/results/``.
+   * - F7
+     - The met3 over met1 residual at ff is -0.74%, written as 0.7%.
+     - low
+     - Corrected in ``doc/field_solvers.rst``.
+     - ``doc/results/stack_ff.md``.

@@ -146,10 +146,16 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
               const std::vector<std::string>& cases) {
     if (method != "fem") throw std::runtime_error("method '" + method + "' is not built; fem is");
     field::InterconnectSetup setup;
-    const stack::Stack stack = load_stack(options, setup);
+    const stack::Stack chosen = load_stack(options, setup);
     if (steps > 0) setup.steps = steps;
+    const char* from_signoff = std::getenv("SIGNOFF_CORNER");
+    const bool named = !options.variant.empty() || !options.corner.empty() || (from_signoff && *from_signoff);
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
+
+        // a corner or variant given wins over the case's own variant
+        const stack::Stack stack =
+            named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
         std::cout << "== " << study.name << " (" << (stack.variant.empty() ? "nominal" : stack.variant)
                   << "): " << study.description << std::endl;
         const auto result = field::solve_case(study, stack, setup);
@@ -208,11 +214,12 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
         const auto& result = results.back();
         const auto& finest = result.fem.steps.back();
         std::cout << result.name << ": finest step " << finest.nodes << " nodes in " << std::fixed
-                  << std::setprecision(3) << finest.seconds << " s, change " << std::setprecision(4)
+                  << std::setprecision(3) << finest.seconds << " s, grid change " << std::setprecision(4)
                   << 100.0 * result.fem.last_change.relative << "% at " << result.fem.last_change.where
-                  << std::defaultfloat << std::endl;
-        print_figure("fem_refinement_" + result.name + "_pct", 100.0 * result.fem.last_change.relative);
-        worst = std::max(worst, 100.0 * result.fem.last_change.relative);
+                  << ", domain change " << 100.0 * result.fem.truncation_change.relative << "% at "
+                  << result.fem.truncation_change.where << std::defaultfloat << std::endl;
+        print_figure("fem_refinement_" + result.name + "_pct", 100.0 * result.fem.worst().relative);
+        worst = std::max(worst, 100.0 * result.fem.worst().relative);
         worst_truncation = std::max(worst_truncation, 100.0 * result.fem.truncation_change.relative);
     }
     print_figure("fem_refinement_pct", worst);
@@ -291,7 +298,9 @@ int main(int argc, char** argv) {
     add_interconnect(solve_command);
     solve_command->add_option("--method", method, "field solver: fem");
     solve_command->add_option("--steps", solve_steps, "refinement steps, at least 3");
-    solve_command->add_option("cases", solve_cases, "case files")->required()->check(CLI::ExistingFile);
+    solve_command->add_option("cases", solve_cases, "case files (a case's own variant serves when no corner is named)")
+        ->required()
+        ->check(CLI::ExistingFile);
 
     auto* bench_command = app.add_subcommand("bench", "benches that sign-off runs, printing name = number");
     bench_command->require_subcommand(1);

@@ -33,6 +33,11 @@ struct FemRefinement {
     Difference last_change;       // finest step against the one before
     FemSolution doubled;          // the step before the finest at twice the truncation distance
     Difference truncation_change; // doubled against the same step
+
+    // the larger of the two: a domain too small is as much a miss as a grid too coarse
+    const Difference& worst() const {
+        return truncation_change.relative > last_change.relative ? truncation_change : last_change;
+    }
 };
 
 // Steps 0 .. steps-1 (at least three), then the step before the finest at twice the distance

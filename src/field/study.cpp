@@ -158,14 +158,17 @@ std::string convergence_report(const stack::Stack& stack, const std::vector<Case
     text << "FEM refinement on the " << variant_name(stack) << " stack. Changes follow the entry rule: an entry or "
          << "ground capacitance of at least 1% of its row's diagonal is taken relative to itself, a smaller one "
          << "relative to the diagonal.\n\n";
-    text << "| case | C11 aF/um | Cg1 aF/um | change % | worst at | truncation % | nodes | seconds |\n";
-    text << "|---|---|---|---|---|---|---|---|\n";
+    text << "The figure is the larger of the grid change (finest step against the one before) and the domain change "
+         << "(the step before the finest at twice the truncation distance).\n\n";
+    text << "| case | C11 aF/um | Cg1 aF/um | grid change % | worst at | domain change % | figure % | nodes | seconds |\n";
+    text << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results) {
         const auto& finest = result.fem.steps.back();
         text << "| " << result.name << " | " << std::setprecision(3) << finest.capacitance.matrix(0, 0) << " | "
              << finest.capacitance.ground()(0) << " | " << std::setprecision(3)
              << 100.0 * result.fem.last_change.relative << " | " << result.fem.last_change.where << " | "
-             << std::setprecision(4) << 100.0 * result.fem.truncation_change.relative << " | " << finest.nodes
+             << std::setprecision(4) << 100.0 * result.fem.truncation_change.relative << " | " << std::setprecision(3)
+             << 100.0 * result.fem.worst().relative << " | " << finest.nodes
              << " | " << std::setprecision(2) << finest.seconds << " |\n";
     }
     return text.str();

@@ -161,9 +161,12 @@ Section build_section(const Case& study, const stack::Stack& stack) {
         Rect rect{wire.x, wire.x + wire.width, plane->bottom, plane->top};
 
         // overlapping wires of one plane
-        for (const auto& [other, net] : by_plane[plane->name])
+        for (const auto& [other, net] : by_plane[plane->name]) {
             if (rect.x0 < other.x1 && other.x0 < rect.x1)
                 fail(where, "overlaps a wire of net " + net + " on " + plane->name);
+            if (net != wire.net && (rect.x0 == other.x1 || other.x0 == rect.x1))
+                fail(where, "touches a wire of net " + net + " on " + plane->name + ", which shorts them");
+        }
         by_plane[plane->name].emplace_back(rect, wire.net);
 
         auto found = std::find_if(section.conductors.begin(), section.conductors.end(),

@@ -71,7 +71,7 @@ struct Case {
 Case read_case(const std::string& path);
 
 // Places the wires on the stack; throws for an unknown layer, a negative or zero
-// width, or two wires of one plane that overlap
+// width, two wires of one plane that overlap, or two nets that touch on one plane
 Section build_section(const Case& study, const stack::Stack& stack);
 
 // Stack slabs as solver layers

@@ -4,6 +4,8 @@
 #include <cmath>
 #include <cstdarg>
 #include <cstdio>
+#include <iomanip>
+#include <map>
 #include <sstream>
 
 namespace esker::stack {
@@ -78,6 +80,17 @@ std::string stack_report(const Stack& stack) {
                    line.used ? "used" : "residual", short_source(line.line).c_str());
     }
     out << "plate capacitance in aF/um^2\n";
+
+    // lines kept but not used by the stack, counted by keyword
+    std::map<std::string, int> kept;
+    for (const auto& line : stack.other_lines) {
+        std::istringstream words(line.text);
+        std::string keyword;
+        words >> keyword;
+        ++kept[keyword];
+    }
+    out << "\nother extract lines of this variant, kept and not used (" << stack.other_lines.size() << ")\n";
+    for (const auto& [keyword, count] : kept) out << "  " << std::left << std::setw(20) << keyword << std::right << count << '\n';
     return out.str();
 }
 

@@ -1,6 +1,8 @@
 // Capacitance matrix tests
 #include "field/capacitance.h"
 
+#include "expect_failure.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -40,18 +42,6 @@ void expect_difference(const Capacitance& value, const Capacitance& reference, d
               << 100.0 * expected << " % at " << where << ")\n";
     EXPECT_NEAR(difference.relative, expected, 1e-9);
     EXPECT_EQ(difference.where, where);
-}
-
-void expect_failure(const std::function<void()>& action, const std::vector<std::string>& parts) {
-    try {
-        action();
-        ADD_FAILURE() << "no error was raised";
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        std::cout << "  " << message << '\n';
-        for (const std::string& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "message lacks '" << part << "'";
-    }
 }
 
 void expect_physical(const Capacitance& capacitance, double tolerance, const std::string& what) {

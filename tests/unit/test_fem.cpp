@@ -3,10 +3,13 @@
 #include "geometry/grid.h"
 #include "stack/stack.h"
 
+#include "expect_failure.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <limits>
@@ -30,6 +33,11 @@ using esker::stack::epsilon0;
 using esker::stack::unbounded;
 
 namespace {
+
+std::string kit_tech() {
+    const char* root = std::getenv("PDK_ROOT");
+    return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.tech/magic/sky130A.tech";
+}
 
 constexpr double plate_bottom = 1.0;
 constexpr double plate_thickness = 0.3;
@@ -64,18 +72,6 @@ PlateFigures plate_per_area(const std::vector<Layer>& layers, const std::vector<
     figures.lower = (wide_solution.lower(0, 0) - narrow_solution.lower(0, 0)) / 50.0;
     figures.total = (wide_solution.capacitance.matrix(0, 0) - narrow_solution.capacitance.matrix(0, 0)) / 50.0;
     return figures;
-}
-
-void expect_failure(const std::function<void()>& action, const std::vector<std::string>& parts) {
-    try {
-        action();
-        ADD_FAILURE() << "no error was raised";
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        std::cout << "  " << message << '\n';
-        for (const std::string& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "message lacks '" << part << "'";
-    }
 }
 
 // Wire whose top is at the grounded ceiling
@@ -293,4 +289,29 @@ TEST(Fem, WindowPermittivity) {
     const double lower_air = solve_fem(single, GridOptions{}, plate_bottom).lower(0, 0);
     std::cout << "  10 um plate lower face eps 4 " << lower_oxide << ", eps 1 " << lower_air << " aF/um\n";
     EXPECT_LT(lower_air, lower_oxide);
+}
+
+// A domain cut 5 um from a met5 wire converges on its grid and is still 30% low, so the
+// refinement figure must take the change at twice the distance as well
+TEST(Fem, SmallDomainShowsInTheFigure) {
+    const esker::stack::Stack stack = esker::stack::read_stack(kit_tech(), "");
+    const auto& met5 = stack.plane("met5");
+    Section section;
+    section.name = "met5 wire in a small domain";
+    section.layers = esker::geometry::layers_of(stack);
+    section.conductors = {{"wire", {{0.0, 1.6, met5.bottom, met5.top}}}};
+    section.truncation = 5.0;
+
+    const auto small = esker::field::refine_fem(section, 3, {});
+    std::cout << "  grid change " << 100.0 * small.last_change.relative << "%, domain change "
+              << 100.0 * small.truncation_change.relative << "%\n";
+    EXPECT_LT(small.last_change.relative, 0.01);
+    EXPECT_GT(small.truncation_change.relative, 0.1);
+    EXPECT_EQ(&small.worst(), &small.truncation_change);
+
+    section.truncation = 0.0;
+    const auto full = esker::field::refine_fem(section, 3, {});
+    std::cout << "  default domain: grid change " << 100.0 * full.last_change.relative << "%, domain change "
+              << 100.0 * full.truncation_change.relative << "%\n";
+    EXPECT_LT(full.worst().relative, 0.01);
 }

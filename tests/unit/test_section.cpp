@@ -1,6 +1,9 @@
 // Case file and cross-section tests
+#include "field/fem.h"
 #include "geometry/section.h"
 #include "stack/stack.h"
+
+#include "expect_failure.h"
 
 #include <gtest/gtest.h>
 
@@ -44,18 +47,6 @@ void expect_wire(const Wire& wire, const std::string& net, const std::string& la
     EXPECT_EQ(wire.layer, layer);
     EXPECT_DOUBLE_EQ(wire.x, x);
     EXPECT_DOUBLE_EQ(wire.width, width);
-}
-
-void expect_failure(const std::function<void()>& action, const std::vector<std::string>& parts) {
-    try {
-        action();
-        ADD_FAILURE() << "no error was raised";
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        std::cout << "  " << message << '\n';
-        for (const std::string& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "message lacks '" << part << "'";
-    }
 }
 
 void expect_build_failure(const std::string& name, const std::vector<std::string>& parts) {
@@ -193,4 +184,26 @@ TEST(Section, ExplicitTruncationWins) {
     const Section section = build_section(read_case(case_path("corner_truncated")), nominal_stack());
     std::cout << "  explicit truncation " << section.truncation_distance() << " um\n";
     EXPECT_DOUBLE_EQ(section.truncation_distance(), 50.0);
+}
+
+TEST(Section, TouchingNetsFail) {
+    expect_build_failure("touching_nets", {"wire 2", "touches a wire of net a", "shorts"});
+}
+
+// Two abutting wires of one net are one 0.28 um wire. The shared edge adds a grid line and
+// grades the grid towards it, so the two agree to the discretisation error, not exactly
+TEST(Section, AbuttingWiresOfOneNet) {
+    const Stack& stack = nominal_stack();
+    const Section section = build_section(read_case(case_path("abutting_one_net")), stack);
+    ASSERT_EQ(section.conductors.size(), 1u);
+    EXPECT_EQ(section.conductors.front().rects.size(), 2u);
+
+    Section single = section;
+    single.conductors.front().rects = {{0.0, 0.28, 1.3761, 1.7361}};
+    esker::geometry::GridOptions options;
+    options.smallest = 0.01;
+    const double split = esker::field::solve_fem(section, options).capacitance.matrix(0, 0);
+    const double whole = esker::field::solve_fem(single, options).capacitance.matrix(0, 0);
+    std::cout << "  abutting " << split << " aF/um, one wire " << whole << " aF/um\n";
+    EXPECT_NEAR(split, whole, 1e-3 * whole);
 }

@@ -1,6 +1,8 @@
 // Stack reader and slab solve tests
 #include "stack/stack.h"
 
+#include "expect_failure.h"
+
 #include <gtest/gtest.h>
 
 #include <unistd.h>
@@ -16,6 +18,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -132,18 +135,6 @@ std::string with_value(const std::string& text, double value) {
     return text.substr(0, start) + buffer;
 }
 
-void expect_failure(const std::function<void()>& action, const std::vector<std::string>& parts) {
-    try {
-        action();
-        ADD_FAILURE() << "no error was raised";
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        std::cout << "  " << message << '\n';
-        for (const std::string& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "message lacks '" << part << "'";
-    }
-}
-
 // Substrate capacitance of met5 that puts the met4 level slab at the given permittivity
 double met5_area_for(const Stack& stack, double permittivity) {
     const auto& met4 = stack.plane("met4");
@@ -199,6 +190,21 @@ TEST(StackKit, CornerSlabs) {
             EXPECT_DOUBLE_EQ(stack.planes[i].top, nominal.planes[i].top);
             EXPECT_NE(stack.planes[i].sheet_resistance, nominal.planes[i].sheet_resistance);
         }
+    }
+}
+
+// The met1 to met2 gap by hand from each variant's own overlap line (133.86, 313.0 and
+// 80.4 aF/um^2 over 0.27 um), and the met1 level against a second, independent solve of the
+// same equations, so a corner that read another variant's lines can't pass
+TEST(StackKit, CornerGapsByHand) {
+    const double gap = 2.0061 - 1.7361;
+    const std::tuple<const char*, double, double> corners[] = {
+        {"", 133.86 * gap / epsilon0, 3.736}, {"hrhc", 313.0 * gap / epsilon0, 3.583}, {"lrlc", 80.4 * gap / epsilon0, 4.286}};
+    for (const auto& [variant, expected_gap, expected_level] : corners) {
+        const Stack& stack = kit_stack(variant);
+        std::cout << "  variant (" << variant << ")\n";
+        expect_permittivity(stack, "met1 to met2 gap", expected_gap, 1e-9 * expected_gap);
+        expect_permittivity(stack, "met1 level", expected_level, 0.0005);
     }
 }
 

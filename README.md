@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. The field solvers, interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, and signs off both at all three corners. The boundary element and hybrid solvers, the interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 
@@ -11,16 +11,17 @@ On a fresh Debian machine with the sky130 kit in `$PDK_ROOT` (default `/opt/pdk`
 | command | what it does |
 |---|---|
 | `make run` | installs missing Debian packages, builds `esker-pi`, and characterises the tt sample of both libraries into `build/lib/` |
-| `make check` | the same, then the unit tests, the second-simulation checks and the sign-off runs of both libraries |
+| `make check` | the same, then the unit tests, the second-simulation checks and the sign-off runs of both libraries and of the interconnect models |
 
 `.ci/run` calls `make check` and prints the time of each step and the pending list.
 
 ## Sign-off
 
-The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. `make check` runs it whole on what was just built:
+The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. For the interconnect models it runs the project's stack and cross-section benches at each corner and holds their figures to the specification's limits. `make check` runs it whole on what was just built:
 
     signoff run signoff/hd.toml
     signoff run signoff/hdll.toml
+    signoff run signoff/interconnect.toml
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason, and `SIGNOFF FAIL` fails `make check`.
 
@@ -33,10 +34,19 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make test` | unit tests only |
 | `make crosscheck` | pin capacitance, leakage and energy against a second simulation |
 | `make pending` | prints the open items |
+| `make cases` | writes the study cross-sections in `tests/cases/xsection/` from the technology LEF |
+| `make reports` | writes the stack, plate and FEM convergence reports of every corner to `doc/results/` |
 
 The characteriser can also be run by hand, for example:
 
     build/cmake/esker-pi characterise --library hdll --corner ss --cells inv_2 --grow --output build/lib/test.lib
+
+and the field solver, for example:
+
+    build/cmake/esker-pi stack --corner ss
+    build/cmake/esker-pi solve --method fem --corner tt tests/cases/xsection/met1_pair_s1x.toml
+
+`doc/field_solvers.rst` describes the stack, the case files and the solver.
 
 ## Layout
 
@@ -45,6 +55,8 @@ The characteriser can also be run by hand, for example:
 | `src/` | the C++ sources, one folder a stage |
 | `decks/` | SPICE deck templates |
 | `config/characterise.toml` | corners, libraries and the cells' functions |
+| `config/interconnect.toml` | tech file, technology LEF, the corners' extract variants, refinement and plate settings |
+| `benches/` | the commands that sign-off runs for the interconnect models |
 | `lib/` | generated Liberty, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs, deliberate test bugs |
