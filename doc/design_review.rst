@@ -180,7 +180,7 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - F3
      - The plate bench compares the FEM with lines of the variant it parsed, so a corner that read the wrong variant would still pass (the met1 to met2 gap is 9.545 at ss and 4.082 at tt).
      - medium
-     - Each corner's values are pinned by hand in a unit test, the benches print the variant they solved, and a corner on the command line wins over a case's own variant.
+     - Each corner's values are pinned by hand in a unit test, the benches print the variant they solved and each plate's tech line (at ss the met2 over met1 plate names line 5670), and a corner on the command line wins over a case's own variant.
      - ``StackKit.CornerGapsByHand`` (gap by hand from each variant's overlap line, met1 level 3.736, 3.583 and 4.286 against a second solve).
    * - F4
      - The extract section holds 73 ``device`` lines with backslash continuations and many sidewall and perimeter lines, which a reader of four keywords would stop on or drop.

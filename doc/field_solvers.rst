@@ -87,7 +87,7 @@ plate_error  ``stack.plate_error_pct``     1%      a wide plate on each plane ov
 refinement   ``xsection.fem_refinement_pct`` 1%    every study case, change over the last FEM refinement
 ============ ============================= ======= =====================================================================
 
-The plate bench solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so the difference of total charges reads 0.14% high for poly and 2.16% high for met5 on a correct stack. The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
+The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so the difference of total charges reads 0.14% high for poly and 2.16% high for met5 on a correct stack. The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
 
 The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. Sign-off applies it to a copy, where ``tests/faults/build_esker`` builds only the ``esker-pi`` target in ``build/fault`` through the copied ccache and puts it where the benches look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (16 of 19 compiles in a trial copy, 9 s). ``make check`` prints the fault's build and bench times. The met2 plate over the substrate then reads 2.90% high at tt, and the plate_error row fails.
 

@@ -186,15 +186,15 @@ int run_bench_stack(const InterconnectOptions& options, const std::string& repor
     const auto results = field::plate_study(stack, setup);
 
     // each plate, then the worst
-    double worst = 0.0;
     for (const auto& result : results) {
-        const std::string name = result.lower.empty() ? result.upper : result.upper + "_" + result.lower;
         std::cout << "plate " << result.upper << " over " << (result.lower.empty() ? "substrate" : result.lower)
-                  << ": tech " << result.tech << ", solved " << result.solved << " aF/um^2" << std::endl;
-        print_figure("plate_" + name + "_pct", 100.0 * std::abs(result.error));
-        worst = std::max(worst, 100.0 * std::abs(result.error));
+                  << ": tech " << result.tech << " (" << result.line << "), solved " << result.solved
+                  << " aF/um^2" << std::endl;
+        print_figure("plate_" + field::plate_name(result) + "_pct", 100.0 * std::abs(result.error));
     }
-    print_figure("plate_error_pct", worst);
+    const auto worst = field::worst_plate(results);
+    std::cout << "worst plate: " << worst.name << std::endl;
+    print_figure("plate_error_pct", 100.0 * worst.value);
     write_report(report, "esker-pi bench stack" + typed(options), field::plate_report(stack, results));
     return 0;
 }
@@ -208,7 +208,7 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
 
     // every case, then the worst
     std::vector<field::CaseResult> results;
-    double worst = 0.0, worst_truncation = 0.0;
+    double worst_truncation = 0.0;
     for (const auto& path : cases) {
         results.push_back(field::solve_case(geometry::read_case(path), stack, setup));
         const auto& result = results.back();
@@ -219,10 +219,11 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
                   << ", domain change " << 100.0 * result.fem.truncation_change.relative << "% at "
                   << result.fem.truncation_change.where << std::defaultfloat << std::endl;
         print_figure("fem_refinement_" + result.name + "_pct", 100.0 * result.fem.worst().relative);
-        worst = std::max(worst, 100.0 * result.fem.worst().relative);
         worst_truncation = std::max(worst_truncation, 100.0 * result.fem.truncation_change.relative);
     }
-    print_figure("fem_refinement_pct", worst);
+    const auto worst = field::worst_case(results);
+    std::cout << "worst case: " << worst.name << std::endl;
+    print_figure("fem_refinement_pct", 100.0 * worst.value);
     print_figure("fem_truncation_pct", worst_truncation);
     write_report(report, "esker-pi bench xsection" + typed(options), field::convergence_report(stack, results));
     return 0;

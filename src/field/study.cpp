@@ -77,8 +77,9 @@ PlateResult solve_plate(const stack::Stack& stack, const InterconnectSetup& setu
     PlateResult result;
     result.upper = upper.name;
     result.lower = lower ? lower->name : "";
-    result.tech = lower ? stack.overlap_line(upper.name, lower->name).capacitance
-                        : stack.area_line(upper.name).capacitance;
+    const stack::PlateLine& line = lower ? stack.overlap_line(upper.name, lower->name) : stack.area_line(upper.name);
+    result.tech = line.capacitance;
+    result.line = fs::path(line.line.file).filename().string() + ":" + std::to_string(line.line.number);
 
     geometry::GridOptions options;
     options.grading = setup.grading;
@@ -138,15 +139,35 @@ std::vector<std::string> case_files(const std::string& folder) {
     return files;
 }
 
+std::string plate_name(const PlateResult& result) {
+    return result.lower.empty() ? result.upper : result.upper + "_" + result.lower;
+}
+
+Worst worst_plate(const std::vector<PlateResult>& results) {
+    if (results.empty()) throw std::runtime_error("no plate was solved");
+    Worst worst{-1.0, ""};
+    for (const auto& result : results)
+        if (!(std::abs(result.error) <= worst.value)) worst = {std::abs(result.error), plate_name(result)};
+    return worst;
+}
+
+Worst worst_case(const std::vector<CaseResult>& results) {
+    if (results.empty()) throw std::runtime_error("no case was solved");
+    Worst worst{-1.0, ""};
+    for (const auto& result : results)
+        if (!(result.fem.worst().relative <= worst.value)) worst = {result.fem.worst().relative, result.name};
+    return worst;
+}
+
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results) {
     std::ostringstream text;
     text << std::fixed;
     text << "Plates of the " << variant_name(stack) << " stack, each plate's lower-face flux at two widths differenced\n\n";
-    text << "| plate | over | tech aF/um^2 | solved aF/um^2 | error % | nodes | seconds |\n";
-    text << "|---|---|---|---|---|---|---|\n";
+    text << "| plate | over | tech line | tech aF/um^2 | solved aF/um^2 | error % | nodes | seconds |\n";
+    text << "|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results)
         text << "| " << result.upper << " | " << (result.lower.empty() ? "substrate" : result.lower) << " | "
-             << std::setprecision(3) << result.tech << " | " << std::setprecision(4) << result.solved << " | "
+             << result.line << " | " << std::setprecision(3) << result.tech << " | " << std::setprecision(4) << result.solved << " | "
              << std::setprecision(4) << 100.0 * result.error << " | " << result.nodes << " | "
              << std::setprecision(2) << result.seconds << " |\n";
     return text.str();

@@ -32,6 +32,7 @@ struct PlateResult {
     std::string upper;
     std::string lower;        // "" for the ground plane
     double tech = 0.0;        // aF/um^2
+    std::string line;         // the tech line, file:number
     double solved = 0.0;      // aF/um^2
     double error = 0.0;       // (solved - tech) / tech
     std::size_t nodes = 0;
@@ -51,6 +52,16 @@ CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, co
 
 // case files of a folder, sorted by name; throws when there are none
 std::vector<std::string> case_files(const std::string& folder);
+
+// the largest |error| of the plates and the largest refinement figure of the cases, with
+// the name of the plate or case; both throw on an empty list
+struct Worst {
+    double value = 0.0;   // as a fraction
+    std::string name;
+};
+Worst worst_plate(const std::vector<PlateResult>& results);
+Worst worst_case(const std::vector<CaseResult>& results);
+std::string plate_name(const PlateResult& result);  // met1, met2_met1
 
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results);
 std::string convergence_report(const stack::Stack& stack, const std::vector<CaseResult>& results);

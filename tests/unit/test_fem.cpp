@@ -4,6 +4,7 @@
 #include "stack/stack.h"
 
 #include "expect_failure.h"
+#include "kit_files.h"
 
 #include <gtest/gtest.h>
 
@@ -33,11 +34,6 @@ using esker::stack::epsilon0;
 using esker::stack::unbounded;
 
 namespace {
-
-std::string kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.tech/magic/sky130A.tech";
-}
 
 constexpr double plate_bottom = 1.0;
 constexpr double plate_thickness = 0.3;
@@ -314,4 +310,5 @@ TEST(Fem, SmallDomainShowsInTheFigure) {
     std::cout << "  default domain: grid change " << 100.0 * full.last_change.relative << "%, domain change "
               << 100.0 * full.truncation_change.relative << "%\n";
     EXPECT_LT(full.worst().relative, 0.01);
+    EXPECT_EQ(&full.worst(), &full.last_change);
 }

@@ -4,6 +4,7 @@
 #include "stack/stack.h"
 
 #include "expect_failure.h"
+#include "kit_files.h"
 
 #include <gtest/gtest.h>
 
@@ -28,11 +29,6 @@ namespace {
 
 std::string case_path(const std::string& name) {
     return std::string(ESKER_SOURCE_DIR) + "/tests/cases/section/" + name + ".toml";
-}
-
-std::string kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.tech/magic/sky130A.tech";
 }
 
 // The kit's nominal stack, read once; a missing tech file throws in every test that needs it

@@ -2,6 +2,7 @@
 #include "stack/stack.h"
 
 #include "expect_failure.h"
+#include "kit_files.h"
 
 #include <gtest/gtest.h>
 
@@ -32,11 +33,6 @@ using esker::stack::read_stack;
 using esker::stack::stack_report;
 
 namespace {
-
-std::string kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.tech/magic/sky130A.tech";
-}
 
 const Stack& kit_stack(const std::string& variant) {
     static std::map<std::string, Stack> stacks;
