@@ -51,7 +51,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A fault planted in a copy can't reuse a CMake build tree tied to absolute paths, and four fresh compiles and bench reruns take 25 to 35 minutes.
      - high
      - Each fault configures and builds only the esker-pi target in a new folder of the copy through ccache, with its base at the project root, and runs one case at tt.
-     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints the fault's build and bench times (30 s and 1 s in the first sign-off run of it).
+     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints the fault's build and bench times (9 s with 18 of 19 ccache hits, and 1 s a corner, in the CI timing run of ``doc/results/ci_timing.md``).
    * - 9
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
@@ -170,7 +170,7 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - F1
      - A fault built one folder deeper than the main build misses ccache on every file, so each fault compiles from scratch.
      - medium
-     - None needed: ``build/fault`` lies as deep as ``build/cmake`` and the build is Release without ``-g``, so paths relative to the project root match. A trial copy got 16 of 19 hits in 9 s. The fault build prints its time and its ccache hits.
+     - None needed: ``build/fault`` lies as deep as ``build/cmake`` and the build is Release without ``-g``, so paths relative to the project root match. The CI timing run got 18 of 19 hits in 9 s. The fault build prints its time and its ccache hits.
      - ``make check`` prints the fault's build and bench times.
    * - F2
      - A case cut 5 um from a met5 wire changes 0.09% over the last grid step and passes the refinement row, yet reads 34% low. The domain check was computed and never gated.

@@ -89,6 +89,6 @@ refinement   ``xsection.fem_refinement_pct`` 1%    every study case, change over
 
 The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so the difference of total charges reads 0.14% high for poly and 2.16% high for met5 on a correct stack. The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
 
-The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. Sign-off applies it to a copy, where ``tests/faults/build_esker`` builds only the ``esker-pi`` target in ``build/fault`` through the copied ccache and puts it where the benches look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (16 of 19 compiles in a trial copy, 9 s). ``make check`` prints the fault's build and bench times. The met2 plate over the substrate then reads 2.90% high at tt, and the plate_error row fails.
+The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. Sign-off applies it to a copy, where ``tests/faults/build_esker`` builds only the ``esker-pi`` target in ``build/fault`` through the copied ccache and puts it where the benches look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (18 of 19 compiles and 9 s in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints the fault's build and bench times. The met2 plate over the substrate then reads 2.90% high at tt, and the plate_error row fails.
 
 In the ``make reports`` run every plate is within 0.017% of its line at every corner. The largest refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The tables of every case, with the node count and solve time of the finest step, are in ``doc/results/plates_CORNER.md`` and ``doc/results/xsection_fem_CORNER.md``.
