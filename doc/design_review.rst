@@ -108,7 +108,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The remainder is tabulated per slab pair with one-sided nodes on both interfaces.
      - Green's function, not built (pending row ``esker:bem``).
    * - S1
-     - The plate bench as planned differences the total capacitance of a plate at two widths. The plate's top face sees open space and carries a charge that grows with the logarithm of the width, so on a correct stack the difference reads 0.14% high for poly, 1.15% for met3 and 2.16% for met5 (100 and 200 um plates, nominal), past the 1% limit.
+     - The plate bench as planned differences the total capacitance of a plate at two widths. The plate's top face sees open space and carries a charge that grows with the logarithm of the width, so on a correct stack the difference reads 0.14% high for poly, 1.15% for met3 and 2.16% for met5, past the 1% limit (a one-off FEM run of the nominal stack with 100 and 200 um plates).
      - high
      - The bench takes the charge on the plate's lower face only, from the elements below it, and differences that. Every plate then lies within 0.017% of its line at every corner.
      - ``Fem.SeriesSlabsUseLowerFace`` (lower face within 0.002% of the series formula, total charge 0.67% off); the stack bench.

@@ -67,11 +67,11 @@ case                                    geometry
 Finite elements
 ---------------
 
-``esker-pi solve --method fem CASE`` lays a rectilinear grid through every conductor edge and every slab interface, splits each cell into two linear triangles and assembles the element capacitance network of Appendix A of the thesis. Conductor nodes and the substrate (z = 0) are Dirichlet nodes. The sides and the top of the domain are zero-flux boundaries, placed at 40 times the largest of the widest wire, the outermost spacing and the stack height (6.63 um, the top of met5) from the wires. The sparse system is factored once with Eigen's ``SimplicialLDLT`` and solved for each conductor at 1 V, and the charges give the short-circuit matrix Cs. The network form (ground capacitance on the diagonal, coupling as -Cs(i, j)) is printed beside it.
+``esker-pi solve --method fem CASE`` lays a rectilinear grid through every conductor edge and every slab interface, splits each cell into two linear triangles and assembles the element capacitance network of Appendix A of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits". Conductor nodes and the substrate (z = 0) are Dirichlet nodes. The sides and the top of the domain are zero-flux boundaries, placed at 40 times the largest of the widest wire, the outermost spacing and the stack height (6.63 um, the top of met5) from the wires. The sparse system is factored once with Eigen's ``SimplicialLDLT`` and solved for each conductor at 1 V, and the charges give the short-circuit matrix Cs. The network form (ground capacitance on the diagonal, coupling as -Cs(i, j)) is printed beside it.
 
 The cell size grows with the distance d from the nearest conductor edge as h = h0 + 0.3 d, where h0 is 1/16 of the smallest wire width, thickness or gap. The grading is worked out in closed form, so a mirror-symmetric section gets a mirror-symmetric grid and a symmetric pair gets equal ground capacitances. Each refinement step halves every cell of the one before, so the grids are nested. Three steps are solved (``fem.steps`` in ``config/interconnect.toml``). The truncation is checked by solving the step before the finest again at twice the distance, because the far field is equally coarse at every step.
 
-The refinement figure of a case is the larger of two changes: the finest step against the one before (the grid change), and the step before the finest at twice the truncation distance against the same step (the domain change). A domain cut too close to the wires converges on its grid and is still wrong, so it must show in the figure. A met5 wire in a domain cut 5 um from it changes 0.09% over the grid and 29% with the domain.
+The refinement figure of a case is the larger of two changes: the finest step against the one before (the grid change), and the step before the finest at twice the truncation distance against the same step (the domain change). A domain cut too close to the wires converges on its grid and is still wrong, so it must show in the figure. In the unit test ``Fem.SmallDomainShowsInTheFigure``, a met5 wire in a domain cut 5 um from it changes 0.09% over the grid and 28.8% with the domain.
 
 Two figures compare matrices, the change over the last refinement and later the spread between solvers. Both take the worst of every entry of Cs and every conductor's ground capacitance (the row sum). A figure whose magnitude is at least 1% of its row's diagonal is taken relative to itself, and a smaller one relative to the diagonal. The ground capacitance is compared because it is a small difference of large entries: a second solver can move every entry of a minimum met1 pair by less than 2% and its ground capacitance by 11%.
 
@@ -80,15 +80,15 @@ Benches and limits
 
 ``signoff run signoff/interconnect.toml`` runs both benches at tt, ss and ff. Each is a script in ``benches/`` that calls ``esker-pi bench`` with sign-off's corner and prints its figures as ``name = number``. The configuration states ``no_liberty``, because these models are capacitance matrices and stacks, and sign-off's Liberty checks have nothing to judge in it. The specification's other interconnect rows (solver spread, Magic median, stage and path delay, reader warnings) enter with their benches and stand on ``signoff/pending`` until then. Every report in ``doc/results/`` names the command that wrote it in its first line.
 
-============ ============================= ======= =====================================================================
-spec row     figure                        limit   what is solved
-============ ============================= ======= =====================================================================
-plate_error  ``stack.plate_error_pct``     1%      a wide plate on each plane over the substrate, and on each adjacent pair, against the tech file's line
-refinement   ``xsection.fem_refinement_pct`` 1%    every study case, change over the last FEM refinement
-============ ============================= ======= =====================================================================
+============= ================================== ===== ==========================================================
+spec row      figure                             limit what is solved
+============= ================================== ===== ==========================================================
+plate_error   ``stack.plate_error_pct``          1%    a wide plate on each plane over the substrate, and on each adjacent pair, against the tech file's line
+refinement    ``xsection.fem_refinement_pct``    1%    every study case, the larger of its grid and domain changes
+============= ================================== ===== ==========================================================
 
-The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so the difference of total charges reads 0.14% high for poly and 2.16% high for met5 on a correct stack. The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
+The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so on a correct stack the difference of total charges reads 0.14% high for poly and 2.16% high for met5 (a one-off FEM run of the nominal stack at the bench's widths, with the total charge in place of the lower-face charge). The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
 
-The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. Sign-off applies it to a copy, where ``tests/faults/build_esker`` builds only the ``esker-pi`` target in ``build/fault`` through the copied ccache and puts it where the benches look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (18 of 19 compiles and 9 s in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints the fault's build and bench times. The met2 plate over the substrate then reads 2.90% high at tt, and the plate_error row fails.
+The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails. Sign-off applies the patch to a copy, where ``tests/faults/build_esker`` builds only the ``esker-pi`` target in ``build/fault`` through the copied ccache and puts it where the benches look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (18 of 19 compiles and 9 s in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints the fault's build and bench times.
 
 In the ``make reports`` run every plate is within 0.017% of its line at every corner. The largest refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The tables of every case, with the node count and solve time of the finest step, are in ``doc/results/plates_CORNER.md`` and ``doc/results/xsection_fem_CORNER.md``.
