@@ -69,15 +69,18 @@ const CellSetup& Setup::cell(const std::string& name) const {
     return found->second;
 }
 
-Setup read_setup(const std::string& path) {
-    toml::table root;
+toml::table read_toml(const std::string& path) {
     try {
-        root = toml::parse_file(path);
+        return toml::parse_file(path);
     } catch (const toml::parse_error& error) {
         std::ostringstream message;
-        message << path << ":" << error.source().begin.line << ": " << error.description();
+        message << path << ": line " << error.source().begin.line << ": " << error.description();
         throw std::runtime_error(message.str());
     }
+}
+
+Setup read_setup(const std::string& path) {
+    const toml::table root = read_toml(path);
 
     Setup setup;
     setup.models = expand_path(need_string(root, "models", path));

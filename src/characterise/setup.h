@@ -1,6 +1,8 @@
 // Characterisation set-up
 #pragma once
 
+#include <toml++/toml.hpp>
+
 #include <map>
 #include <string>
 #include <utility>
@@ -42,6 +44,9 @@ struct Setup {
     const LibrarySetup& library(const std::string& key) const;
     const CellSetup& cell(const std::string& name) const;
 };
+
+// Parses a TOML file; a syntax error throws with the file and line
+toml::table read_toml(const std::string& path);
 
 // Reads the TOML set-up; $PDK_ROOT (default /opt/pdk) is expanded in paths
 Setup read_setup(const std::string& path);

@@ -93,15 +93,18 @@ struct InterconnectOptions {
     std::string corner;
 };
 
-// a corner names its variant; with neither given, sign-off's corner or tt
+// the corner given, else sign-off's, else none
+std::string named_corner(const InterconnectOptions& options) {
+    if (!options.corner.empty()) return options.corner;
+    const char* from_signoff = std::getenv("SIGNOFF_CORNER");
+    return from_signoff && *from_signoff ? from_signoff : "";
+}
+
+// a variant given wins, then the corner's, then tt's
 std::string chosen_variant(const InterconnectOptions& options, const field::InterconnectSetup& setup) {
-    if (!options.variant.empty()) return options.variant == "nominal" ? "" : options.variant;
-    std::string corner = options.corner;
-    if (corner.empty()) {
-        const char* from_signoff = std::getenv("SIGNOFF_CORNER");
-        corner = from_signoff && *from_signoff ? from_signoff : "tt";
-    }
-    return setup.variant(corner);
+    if (!options.variant.empty()) return options.variant;
+    const std::string corner = named_corner(options);
+    return setup.variant(corner.empty() ? "tt" : corner);
 }
 
 // the options as typed, for the first line of a written report
@@ -148,15 +151,14 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
     field::InterconnectSetup setup;
     const stack::Stack chosen = load_stack(options, setup);
     if (steps > 0) setup.steps = steps;
-    const char* from_signoff = std::getenv("SIGNOFF_CORNER");
-    const bool named = !options.variant.empty() || !options.corner.empty() || (from_signoff && *from_signoff);
+    const bool named = !options.variant.empty() || !named_corner(options).empty();
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
 
         // a corner or variant given wins over the case's own variant
         const stack::Stack stack =
             named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
-        std::cout << "== " << study.name << " (" << (stack.variant.empty() ? "nominal" : stack.variant)
+        std::cout << "== " << study.name << " (" << field::variant_name(stack)
                   << "): " << study.description << std::endl;
         const auto result = field::solve_case(study, stack, setup);
         for (std::size_t step = 0; step < result.fem.steps.size(); ++step) {
@@ -181,7 +183,7 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
 int run_bench_stack(const InterconnectOptions& options, const std::string& report) {
     field::InterconnectSetup setup;
     const stack::Stack stack = load_stack(options, setup);
-    std::cout << "stack bench on the " << (stack.variant.empty() ? "nominal" : stack.variant) << " stack of "
+    std::cout << "stack bench on the " << field::variant_name(stack) << " stack of "
               << setup.tech << std::endl;
     const auto results = field::plate_study(stack, setup);
 
@@ -204,7 +206,7 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     const stack::Stack stack = load_stack(options, setup);
     if (cases.empty()) cases = field::case_files(setup.cases);
     std::cout << "xsection bench: " << cases.size() << " cases on the "
-              << (stack.variant.empty() ? "nominal" : stack.variant) << " stack" << std::endl;
+              << field::variant_name(stack) << " stack" << std::endl;
 
     // every case, then the worst
     std::vector<field::CaseResult> results;

@@ -23,13 +23,7 @@ std::string InterconnectSetup::variant(const std::string& corner) const {
 }
 
 InterconnectSetup read_interconnect_setup(const std::string& path) {
-    toml::table document;
-    try {
-        document = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ": line " + std::to_string(error.source().begin.line) + ": " +
-                                 std::string(error.description()));
-    }
+    const toml::table document = characterise::read_toml(path);
     auto need = [&](const std::string& key) {
         auto value = document[key].value<std::string>();
         if (!value) throw std::runtime_error(path + ": needs '" + key + "'");
@@ -105,9 +99,9 @@ PlateResult solve_plate(const stack::Stack& stack, const InterconnectSetup& setu
     return result;
 }
 
-std::string variant_name(const stack::Stack& stack) { return stack.variant.empty() ? "nominal" : stack.variant; }
-
 }  // namespace
+
+std::string variant_name(const stack::Stack& stack) { return stack.variant.empty() ? "nominal" : stack.variant; }
 
 std::vector<PlateResult> plate_study(const stack::Stack& stack, const InterconnectSetup& setup) {
     std::vector<PlateResult> results;

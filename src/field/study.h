@@ -63,6 +63,9 @@ Worst worst_plate(const std::vector<PlateResult>& results);
 Worst worst_case(const std::vector<CaseResult>& results);
 std::string plate_name(const PlateResult& result);  // met1, met2_met1
 
+// the stack's variant as reports print it: nominal, hrhc ...
+std::string variant_name(const stack::Stack& stack);
+
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results);
 std::string convergence_report(const stack::Stack& stack, const std::vector<CaseResult>& results);
 

@@ -1,12 +1,13 @@
 // Cross-sections and case files
 #include "geometry/section.h"
 
+#include "characterise/setup.h"
+
 #include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <cmath>
 #include <map>
-#include <sstream>
 #include <stdexcept>
 
 namespace esker::geometry {
@@ -73,14 +74,7 @@ double Section::truncation_distance() const {
 }
 
 Case read_case(const std::string& path) {
-    toml::table document;
-    try {
-        document = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << "line " << error.source().begin.line << ": " << error.description();
-        fail(path, message.str());
-    }
+    const toml::table document = characterise::read_toml(path);
     allow_keys(document, {"name", "description", "variant", "truncation", "wire", "window"}, path);
 
     Case study;
