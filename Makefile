@@ -90,7 +90,7 @@ reports: build
 		$(TIMED) stack-$$corner sh -c "$(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null" && \
 		$(TIMED) plates-$$corner sh -c "$(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null" && \
 		$(TIMED) xsection-$$corner sh -c "$(ESKER) bench xsection --corner $$corner \
-			--report doc/results/xsection_fem_$$corner.md > /dev/null" || exit 1; \
+			--report doc/results/xsection_$$corner.md > /dev/null" || exit 1; \
 	done
 
 pending:

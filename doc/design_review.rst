@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S5 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The layered Green's function removed images of the source's slab for every field point, leaving a log singularity in the remainder where an image falls inside another slab.
      - medium
      - The subtracted terms are chosen by the slab pair of z and z'. The table builder fails if the spectral tail exceeds 1e-9 at any node.
-     - Green's function, not built: its unit test at dx = 0, z = 1.700 um, z' = 2.3122 um against direct quadrature.
+     - ``Green.KitStackAgainstDirectQuadrature`` (dx = 0, z = 1.700 um, z' = 2.3122 um within 1e-11 of direct quadrature of the whole spectral integral, both ways round), ``Green.SpectralForm`` (the remainder there falls below 1e-12 at the last k), ``Green.TailLimit``.
    * - R1
      - The layered G fills the window interiors with dielectric, and the FEM network of the same region is added on top, so a dielectric-only window over the middle third between wide plates gives 1.2 ε/d instead of ε/d.
      - high
@@ -85,8 +85,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - R4
      - The solver-spread and refinement rows compare entries of Cs, but ground capacitance is a row sum. Two minimum met1 wires can pass 2% spread with ground capacitances 11% apart.
      - high
-     - Each conductor's ground capacitance is compared too, by the same entry rule, in the refinement figure now and in the spread figure when the BEM exists.
-     - ``Capacitance.GroundDifferenceOutweighsEntries`` reports 11.04% for that pair of matrices; the xsection bench's refinement figure. The spread row is pending with the BEM.
+     - Each conductor's ground capacitance is compared too, by the same entry rule, in the refinement and spread figures.
+     - ``Capacitance.GroundDifferenceOutweighsEntries`` reports 11.04% for that pair of matrices and ``Capacitance.SpreadIsTheLargerOfBothOrders`` the same in either order; the xsection bench's refinement and spread figures.
    * - 16
      - Joining H - H0 leaves the alternating boundary mode of a window (+1, -1 around it) without stiffness, so the minimum met1 pair in its default window gave unequal ground capacitances and no convergence in a scratch model.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The met5 level slab and the space above it have no area line to be solved from.
      - medium
      - They take the met4 to met5 gap's permittivity of the same variant, printed as an assumption.
-     - ``StackKit.CornerSlabs`` (3.897 at (), 6.559 at (hrhc), 2.778 at (lrlc)) and ``StackKit.AssumptionInReport``; the met5 cases of the xsection bench solve by FEM at every corner. BEM and hybrid are pending.
+     - ``StackKit.CornerSlabs`` (3.897 at (), 6.559 at (hrhc), 2.778 at (lrlc)) and ``StackKit.AssumptionInReport``; the met5 cases of the xsection bench solve by FEM and BEM at every corner. The hybrid is pending.
    * - 18
      - Plates on adjacent planes fill the level slabs, so a wrong level permittivity leaves every pair's error unchanged.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The Green's function remainder jumps at a slab interface, where every horizontal conductor face lies, so interpolating across it is wrong by about half its value.
      - medium
      - The remainder is tabulated per slab pair with one-sided nodes on both interfaces.
-     - Green's function, not built (pending row ``esker:bem``).
+     - ``Green.KitStackAgainstDirectQuadrature`` (z = z' = 1.3761 um, dx = 0.14 um from either side of the interface, within 1e-11 of direct quadrature), ``Green.TableOffGrid``.
    * - S1
      - The plate bench as planned differences the total capacitance of a plate at two widths. The plate's top face sees open space and carries a charge that grows with the logarithm of the width, so on a correct stack the difference reads 0.14% high for poly, 1.15% for met3 and 2.16% for met5, past the 1% limit (a one-off FEM run of the nominal stack with 100 and 200 um plates).
      - high
@@ -117,6 +117,21 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - The grading is worked out in closed form on each piece between corners, so mirrored sections grid alike.
      - ``Fem.SymmetricPair`` (equal ground capacitances within 1e-9).
+   * - S3
+     - BEM panels were graded towards their own face's ends only, so the face of the 64 um met4 plate under the met5 wire of ``met5_over_met4_plate`` had panels about 10 um long. The case changed 20.3% over the last BEM step and read 6.4% off FEM (a one-off tt run of the bench while the BEM was built).
+     - high
+     - Panels are graded towards every conductor corner's x on a horizontal face and z on a vertical one, as the FEM grid is. The case then changes 0.008% over the last step and lies 0.08% from FEM.
+     - The xsection bench's ``bem_refinement`` and ``solver_spread`` rows; ``doc/results/xsection_tt.md``.
+   * - S4
+     - Within one slab pair the remainder's spectral terms depend on z and z' only through abs(z - z') (z - z' across two slabs) and z + z', so a table in (dx, z, z') repeats each value along a diagonal and interpolates in three axes, at about 27 M entries on a 0.01 um step.
+     - low
+     - Each slab pair is tabulated as two tables in (dx, t), one for each t, and a column in dx. Each table's own 1/k pole at k = 0 is handed to the column under the weight exp(-(ks)^2), because the poles cancel only in the sum. The k integral is taken by Filon's method. Nodes lie on both interfaces of each slab and a table is never used outside its pair, so row 19 holds.
+     - ``Green.TableOffGrid`` (within 1e-11 um/aF of the remainder integrated without a table, off the grid and in the last interval); the table size of each ``make reports`` run in ``doc/results/xsection_CORNER.md``.
+   * - S5
+     - The planned image set of one slab (source, substrate image, first image in each interface) has weights that don't sum to zero where an interface reflects, so its spectral form keeps a 1/k pole at k = 0 and the sum of its logarithms is not its transform.
+     - medium
+     - The image in the upper interface has a partner mirrored a further 2b above, and the image in the lower interface takes the substrate image as its partner (weight -(1 + reflection)). Across two slabs the transmitted source takes its substrate image. Every set then sums to zero.
+     - ``Green.ImageTerms`` (every set sums to zero), ``Green.TwoSlabImageSeries``.
    * - C1
      - Without the kit's ngspice setting ``ngbehavior=hsa``, the hdll inv_2 library at ss gave a rise delay of 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's arcs item, in a sign-off run of that library, gave 290.8 ps, so the ss arcs failed. The same point run by hand with ``ngbehavior=hsa`` gave 290.9 ps.
      - high
@@ -202,3 +217,33 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - Corrected in ``doc/field_solvers.rst``.
      - ``doc/results/stack_ff.md``.
+   * - B1
+     - A case listed as a spread miss was left out of the figure for good. Listed at 2.3%, mended to 1.5% with its row kept, it could later drift to 9% and the figure would still pass.
+     - medium
+     - A listed case is left out only while it misses 2% by no more than its listed spread (read from its row) plus 0.2 points. Back within 2% it counts and is named so the row can go, past its listed spread it counts and fails the row. A row without its spread or without a case and corner, a listed name that is not a study case, and a corner with every case left out stop the bench.
+     - ``Study.WorstSpreadSkipsListedMisses`` (a 3% spread listed at 3%, 2.8% and 2.7%, and a mended case), ``Study.ListedSpreadMisses`` (garbled rows fail).
+   * - B2
+     - h0 is 1/16 of the smallest width, thickness or gap, which is zero for a zero-thickness strip or two abutting wires of one net, so grading from a corner would never leave it.
+     - medium
+     - None needed: h0 is taken from the widths, thicknesses and gaps that are not zero, as built for the FEM. The plan now says so.
+     - ``Bem.CentredStripline`` and ``Fem.CentredStripline`` (zero-thickness strip), ``Bem.AbuttingRectanglesOfOneNet``, ``Section.AbuttingWiresOfOneNet``.
+   * - B3
+     - The solver reads one triangle of P, so Cs comes out symmetric whatever the other triangle would hold, and the symmetry check of Section 2.4.2 cannot see a lookup that breaks reciprocity.
+     - low
+     - None needed in the solver: G is symmetric by construction (images and tables are keyed on the unordered slab pair and swap z and z' to one order), so P is assembled from one triangle. The sign of z - z' across two slabs is held by direct quadrature both ways round, and a lookup outside a table is an error.
+     - ``Green.KitStackAgainstDirectQuadrature`` (the met1 and met2 point both ways round), ``Green.TableOffGrid`` (lookups past the reach or outside a slab fail), ``Bem.SymmetricAndDominant`` (garbled matrices fail).
+   * - B4
+     - ``Bem.FaceOnInterface`` stated no tolerance, and the 1e-6 of the Green's function tests had no unit.
+     - low
+     - The test holds the pair within 0.1% of the same pair with the interface 1 nm higher and lower (measured 0.050% and 0.048%) and within 0.5% of FEM, where the wrong side would move the face's self term by about 9%. The 1e-6 is relative to the value.
+     - ``Bem.FaceOnInterface``, ``doc/field_solvers.rst``.
+   * - B5
+     - Under a grounded ceiling each table's integrand has a 1/k² pole, which handing over only the 1/k pole would leave in place.
+     - low
+     - None needed in the method: each table hands its whole integrand at its lowest t to the common column, and the poles of both orders are the same at every t. The new test found a table resolution of 48 nodes per scale too coarse out at dx = 5 um under a ceiling, where G has fallen to 2e-6 um/aF and the table was 7.5e-12 um/aF off (3.6e-6 of the value). The resolution is now 96 (6.3e-13 um/aF).
+     - ``Green.CeilingAgainstDirectQuadrature``, ``Bem.CentredStripline``.
+   * - B6
+     - The plan did not say that the image_charge patch opens with lines that call it a deliberate test bug.
+     - low
+     - The patch opens so, as every fault patch does, and the plan says it.
+     - ``tests/faults/image_charge.patch``.

@@ -8,6 +8,10 @@
 #include "timing/liberty.h"
 
 #include <CLI/CLI.hpp>
+#include <algorithm>
+#include <optional>
+#include <set>
+#include <sstream>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -145,12 +149,49 @@ int run_stack(const InterconnectOptions& options, const std::string& report) {
     return 0;
 }
 
+void print_fem(const field::FemRefinement& fem) {
+    for (std::size_t step = 0; step < fem.steps.size(); ++step) {
+        const auto& solution = fem.steps[step];
+        std::cout << "FEM step " << step << ": " << solution.nodes << " nodes, " << solution.unknowns << " unknowns, "
+                  << std::fixed << std::setprecision(3) << solution.seconds << " s\n"
+                  << std::defaultfloat << field::format(solution.capacitance);
+    }
+    const auto& finest = fem.steps.back().capacitance;
+    std::cout << "FEM network form (ground on the diagonal):\n" << field::format({finest.names, finest.network()});
+    std::cout << std::fixed << std::setprecision(4) << "FEM change over the last refinement: "
+              << 100.0 * fem.last_change.relative << "% at " << fem.last_change.where << '\n'
+              << "FEM change at twice the truncation distance (" << std::setprecision(1) << fem.doubled.truncation
+              << " um): " << std::setprecision(4) << 100.0 * fem.truncation_change.relative << "% at "
+              << fem.truncation_change.where << std::defaultfloat << std::endl;
+}
+
+void print_bem(const field::BemRefinement& bem) {
+    for (std::size_t step = 0; step < bem.steps.size(); ++step) {
+        const auto& solution = bem.steps[step];
+        std::cout << "BEM step " << step << ": " << solution.panels << " panels, " << std::fixed
+                  << std::setprecision(3) << solution.seconds << " s\n"
+                  << std::defaultfloat << field::format(solution.capacitance);
+    }
+    const auto& finest = bem.steps.back().capacitance;
+    std::cout << "BEM network form (ground on the diagonal):\n" << field::format({finest.names, finest.network()});
+    std::cout << std::fixed << std::setprecision(4) << "BEM change over the last refinement: "
+              << 100.0 * bem.last_change.relative << "% at " << bem.last_change.where << std::defaultfloat
+              << std::endl;
+}
+
+field::Methods methods_of(const std::string& method) {
+    if (method == "fem") return {true, false};
+    if (method == "bem") return {false, true};
+    if (method == "all") return {true, true};
+    throw std::runtime_error("method '" + method + "' is not built; fem, bem and all are");
+}
+
 int run_solve(const InterconnectOptions& options, const std::string& method, int steps,
               const std::vector<std::string>& cases) {
-    if (method != "fem") throw std::runtime_error("method '" + method + "' is not built; fem is");
+    const field::Methods methods = methods_of(method);
     field::InterconnectSetup setup;
     const stack::Stack chosen = load_stack(options, setup);
-    if (steps > 0) setup.steps = steps;
+    if (steps > 0) setup.steps = setup.bem_steps = steps;
     const bool named = !options.variant.empty() || !named_corner(options).empty();
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
@@ -158,24 +199,17 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
         // a corner or variant given wins over the case's own variant
         const stack::Stack stack =
             named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
-        std::cout << "== " << study.name << " (" << field::variant_name(stack)
-                  << "): " << study.description << std::endl;
-        const auto result = field::solve_case(study, stack, setup);
-        for (std::size_t step = 0; step < result.fem.steps.size(); ++step) {
-            const auto& solution = result.fem.steps[step];
-            std::cout << "step " << step << ": " << solution.nodes << " nodes, " << solution.unknowns
-                      << " unknowns, " << std::fixed << std::setprecision(3) << solution.seconds << " s\n"
-                      << std::defaultfloat << field::format(solution.capacitance);
-        }
-        std::cout << "network form (ground on the diagonal):\n"
-                  << field::format({result.fem.steps.back().capacitance.names,
-                                    result.fem.steps.back().capacitance.network()});
-        std::cout << std::fixed << std::setprecision(4) << "change over the last refinement: "
-                  << 100.0 * result.fem.last_change.relative << "% at " << result.fem.last_change.where << '\n'
-                  << "change at twice the truncation distance (" << std::setprecision(1)
-                  << result.fem.doubled.truncation << " um): " << std::setprecision(4)
-                  << 100.0 * result.fem.truncation_change.relative << "% at " << result.fem.truncation_change.where
-                  << std::defaultfloat << std::endl;
+        std::cout << "== " << study.name << " (" << field::variant_name(stack) << "): " << study.description
+                  << std::endl;
+        std::optional<field::LayeredGreen> green;
+        if (methods.bem) green.emplace(field::stack_green(stack, {geometry::build_section(study, stack)}));
+        const auto result = field::solve_case(study, stack, setup, methods, green ? &*green : nullptr);
+        if (result.fem) print_fem(*result.fem);
+        if (result.bem) print_bem(*result.bem);
+        if (result.spread)
+            std::cout << std::fixed << std::setprecision(4) << "BEM to FEM spread at the finest steps: "
+                      << 100.0 * result.spread->relative << "% at " << result.spread->where << std::defaultfloat
+                      << std::endl;
     }
     return 0;
 }
@@ -201,33 +235,82 @@ int run_bench_stack(const InterconnectOptions& options, const std::string& repor
     return 0;
 }
 
-int run_bench_xsection(const InterconnectOptions& options, std::vector<std::string> cases, const std::string& report) {
+int run_bench_xsection(const InterconnectOptions& options, std::vector<std::string> cases, const std::string& report,
+                       const std::string& pending) {
     field::InterconnectSetup setup;
     const stack::Stack stack = load_stack(options, setup);
-    if (cases.empty()) cases = field::case_files(setup.cases);
-    std::cout << "xsection bench: " << cases.size() << " cases on the "
-              << field::variant_name(stack) << " stack" << std::endl;
+    const std::string corner = named_corner(options).empty() ? "tt" : named_corner(options);
+    const bool every_case = cases.empty();
+    if (every_case) cases = field::case_files(setup.cases);
+    std::cout << "xsection bench: " << cases.size() << " cases on the " << field::variant_name(stack) << " stack"
+              << std::endl;
+
+    // one Green's function whose tables cover every case
+    std::vector<geometry::Case> studies;
+    std::vector<geometry::Section> sections;
+    for (const auto& path : cases) {
+        studies.push_back(geometry::read_case(path));
+        sections.push_back(geometry::build_section(studies.back(), stack));
+    }
+    const field::LayeredGreen green = field::stack_green(stack, sections);
+    const field::Listed listed = field::listed_spread_misses(pending, corner);
 
     // every case, then the worst
     std::vector<field::CaseResult> results;
     double worst_truncation = 0.0;
-    for (const auto& path : cases) {
-        results.push_back(field::solve_case(geometry::read_case(path), stack, setup));
+    for (const auto& study : studies) {
+        results.push_back(field::solve_case(study, stack, setup, {true, true}, &green));
         const auto& result = results.back();
-        const auto& finest = result.fem.steps.back();
-        std::cout << result.name << ": finest step " << finest.nodes << " nodes in " << std::fixed
-                  << std::setprecision(3) << finest.seconds << " s, grid change " << std::setprecision(4)
-                  << 100.0 * result.fem.last_change.relative << "% at " << result.fem.last_change.where
-                  << ", domain change " << 100.0 * result.fem.truncation_change.relative << "% at "
-                  << result.fem.truncation_change.where << std::defaultfloat << std::endl;
-        print_figure("fem_refinement_" + result.name + "_pct", 100.0 * result.fem.worst().relative);
-        worst_truncation = std::max(worst_truncation, 100.0 * result.fem.truncation_change.relative);
+        const auto& fem = *result.fem;
+        const auto& bem = *result.bem;
+        std::cout << result.name << ": FEM " << fem.steps.back().nodes << " nodes in " << std::fixed
+                  << std::setprecision(3) << fem.steps.back().seconds << " s, grid change " << std::setprecision(4)
+                  << 100.0 * fem.last_change.relative << "% at " << fem.last_change.where << ", domain change "
+                  << 100.0 * fem.truncation_change.relative << "% at " << fem.truncation_change.where << "; BEM "
+                  << bem.steps.back().panels << " panels in " << std::setprecision(3) << bem.steps.back().seconds
+                  << " s, change " << std::setprecision(4) << 100.0 * bem.last_change.relative << "% at "
+                  << bem.last_change.where << "; spread " << 100.0 * result.spread->relative << "% at "
+                  << result.spread->where << (field::left_out(result, listed) ? " (listed miss, left out of the figure)" : "")
+                  << std::defaultfloat << std::endl;
+        print_figure("fem_refinement_" + result.name + "_pct", 100.0 * fem.worst().relative);
+        print_figure("bem_refinement_" + result.name + "_pct", 100.0 * bem.last_change.relative);
+        print_figure("spread_" + result.name + "_pct", 100.0 * result.spread->relative);
+        worst_truncation = std::max(worst_truncation, 100.0 * fem.truncation_change.relative);
     }
-    const auto worst = field::worst_case(results);
-    std::cout << "worst case: " << worst.name << std::endl;
-    print_figure("fem_refinement_pct", 100.0 * worst.value);
+
+    // each listed miss: gone, back within the limit, or drifted past its listed spread
+    for (const auto& [name, spread] : listed) {
+        auto found = std::find_if(results.begin(), results.end(), [&](const auto& result) { return result.name == name; });
+        if (found == results.end()) {
+            if (every_case) throw std::runtime_error("listed spread miss " + name + " is not a study case");
+            std::cout << "listed spread miss " << name << " is not a case of this run" << std::endl;
+        } else if (found->spread->relative <= field::spread_limit) {
+            std::cout << "listed spread miss " << name << " is within the limit now and counts; its pending row can go"
+                      << std::endl;
+        } else if (!field::left_out(*found, listed)) {
+            std::cout << "listed spread miss " << name << " rose past its listed " << 100.0 * spread
+                      << "% and counts in the figure" << std::endl;
+        }
+    }
+
+    const auto worst_fem = field::worst_case(results);
+    const auto worst_bem = field::worst_bem_change(results);
+    const auto worst_spread = field::worst_spread(results, listed);
+    std::cout << "worst FEM case: " << worst_fem.name << ", worst BEM case: " << worst_bem.name
+              << ", worst spread: " << worst_spread.name << ", Green's function tables " << green.table_entries()
+              << " entries, largest spectral tail " << green.worst_tail() << " um/aF" << std::endl;
+    print_figure("fem_refinement_pct", 100.0 * worst_fem.value);
     print_figure("fem_truncation_pct", worst_truncation);
-    write_report(report, "esker-pi bench xsection" + typed(options), field::convergence_report(stack, results));
+    print_figure("bem_refinement_pct", 100.0 * worst_bem.value);
+    print_figure("solver_spread_pct", 100.0 * worst_spread.value);
+    std::ostringstream tables;
+    tables << "\nThe Green's function tables of this run hold " << green.table_entries() << " entries over "
+           << green.tables() << " slab pairs, built in " << std::fixed << std::setprecision(2)
+           << green.build_seconds() << " s. The largest spectral tail past the last k is " << std::scientific
+           << std::setprecision(1) << green.worst_tail() << " um/aF (limit " << green.options().tail_limit << ").\n";
+    write_report(report, "esker-pi bench xsection" + typed(options),
+                 field::convergence_report(stack, results) + "\n" + field::spread_report(stack, results, listed) +
+                     tables.str());
     return 0;
 }
 
@@ -294,12 +377,12 @@ int main(int argc, char** argv) {
     add_interconnect(stack_command);
     stack_command->add_option("--report", interconnect_report, "file to write the report to");
 
-    std::string method = "fem";
+    std::string method = "all";
     int solve_steps = 0;
     std::vector<std::string> solve_cases;
     auto* solve_command = app.add_subcommand("solve", "solve cross-sections over the refinement sequence");
     add_interconnect(solve_command);
-    solve_command->add_option("--method", method, "field solver: fem");
+    solve_command->add_option("--method", method, "field solver: fem, bem, or all for both and their spread (default)");
     solve_command->add_option("--steps", solve_steps, "refinement steps, at least 3");
     solve_command->add_option("cases", solve_cases, "case files (a case's own variant serves when no corner is named)")
         ->required()
@@ -311,9 +394,11 @@ int main(int argc, char** argv) {
     add_interconnect(bench_stack);
     bench_stack->add_option("--report", interconnect_report, "file to write the plate table to");
     std::vector<std::string> bench_cases;
-    auto* bench_xsection = bench_command->add_subcommand("xsection", "refinement of every study cross-section");
+    auto* bench_xsection = bench_command->add_subcommand("xsection", "FEM and BEM refinement and their spread on every study cross-section");
     add_interconnect(bench_xsection);
-    bench_xsection->add_option("--report", interconnect_report, "file to write the convergence table to");
+    bench_xsection->add_option("--report", interconnect_report, "file to write the convergence and spread tables to");
+    std::string pending = "signoff/pending";
+    bench_xsection->add_option("--pending", pending, "pending list whose spread misses are left out of the figure");
     bench_xsection->add_option("cases", bench_cases, "case files (default: the set-up's folder)")
         ->check(CLI::ExistingFile);
 
@@ -325,7 +410,7 @@ int main(int argc, char** argv) {
         if (*stack_command) return run_stack(interconnect, interconnect_report);
         if (*solve_command) return run_solve(interconnect, method, solve_steps, solve_cases);
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);
-        if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report);
+        if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report, pending);
         if (*lookup_command)
             return run_lookup(lookup_path, lookup_cell, lookup_related, lookup_table, lookup_slew, lookup_load);
     } catch (const std::exception& error) {

@@ -56,6 +56,11 @@ Difference compare(const Capacitance& value, const Capacitance& reference) {
     return worst;
 }
 
+Difference spread(const Capacitance& first, const Capacitance& second) {
+    const Difference forward = compare(first, second), backward = compare(second, first);
+    return backward.relative > forward.relative ? backward : forward;
+}
+
 void check_physical(const Capacitance& capacitance, double tolerance, const std::string& what) {
     const Eigen::MatrixXd& matrix = capacitance.matrix;
     if (matrix.rows() == 0 || matrix.rows() != matrix.cols() ||

@@ -30,6 +30,10 @@ struct Difference {
 // conductors differ or a matrix is not finite.
 Difference compare(const Capacitance& value, const Capacitance& reference);
 
+// The larger of compare(first, second) and compare(second, first), for two solvers
+// where neither is the reference
+Difference spread(const Capacitance& first, const Capacitance& second);
+
 // Throws when Cs is not symmetric within `tolerance` of its largest diagonal, has a
 // non-positive diagonal, a positive coupling, or a negative ground capacitance
 // beyond the same tolerance (thesis Section 2.4.2)

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
@@ -47,6 +48,12 @@ InterconnectSetup read_interconnect_setup(const std::string& path) {
     setup.grading = document["fem"]["grading"].value_or(0.0);
     if (setup.steps < 3) throw std::runtime_error(path + ": fem.steps must be at least 3");
     if (!(setup.grading > 0.0)) throw std::runtime_error(path + ": fem.grading must be positive");
+
+    // BEM refinement
+    setup.bem_steps = document["bem"]["steps"].value_or(0);
+    setup.bem_grading = document["bem"]["grading"].value_or(0.0);
+    if (setup.bem_steps < 3) throw std::runtime_error(path + ": bem.steps must be at least 3");
+    if (!(setup.bem_grading > 0.0)) throw std::runtime_error(path + ": bem.grading must be positive");
 
     // plates
     const auto* widths = document["plate"]["widths"].as_array();
@@ -112,15 +119,39 @@ std::vector<PlateResult> plate_study(const stack::Stack& stack, const Interconne
     return results;
 }
 
-CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup) {
+CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup,
+                      Methods methods, const LayeredGreen* green) {
     CaseResult result;
     result.name = study.name;
     result.description = study.description;
-    geometry::GridOptions options;
-    options.grading = setup.grading;
-    result.fem = refine_fem(geometry::build_section(study, stack), setup.steps, options);
-    for (const auto& step : result.fem.steps) check_physical(step.capacitance, 1e-6, study.name);
+    const geometry::Section section = geometry::build_section(study, stack);
+    if (methods.fem) {
+        geometry::GridOptions options;
+        options.grading = setup.grading;
+        result.fem = refine_fem(section, setup.steps, options);
+        for (const auto& step : result.fem->steps) check_physical(step.capacitance, 1e-6, study.name + " FEM");
+    }
+    if (methods.bem) {
+        if (!green) throw std::runtime_error(study.name + ": the BEM needs the stack's Green's function");
+        geometry::GridOptions options;
+        options.grading = setup.bem_grading;
+        result.bem = refine_bem(section, *green, setup.bem_steps, options);
+        for (const auto& step : result.bem->steps) check_physical(step.capacitance, 1e-6, study.name + " BEM");
+    }
+    if (result.fem && result.bem)
+        result.spread = spread(result.bem->steps.back().capacitance, result.fem->steps.back().capacitance);
     return result;
+}
+
+LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::Section>& sections) {
+    if (sections.empty()) throw std::runtime_error("no section for the Green's function to cover");
+    GreenOptions options;
+    for (const auto& section : sections) {
+        const GreenOptions needed = green_options(section);
+        options.reach = std::max(options.reach, needed.reach);
+        options.height = std::max(options.height, needed.height);
+    }
+    return LayeredGreen(geometry::layers_of(stack), std::nullopt, options);
 }
 
 std::vector<std::string> case_files(const std::string& folder) {
@@ -145,12 +176,96 @@ Worst worst_plate(const std::vector<PlateResult>& results) {
     return worst;
 }
 
-Worst worst_case(const std::vector<CaseResult>& results) {
+namespace {
+
+// the largest figure of the cases, skipping those left out
+template <typename Figure, typename Skip>
+Worst worst_of(const std::vector<CaseResult>& results, const char* what, Figure figure, Skip skip) {
     if (results.empty()) throw std::runtime_error("no case was solved");
     Worst worst{-1.0, ""};
-    for (const auto& result : results)
-        if (!(result.fem.worst().relative <= worst.value)) worst = {result.fem.worst().relative, result.name};
+    for (const auto& result : results) {
+        const std::optional<double> value = figure(result);
+        if (!value) throw std::runtime_error(result.name + ": no " + what);
+        if (skip(result)) continue;
+        if (!(*value <= worst.value)) worst = {*value, result.name};
+    }
+    if (worst.name.empty()) throw std::runtime_error(std::string("every case is left out, so no ") + what + " is left");
     return worst;
+}
+
+bool keep(const CaseResult&) { return false; }
+
+}  // namespace
+
+Worst worst_case(const std::vector<CaseResult>& results) {
+    return worst_of(
+        results, "FEM refinement",
+        [](const CaseResult& result) -> std::optional<double> {
+            if (!result.fem) return std::nullopt;
+            return result.fem->worst().relative;
+        },
+        keep);
+}
+
+Worst worst_bem_change(const std::vector<CaseResult>& results) {
+    return worst_of(
+        results, "BEM refinement",
+        [](const CaseResult& result) -> std::optional<double> {
+            if (!result.bem) return std::nullopt;
+            return result.bem->last_change.relative;
+        },
+        keep);
+}
+
+bool left_out(const CaseResult& result, const Listed& listed) {
+    auto found = listed.find(result.name);
+    if (found == listed.end() || !result.spread) return false;
+    const double spread = result.spread->relative;
+    return spread > spread_limit && spread <= found->second + listed_margin;
+}
+
+Worst worst_spread(const std::vector<CaseResult>& results, const Listed& listed) {
+    return worst_of(
+        results, "solver spread",
+        [](const CaseResult& result) -> std::optional<double> {
+            if (!result.spread) return std::nullopt;
+            return result.spread->relative;
+        },
+        [&](const CaseResult& result) { return left_out(result, listed); });
+}
+
+Listed listed_spread_misses(const std::string& pending, const std::string& corner) {
+    std::ifstream file(pending);
+    if (!file) throw std::runtime_error("cannot read the pending list " + pending);
+    const std::string prefix = "esker:spread:";
+    Listed listed;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        std::istringstream words(line);
+        std::string key, figure;
+        if (!(words >> key) || key.rfind(prefix, 0) != 0) continue;
+        const std::string item = key.substr(prefix.size());
+        const std::size_t slash = item.rfind('/');
+        if (slash == std::string::npos || slash == 0 || slash + 1 == item.size())
+            throw std::runtime_error(pending + ": line " + std::to_string(number) + ": " + key +
+                                     " must name a case and a corner, as in esker:spread:met1_three/tt");
+        if (item.substr(slash + 1) != corner) continue;
+
+        // the reason starts with the measured spread, such as "2.3%"
+        words >> figure;
+        std::size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(figure, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used + 1 != figure.size() || figure.back() != '%' || !(value > 0.0))
+            throw std::runtime_error(pending + ": line " + std::to_string(number) + ": " + key +
+                                     " must give its measured spread first, as in 2.3%");
+        listed[item.substr(0, slash)] = value / 100.0;
+    }
+    return listed;
 }
 
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results) {
@@ -178,13 +293,41 @@ std::string convergence_report(const stack::Stack& stack, const std::vector<Case
     text << "| case | C11 aF/um | Cg1 aF/um | grid change % | worst at | domain change % | figure % | nodes | seconds |\n";
     text << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results) {
-        const auto& finest = result.fem.steps.back();
+        if (!result.fem) throw std::runtime_error(result.name + ": no FEM result to report");
+        const FemRefinement& fem = *result.fem;
+        const auto& finest = fem.steps.back();
         text << "| " << result.name << " | " << std::setprecision(3) << finest.capacitance.matrix(0, 0) << " | "
-             << finest.capacitance.ground()(0) << " | " << std::setprecision(3)
-             << 100.0 * result.fem.last_change.relative << " | " << result.fem.last_change.where << " | "
-             << std::setprecision(4) << 100.0 * result.fem.truncation_change.relative << " | " << std::setprecision(3)
-             << 100.0 * result.fem.worst().relative << " | " << finest.nodes
-             << " | " << std::setprecision(2) << finest.seconds << " |\n";
+             << finest.capacitance.ground()(0) << " | " << std::setprecision(3) << 100.0 * fem.last_change.relative
+             << " | " << fem.last_change.where << " | " << std::setprecision(4)
+             << 100.0 * fem.truncation_change.relative << " | " << std::setprecision(3)
+             << 100.0 * fem.worst().relative << " | " << finest.nodes << " | " << std::setprecision(2)
+             << finest.seconds << " |\n";
+    }
+    return text.str();
+}
+
+std::string spread_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed) {
+    std::ostringstream text;
+    text << std::fixed;
+    text << "BEM beside FEM on the " << variant_name(stack) << " stack, each at its finest step. The spread is the "
+         << "larger of the two comparisons by the entry rule, each solver taken as the reference once. C11 and Cg1 "
+         << "are the first conductor's self and ground capacitance.\n\n";
+    text << "| case | FEM C11 | BEM C11 | FEM Cg1 | BEM Cg1 | spread % | worst at | BEM change % | FEM nodes | FEM s "
+         << "| BEM panels | BEM s |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& result : results) {
+        if (!result.fem || !result.bem || !result.spread)
+            throw std::runtime_error(result.name + ": no BEM and FEM pair to report");
+        const auto& fem = result.fem->steps.back();
+        const auto& bem = result.bem->steps.back();
+        const bool listed_case = listed.count(result.name) > 0;
+        text << "| " << result.name
+             << (left_out(result, listed) ? " (listed miss, left out)" : listed_case ? " (listed, counted)" : "") << " | "
+             << std::setprecision(3) << fem.capacitance.matrix(0, 0) << " | " << bem.capacitance.matrix(0, 0) << " | "
+             << fem.capacitance.ground()(0) << " | " << bem.capacitance.ground()(0) << " | "
+             << 100.0 * result.spread->relative << " | " << result.spread->where << " | "
+             << 100.0 * result.bem->last_change.relative << " | " << fem.nodes << " | " << std::setprecision(2)
+             << fem.seconds << " | " << bem.panels << " | " << bem.seconds << " |\n";
     }
     return text.str();
 }

@@ -1,11 +1,13 @@
 // Stack and cross-section benches
 #pragma once
 
+#include "field/bem.h"
 #include "field/fem.h"
 #include "geometry/section.h"
 #include "stack/stack.h"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +21,8 @@ struct InterconnectSetup {
     std::map<std::string, std::string> variants;   // corner -> extract variant
     int steps = 3;                                 // FEM refinement steps
     double grading = 0.3;
+    int bem_steps = 3;                             // BEM refinement steps
+    double bem_grading = 0.3;
     std::vector<double> plate_widths;              // two widths, um
     double plate_margin = 0.0;                     // lower plate beyond the upper on each side, um
 
@@ -45,10 +49,22 @@ std::vector<PlateResult> plate_study(const stack::Stack& stack, const Interconne
 struct CaseResult {
     std::string name;
     std::string description;
-    FemRefinement fem;
+    std::optional<FemRefinement> fem;
+    std::optional<BemRefinement> bem;
+    std::optional<Difference> spread;   // between the finest steps, when both solvers ran
 };
 
-CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup);
+struct Methods {
+    bool fem = true;
+    bool bem = true;
+};
+
+// Solves the case with the methods asked for; the BEM needs the stack's Green's function
+CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup,
+                      Methods methods, const LayeredGreen* green);
+
+// Green's function of the stack whose tables cover every section given
+LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::Section>& sections);
 
 // case files of a folder, sorted by name; throws when there are none
 std::vector<std::string> case_files(const std::string& folder);
@@ -60,7 +76,23 @@ struct Worst {
     std::string name;
 };
 Worst worst_plate(const std::vector<PlateResult>& results);
-Worst worst_case(const std::vector<CaseResult>& results);
+Worst worst_case(const std::vector<CaseResult>& results);        // FEM refinement figure
+Worst worst_bem_change(const std::vector<CaseResult>& results);
+// the specification's solver spread limit, and how far a listed miss may drift above its listed spread
+constexpr double spread_limit = 0.02;
+constexpr double listed_margin = 0.002;
+
+// cases that signoff/pending lists as spread misses at the corner, rows "esker:spread:CASE/CORNER"
+// whose reason starts with the measured spread in percent, as fractions
+using Listed = std::map<std::string, double>;
+Listed listed_spread_misses(const std::string& pending, const std::string& corner);
+
+// whether a listed case stays out of the figure: only while it misses the limit by no more
+// than its listed spread and the margin
+bool left_out(const CaseResult& result, const Listed& listed);
+
+// the largest spread of the cases that are not left out; throws when none is left
+Worst worst_spread(const std::vector<CaseResult>& results, const Listed& listed);
 std::string plate_name(const PlateResult& result);  // met1, met2_met1
 
 // the stack's variant as reports print it: nominal, hrhc ...
@@ -68,5 +100,6 @@ std::string variant_name(const stack::Stack& stack);
 
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results);
 std::string convergence_report(const stack::Stack& stack, const std::vector<CaseResult>& results);
+std::string spread_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed);
 
 }  // namespace esker::field

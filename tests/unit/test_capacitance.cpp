@@ -11,6 +11,7 @@
 #include <limits>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 using esker::field::Capacitance;
@@ -18,6 +19,7 @@ using esker::field::Difference;
 using esker::field::check_physical;
 using esker::field::compare;
 using esker::field::format;
+using esker::field::spread;
 
 namespace {
 
@@ -83,6 +85,18 @@ TEST(Capacitance, GroundDifferenceOutweighsEntries) {
 
     // Other way round the denominator is 51.3, so 5.1 / 51.3 = 9.94%
     expect_difference(reference, value, 5.1 / 51.3, "Cg(a)");
+}
+
+// The spread of two solvers takes the larger comparison, whichever is given first
+TEST(Capacitance, SpreadIsTheLargerOfBothOrders) {
+    const Capacitance first = pair_of(159.0, -112.8, 159.0);
+    const Capacitance second = pair_of(162.0, -110.7, 162.0);
+    for (const auto& [a, b] : {std::pair{first, second}, std::pair{second, first}}) {
+        const Difference difference = spread(a, b);
+        std::cout << "  spread " << 100.0 * difference.relative << " % at " << difference.where << '\n';
+        EXPECT_NEAR(difference.relative, 5.1 / 46.2, 1e-9);
+        EXPECT_EQ(difference.where, "Cg(a)");
+    }
 }
 
 TEST(Capacitance, CouplingJustAboveOnePercentIsRelativeToItself) {

@@ -5,6 +5,7 @@
 
 #include "expect_failure.h"
 #include "kit_files.h"
+#include "stripline.h"
 
 #include <gtest/gtest.h>
 
@@ -119,35 +120,15 @@ TEST(Fem, SeriesSlabsUseLowerFace) {
 }
 
 TEST(Fem, CentredStripline) {
-    // Zero-thickness strip of width 1 midway between ground planes 2 um apart
-    const double width = 1.0, spacing = 2.0, permittivity = 3.9;
-    Section section;
-    section.name = "stripline";
-    section.layers = {{0.0, unbounded, permittivity}};
-    section.conductors = {{"strip", {{-0.5 * width, 0.5 * width, 0.5 * spacing, 0.5 * spacing}}}};
-    section.ceiling = spacing;
-
-    // Conformal map: C = 4 eps0 eps K(k') / K(k), k = sech(pi w / 2b), k' = tanh(pi w / 2b)
-    const double argument = M_PI * width / (2.0 * spacing);
-    const double modulus = 1.0 / std::cosh(argument);
-    const double complement = std::tanh(argument);
-    const double expected =
-        4.0 * epsilon0 * permittivity * std::comp_ellint_1(complement) / std::comp_ellint_1(modulus);
-    std::cout << "  closed form " << expected << " aF/um\n";
-
-    const FemRefinement refinement = refine_fem(section, 4, GridOptions{});
+    const FemRefinement refinement = refine_fem(centred_stripline(), 4, GridOptions{});
     ASSERT_EQ(refinement.steps.size(), 4u);
-    double previous = std::numeric_limits<double>::infinity();
-    for (std::size_t step = 0; step < refinement.steps.size(); ++step) {
-        const FemSolution& solution = refinement.steps[step];
-        const double value = solution.capacitance.matrix(0, 0);
-        const double error = std::abs(value - expected) / expected;
-        std::cout << "  step " << step << ": " << value << " aF/um, error " << 100.0 * error << " % ("
-                  << solution.unknowns << " unknowns, " << solution.seconds << " s)\n";
-        EXPECT_LT(error, previous) << "step " << step;
-        previous = error;
+    std::vector<double> values;
+    std::vector<std::string> notes;
+    for (const FemSolution& solution : refinement.steps) {
+        values.push_back(solution.capacitance.matrix(0, 0));
+        notes.push_back(std::to_string(solution.unknowns) + " unknowns, " + std::to_string(solution.seconds) + " s");
     }
-    EXPECT_LT(previous, 5e-3);
+    EXPECT_LT(expect_converging(values, notes), 5e-3);
 
     std::cout << "  truncation " << refinement.steps.back().truncation << " um, doubled "
               << refinement.doubled.truncation << " um, change " << 100.0 * refinement.truncation_change.relative

@@ -10,6 +10,10 @@ ss = "hrhc"
 steps = 2
 grading = 0.3
 
+[bem]
+steps = 3
+grading = 0.3
+
 [plate]
 widths = [100.0, 200.0]
 margin = 20.0

@@ -10,6 +10,10 @@ ss = "hrhc"
 steps = 3
 grading = 0.3
 
+[bem]
+steps = 3
+grading = 0.3
+
 [plate]
 widths = [200.0, 100.0]
 margin = 20.0

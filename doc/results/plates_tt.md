@@ -5,13 +5,13 @@ Plates of the nominal stack, each plate's lower-face flux at two widths differen
 | plate | over | tech line | tech aF/um^2 | solved aF/um^2 | error % | nodes | seconds |
 |---|---|---|---|---|---|---|---|
 | poly | substrate | sky130A.tech:5169 | 106.130 | 106.1299 | -0.0001 | 9108 | 0.05 |
-| li | substrate | sky130A.tech:5176 | 36.990 | 36.9897 | -0.0007 | 10804 | 0.06 |
-| met1 | substrate | sky130A.tech:5192 | 25.780 | 25.7797 | -0.0010 | 8514 | 0.04 |
+| li | substrate | sky130A.tech:5176 | 36.990 | 36.9897 | -0.0007 | 10804 | 0.08 |
+| met1 | substrate | sky130A.tech:5192 | 25.780 | 25.7797 | -0.0010 | 8514 | 0.05 |
 | met2 | substrate | sky130A.tech:5214 | 17.500 | 17.4996 | -0.0022 | 8901 | 0.05 |
 | met3 | substrate | sky130A.tech:5242 | 12.370 | 12.3696 | -0.0036 | 7434 | 0.03 |
 | met4 | substrate | sky130A.tech:5274 | 8.420 | 8.4194 | -0.0077 | 7670 | 0.04 |
 | met5 | substrate | sky130A.tech:5311 | 6.320 | 6.3192 | -0.0125 | 7345 | 0.03 |
-| li | poly | sky130A.tech:5186 | 94.160 | 94.1599 | -0.0001 | 22540 | 0.15 |
+| li | poly | sky130A.tech:5186 | 94.160 | 94.1599 | -0.0001 | 22540 | 0.14 |
 | met1 | li | sky130A.tech:5207 | 114.200 | 114.2000 | -0.0000 | 23690 | 0.15 |
 | met2 | met1 | sky130A.tech:5234 | 133.860 | 133.8600 | 0.0000 | 17661 | 0.10 |
 | met3 | met2 | sky130A.tech:5268 | 86.190 | 86.1900 | 0.0000 | 17550 | 0.10 |
