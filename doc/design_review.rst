@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S5 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ The plan was reviewed before design work by three reviewers who were given only 
      - medium
      - The image in the upper interface has a partner mirrored a further 2b above, and the image in the lower interface takes the substrate image as its partner (weight -(1 + reflection)). Across two slabs the transmitted source takes its substrate image. Every set then sums to zero.
      - ``Green.ImageTerms`` (every set sums to zero), ``Green.TwoSlabImageSeries``.
+   * - S6
+     - The cross-section bench stopped on the first matrix that failed the checks of Section 2.4.2. Under the image_charge fault the BEM of ``li_between_poly_met1_plates`` at ff gave a negative ground capacitance, so the bench printed nothing at ff and sign-off could not count the fault as caught (the CI run of 0bc8802). The stripline half of the fault ran its test from ``build/fault``, which the clean copy does not have.
+     - medium
+     - Each step that fails the checks, or whose P is not positive definite (then solved by LU), is listed with its case and counted in the bench figure ``unphysical_steps``, held to 0 by the project's row ``physical``. ``esker-pi solve`` still exits with an error on such a step. The fault build copies what it builds over ``build/cmake``, where the test command looks in both copies.
+     - The ``physical`` row of ``signoff/interconnect.toml``; sign-off's fault runs of ``image_charge_spread`` and ``image_charge_stripline``.
    * - C1
      - Without the kit's ngspice setting ``ngbehavior=hsa``, the hdll inv_2 library at ss gave a rise delay of 276 ps at slew index 0.4268 ns and 2.756 fF, where sign-off's arcs item, in a sign-off run of that library, gave 290.8 ps, so the ss arcs failed. The same point run by hand with ``ngbehavior=hsa`` gave 290.9 ps.
      - high

@@ -193,6 +193,7 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
     const stack::Stack chosen = load_stack(options, setup);
     if (steps > 0) setup.steps = setup.bem_steps = steps;
     const bool named = !options.variant.empty() || !named_corner(options).empty();
+    std::size_t problems = 0;
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
 
@@ -210,8 +211,10 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
             std::cout << std::fixed << std::setprecision(4) << "BEM to FEM spread at the finest steps: "
                       << 100.0 * result.spread->relative << "% at " << result.spread->where << std::defaultfloat
                       << std::endl;
+        for (const auto& problem : result.problems) std::cerr << study.name << ": " << problem << std::endl;
+        problems += result.problems.size();
     }
-    return 0;
+    return problems ? 1 : 0;
 }
 
 int run_bench_stack(const InterconnectOptions& options, const std::string& report) {
@@ -258,6 +261,7 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     // every case, then the worst
     std::vector<field::CaseResult> results;
     double worst_truncation = 0.0;
+    std::size_t problems = 0;
     for (const auto& study : studies) {
         results.push_back(field::solve_case(study, stack, setup, {true, true}, &green));
         const auto& result = results.back();
@@ -276,6 +280,8 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
         print_figure("bem_refinement_" + result.name + "_pct", 100.0 * bem.last_change.relative);
         print_figure("spread_" + result.name + "_pct", 100.0 * result.spread->relative);
         worst_truncation = std::max(worst_truncation, 100.0 * fem.truncation_change.relative);
+        for (const auto& problem : result.problems) std::cout << result.name << ": " << problem << std::endl;
+        problems += result.problems.size();
     }
 
     // each listed miss: gone, back within the limit, or drifted past its listed spread
@@ -303,6 +309,7 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     print_figure("fem_truncation_pct", worst_truncation);
     print_figure("bem_refinement_pct", 100.0 * worst_bem.value);
     print_figure("solver_spread_pct", 100.0 * worst_spread.value);
+    print_figure("unphysical_steps", static_cast<double>(problems));
     std::ostringstream tables;
     tables << "\nThe Green's function tables of this run hold " << green.table_entries() << " entries over "
            << green.tables() << " slab pairs, built in " << std::fixed << std::setprecision(2)

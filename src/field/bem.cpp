@@ -58,6 +58,8 @@ GreenOptions green_options(const geometry::Section& section) {
 
 std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGreen& green,
                               const geometry::GridOptions& options) {
+    if (!green.built_for(section.layers, section.ceiling))
+        throw std::runtime_error(section.name + ": the Green's function was built for another stack");
     for (const auto& conductor : section.conductors)
         for (const auto& rect : conductor.rects) {
             if (rect.z0 <= snap)
@@ -208,12 +210,17 @@ BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& gree
     // panel charges for each conductor at 1 V, the others at 0 V
     Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, conductors);
     for (std::size_t index = 0; index < count; ++index) incidence(index, panels[index].conductor) = 1.0;
-    const Eigen::LLT<Eigen::MatrixXd> factor(elastance);
-    if (factor.info() != Eigen::Success)
-        throw std::runtime_error(section.name + ": BEM elastance matrix is not positive definite");
-    const Eigen::MatrixXd charge = factor.solve(incidence);
-
+    // a P that is not positive definite is solved all the same and flagged, so the case still reports
     BemSolution solution;
+    Eigen::MatrixXd charge;
+    const Eigen::LLT<Eigen::MatrixXd> factor(elastance);
+    if (factor.info() == Eigen::Success) {
+        charge = factor.solve(incidence);
+    } else {
+        solution.definite = false;
+        charge = elastance.partialPivLu().solve(incidence);
+    }
+
     for (const auto& conductor : section.conductors) solution.capacitance.names.push_back(conductor.name);
     solution.capacitance.matrix = incidence.transpose() * charge;
     solution.lower = Eigen::MatrixXd::Zero(conductors, conductors);

@@ -25,6 +25,8 @@ struct BemSolution {
     Eigen::MatrixXd lower;
     std::size_t panels = 0;
     double seconds = 0.0;
+    // false when Cholesky found P not positive definite and LU solved it instead
+    bool definite = true;
 };
 
 // Table reach and height that cover every panel of the section

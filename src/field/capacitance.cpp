@@ -2,6 +2,7 @@
 #include "field/capacitance.h"
 
 #include <cmath>
+#include <optional>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
@@ -61,28 +62,31 @@ Difference spread(const Capacitance& first, const Capacitance& second) {
     return backward.relative > forward.relative ? backward : forward;
 }
 
-void check_physical(const Capacitance& capacitance, double tolerance, const std::string& what) {
+std::optional<std::string> physical_problem(const Capacitance& capacitance, double tolerance) {
     const Eigen::MatrixXd& matrix = capacitance.matrix;
     if (matrix.rows() == 0 || matrix.rows() != matrix.cols() ||
         static_cast<std::size_t>(matrix.rows()) != capacitance.names.size())
-        throw std::runtime_error(what + ": capacitance matrix is not square over its conductors");
-    if (!matrix.allFinite()) throw std::runtime_error(what + ": capacitance matrix is not finite");
+        return "capacitance matrix is not square over its conductors";
+    if (!matrix.allFinite()) return "capacitance matrix is not finite";
     const double scale = matrix.diagonal().cwiseAbs().maxCoeff();
     const Eigen::VectorXd ground = capacitance.ground();
     for (Eigen::Index row = 0; row < matrix.rows(); ++row) {
         const std::string name = capacitance.names[row];
-        if (!(matrix(row, row) > 0.0)) throw std::runtime_error(what + ": C(" + name + ") is not positive");
-        if (ground(row) < -tolerance * scale)
-            throw std::runtime_error(what + ": ground capacitance of " + name + " is negative");
+        if (!(matrix(row, row) > 0.0)) return "C(" + name + ") is not positive";
+        if (ground(row) < -tolerance * scale) return "ground capacitance of " + name + " is negative";
         for (Eigen::Index column = 0; column < matrix.cols(); ++column) {
             if (row == column) continue;
             const std::string pair = "C(" + name + "," + capacitance.names[column] + ")";
             if (std::abs(matrix(row, column) - matrix(column, row)) > tolerance * scale)
-                throw std::runtime_error(what + ": " + pair + " is not symmetric");
-            if (matrix(row, column) > tolerance * scale)
-                throw std::runtime_error(what + ": coupling " + pair + " is positive");
+                return pair + " is not symmetric";
+            if (matrix(row, column) > tolerance * scale) return "coupling " + pair + " is positive";
         }
     }
+    return std::nullopt;
+}
+
+void check_physical(const Capacitance& capacitance, double tolerance, const std::string& what) {
+    if (const auto problem = physical_problem(capacitance, tolerance)) throw std::runtime_error(what + ": " + *problem);
 }
 
 std::string format(const Capacitance& capacitance) {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <Eigen/Dense>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -38,6 +39,8 @@ Difference spread(const Capacitance& first, const Capacitance& second);
 // non-positive diagonal, a positive coupling, or a negative ground capacitance
 // beyond the same tolerance (thesis Section 2.4.2)
 void check_physical(const Capacitance& capacitance, double tolerance, const std::string& what);
+// The same checks, giving the first one that fails instead of throwing
+std::optional<std::string> physical_problem(const Capacitance& capacitance, double tolerance);
 
 // Fixed-width text of the short-circuit matrix and the ground capacitances
 std::string format(const Capacitance& capacitance);

@@ -282,7 +282,7 @@ double LayeredGreen::Table::lookup(double dx, double t_difference, double t_sum)
 }
 
 LayeredGreen::LayeredGreen(std::vector<geometry::Layer> layers, std::optional<double> ceiling, GreenOptions options)
-    : ceiling_(ceiling.has_value()), options_(options) {
+    : layers_(layers), ceiling_height_(ceiling), ceiling_(ceiling.has_value()), options_(options) {
     if (layers.empty()) throw std::runtime_error("Green's function needs at least one layer");
     if (!(options_.reach > 0.0)) throw std::runtime_error("Green's function needs a positive reach");
     if (options_.resolution < 4) throw std::runtime_error("Green's function table resolution below 4");
@@ -344,6 +344,15 @@ LayeredGreen::LayeredGreen(std::vector<geometry::Layer> layers, std::optional<do
 LayeredGreen::LayeredGreen(LayeredGreen&&) noexcept = default;
 LayeredGreen& LayeredGreen::operator=(LayeredGreen&&) noexcept = default;
 LayeredGreen::~LayeredGreen() = default;
+
+bool LayeredGreen::built_for(const std::vector<geometry::Layer>& layers, std::optional<double> ceiling) const {
+    if (layers.size() != layers_.size() || ceiling != ceiling_height_) return false;
+    for (std::size_t index = 0; index < layers.size(); ++index)
+        if (layers[index].bottom != layers_[index].bottom || layers[index].top != layers_[index].top ||
+            layers[index].permittivity != layers_[index].permittivity)
+            return false;
+    return true;
+}
 
 int LayeredGreen::slab_at(double z, bool above) const {
     if (z < -snap) throw std::runtime_error("Green's function: point below the ground plane");

@@ -42,6 +42,8 @@ public:
     ~LayeredGreen();
 
     int slabs() const { return static_cast<int>(slabs_.size()); }
+    // whether it was built for these layers and ceiling
+    bool built_for(const std::vector<geometry::Layer>& layers, std::optional<double> ceiling) const;
     // slab holding z; on an interface, the one above or the one below
     int slab_at(double z, bool above) const;
     const GreenOptions& options() const { return options_; }
@@ -75,6 +77,8 @@ private:
     std::unique_ptr<Table> build(int upper, int lower) const;
 
     std::vector<Slab> slabs_;
+    std::vector<geometry::Layer> layers_;
+    std::optional<double> ceiling_height_;
     bool ceiling_ = false;
     GreenOptions options_;
     std::vector<std::vector<std::vector<Image>>> images_;

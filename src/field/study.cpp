@@ -129,14 +129,22 @@ CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, co
         geometry::GridOptions options;
         options.grading = setup.grading;
         result.fem = refine_fem(section, setup.steps, options);
-        for (const auto& step : result.fem->steps) check_physical(step.capacitance, 1e-6, study.name + " FEM");
+        for (std::size_t step = 0; step < result.fem->steps.size(); ++step)
+            if (const auto problem = physical_problem(result.fem->steps[step].capacitance, 1e-6))
+                result.problems.push_back("FEM step " + std::to_string(step) + ": " + *problem);
     }
     if (methods.bem) {
         if (!green) throw std::runtime_error(study.name + ": the BEM needs the stack's Green's function");
         geometry::GridOptions options;
         options.grading = setup.bem_grading;
         result.bem = refine_bem(section, *green, setup.bem_steps, options);
-        for (const auto& step : result.bem->steps) check_physical(step.capacitance, 1e-6, study.name + " BEM");
+        for (std::size_t step = 0; step < result.bem->steps.size(); ++step) {
+            const BemSolution& solution = result.bem->steps[step];
+            if (!solution.definite)
+                result.problems.push_back("BEM step " + std::to_string(step) + ": P is not positive definite");
+            if (const auto problem = physical_problem(solution.capacitance, 1e-6))
+                result.problems.push_back("BEM step " + std::to_string(step) + ": " + *problem);
+        }
     }
     if (result.fem && result.bem)
         result.spread = spread(result.bem->steps.back().capacitance, result.fem->steps.back().capacitance);

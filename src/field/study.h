@@ -52,6 +52,8 @@ struct CaseResult {
     std::optional<FemRefinement> fem;
     std::optional<BemRefinement> bem;
     std::optional<Difference> spread;   // between the finest steps, when both solvers ran
+    // steps whose matrix fails the checks of Section 2.4.2 or whose P is not positive definite
+    std::vector<std::string> problems;
 };
 
 struct Methods {
@@ -59,7 +61,8 @@ struct Methods {
     bool bem = true;
 };
 
-// Solves the case with the methods asked for; the BEM needs the stack's Green's function
+// Solves the case with the methods asked for and lists the steps that fail the physical
+// checks; the BEM needs the stack's Green's function
 CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup,
                       Methods methods, const LayeredGreen* green);
 

@@ -217,4 +217,8 @@ TEST(Bem, RejectsWhatItCannotSolve) {
     const Section section = centred_stripline();
     const LayeredGreen green = green_for(section);
     expect_failure([&] { refine_bem(section, green, 2, GridOptions{}); }, {"at least three steps"});
+
+    Section other = section;
+    other.layers[0].permittivity = 4.0;
+    expect_failure([&] { solve_bem(other, green, GridOptions{}); }, {"built for another stack"});
 }

@@ -145,6 +145,12 @@ TEST(Study, WorstSpreadSkipsListedMisses) {
         EXPECT_EQ(risen.name, "large");
     }
 
+    // just past the limit a listed case stays out, just within it counts
+    const CaseResult above = compared("above", 0.0, 0.0201), below = compared("below", 0.0, 0.0199);
+    EXPECT_TRUE(left_out(above, {{"above", 0.0201}}));
+    EXPECT_FALSE(left_out(below, {{"below", 0.0199}}));
+    EXPECT_FALSE(left_out(above, {{"other", 0.0201}}));
+
     // a listed case back within the limit counts again
     const std::vector<CaseResult> mended{compared("small", 0.0002, 0.004), compared("back", 0.0001, 0.019)};
     EXPECT_EQ(worst_spread(mended, {{"back", 0.023}}).name, "back");
