@@ -86,7 +86,8 @@ cases:
 
 # stack and convergence reports of every corner, committed under doc/results
 reports: build
-	@for corner in $(CORNERS); do \
+	@export ESKER_REVISION=$$(git describe --always --dirty); \
+	for corner in $(CORNERS); do \
 		$(TIMED) stack-$$corner sh -c "$(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null" && \
 		$(TIMED) plates-$$corner sh -c "$(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null" && \
 		$(TIMED) xsection-$$corner sh -c "$(ESKER) bench xsection --corner $$corner \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A fault planted in a copy can't reuse a CMake build tree tied to absolute paths, and four fresh compiles and bench reruns take 25 to 35 minutes.
      - high
      - Each fault configures and builds only the esker-pi target in a new folder of the copy through ccache, with its base at the project root, and runs one case at tt.
-     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints the fault's build and bench times (9 s with 18 of 19 ccache hits, and 1 s a corner, in the CI timing run of ``doc/results/ci_timing.md``).
+     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints each fault's build and bench times (13 s with 22 of 23 ccache hits, and 1 to 2 s a corner, in the CI timing run of ``doc/results/ci_timing.md``).
    * - 9
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
@@ -190,7 +190,7 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - F1
      - A fault built one folder deeper than the main build misses ccache on every file, so each fault compiles from scratch.
      - medium
-     - None needed: ``build/fault`` lies as deep as ``build/cmake`` and the build is Release without ``-g``, so paths relative to the project root match. The CI timing run got 18 of 19 hits in 9 s. The fault build prints its time and its ccache hits.
+     - None needed: ``build/fault`` lies as deep as ``build/cmake`` and the build is Release without ``-g``, so paths relative to the project root match. The CI timing run got 22 of 23 hits in 13 to 19 s for ``esker-pi`` (18 of 19 in 9 s at bc194f6). The fault build prints its time and its ccache hits.
      - ``make check`` prints the fault's build and bench times.
    * - F2
      - A case cut 5 um from a met5 wire changes 0.09% over the last grid step and passes the refinement row, yet reads 34% low. The domain check was computed and never gated.
@@ -225,8 +225,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - B1
      - A case listed as a spread miss was left out of the figure for good. Listed at 2.3%, mended to 1.5% with its row kept, it could later drift to 9% and the figure would still pass.
      - medium
-     - A listed case is left out only while it misses 2% by no more than its listed spread (read from its row) plus 0.2 points. Back within 2% it counts and is named so the row can go, past its listed spread it counts and fails the row. A row without its spread or without a case and corner, a listed name that is not a study case, and a corner with every case left out stop the bench.
-     - ``Study.WorstSpreadSkipsListedMisses`` (a 3% spread listed at 3%, 2.8% and 2.7%, and a mended case), ``Study.ListedSpreadMisses`` (garbled rows fail).
+     - A listed case is left out only while its spread is above 2% and within 0.2 points of its listed spread (read from its row), either way. Back within 2% it counts and is named so the row can go, and moved further from its listed spread it counts and fails the row (a second fresh reviewer found that the first form of the rule left out a case listed at 9% that measured 2.3%). A row without its spread or without a case and corner, a listed name that is not a study case, and a corner with every case left out stop the bench.
+     - ``Study.WorstSpreadSkipsListedMisses`` (a 3% spread listed at 3%, 2.8%, 2.7%, 9% and either side of 3.2%, and a mended case), ``Study.ListedSpreadMisses`` (garbled rows fail).
    * - B2
      - h0 is 1/16 of the smallest width, thickness or gap, which is zero for a zero-thickness strip or two abutting wires of one net, so grading from a corner would never leave it.
      - medium
@@ -252,3 +252,23 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - The patch opens so, as every fault patch does, and the plan says it.
      - ``tests/faults/image_charge.patch``.
+   * - B7
+     - The image_charge fault's stripline entry catches nothing if the ceiling's image is kept like the substrate's, since the stripline's one dielectric has no other image.
+     - medium
+     - None needed: the patch drops the ceiling's image with the interface images, and the plan now says so with the figures each entry gives (39% off the closed form, spreads of 397% to 29,859%).
+     - Sign-off's fault runs of ``image_charge_stripline`` and ``image_charge_spread``.
+   * - B8
+     - P is assembled from one triangle, so a reciprocity slip in its assembly cannot show in the symmetry check of Cs.
+     - low
+     - None needed, as in row B3: both triangles come from one G, which is symmetric by construction.
+     - ``Green.KitStackAgainstDirectQuadrature``, ``Bem.SymmetricAndDominant``.
+   * - B9
+     - The plan did not say what happens to a Cs that is not finite, and whether ``esker-pi solve`` fails on a P that is not positive definite.
+     - low
+     - A Cs that is not finite stops the solve and the bench, a check that can't run. ``esker-pi solve`` exits with an error on every step the bench would count, a P that is not positive definite among them. The plan now says both.
+     - ``doc/field_solvers.rst``.
+   * - B10
+     - A committed report named only its command, which reads the same on any tree.
+     - low
+     - ``make reports`` passes the revision (``git describe --always --dirty``) and every report names it in its first line.
+     - The first lines of ``doc/results/*.md``.

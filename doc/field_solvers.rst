@@ -115,7 +115,7 @@ Boundary elements
 
 Panels are graded as the FEM grid is, h = h0 + 0.3 d, with d the distance to the nearest conductor corner's x on a horizontal face or z on a vertical one. A wire's corners therefore refine the plate face beneath it. Each refinement step halves every panel, and three steps are solved (``bem.steps`` in ``config/interconnect.toml``).
 
-The Galerkin elastance P holds the mean potential over panel i of a unit charge spread on panel j. Image terms are integrated in closed form over each pair of axis-aligned panels, by the antiderivatives of the logarithm for parallel and for perpendicular panels, with Gauss-Legendre taking over where the panels' midpoints lie more than four lengths of the longer panel apart. The remainder is integrated by Gauss points, 2 to 8 on each panel by its length against the larger of the table's scale and the panels' distance. P is factored by Cholesky, which fails on a matrix that is not positive definite, and Cs = Aᵀ P⁻¹ A, with A the panel-to-conductor incidence (Section 2.3.5). The BEM takes the stack's own dielectric only, so a case with a window of its own permittivity, a conductor on the substrate and a conductor that reaches a ceiling are errors. A P that is not positive definite is solved by LU all the same and flagged, and every step's Cs of either solver is held to the checks of Section 2.4.2 (symmetry, positive diagonal, no positive coupling, no negative ground capacitance, each within 1e-6 of the largest diagonal). ``esker-pi solve`` prints each step that fails and exits with an error. The bench prints them and counts them in ``unphysical_steps``, so such a case still gives its spread and the row ``physical`` fails.
+The Galerkin elastance P holds the mean potential over panel i of a unit charge spread on panel j. Image terms are integrated in closed form over each pair of axis-aligned panels, by the antiderivatives of the logarithm for parallel and for perpendicular panels, with Gauss-Legendre taking over where the panels' midpoints lie more than four lengths of the longer panel apart. The remainder is integrated by Gauss points, 2 to 8 on each panel by its length against the larger of the table's scale and the panels' distance. P is factored by Cholesky, which fails on a matrix that is not positive definite, and Cs = Aᵀ P⁻¹ A, with A the panel-to-conductor incidence (Section 2.3.5). The BEM takes the stack's own dielectric only, so a case with a window of its own permittivity, a conductor on the substrate and a conductor that reaches a ceiling are errors. A P that is not positive definite is solved by LU all the same and flagged, and every step's Cs of either solver is held to the checks of Section 2.4.2 (symmetry, positive diagonal, no positive coupling, no negative ground capacitance, each within 1e-6 of the largest diagonal). ``esker-pi solve`` prints each such step and exits with an error. A Cs that is not finite stops the solve, and with it the bench. The bench prints them and counts them in ``unphysical_steps``, so such a case still gives its spread and the row ``physical`` fails.
 
 =================================== ====================================================================================
 unit test                           what it holds
@@ -130,7 +130,7 @@ unit test                           what it holds
 Benches and limits
 ------------------
 
-``signoff run signoff/interconnect.toml`` runs both benches at tt, ss and ff. Each is a script in ``benches/`` that calls ``esker-pi bench`` with sign-off's corner and prints its figures as ``name = number``. The configuration states ``no_liberty``, because these models are capacitance matrices and stacks, and sign-off's Liberty checks have nothing to judge in it. The row ``physical`` is the project's own, and the other rows are the specification's. The specification's other interconnect rows (Magic median, stage and path delay, reader warnings) and the hybrid's place in the refinement and spread rows enter with their parts and stand on ``signoff/pending`` until then. Every report in ``doc/results/`` names the command that wrote it in its first line.
+``signoff run signoff/interconnect.toml`` runs both benches at tt, ss and ff. Each is a script in ``benches/`` that calls ``esker-pi bench`` with sign-off's corner and prints its figures as ``name = number``. The configuration states ``no_liberty``, because these models are capacitance matrices and stacks, and sign-off's Liberty checks have nothing to judge in it. The row ``physical`` is the project's own, and the other rows are the specification's. The specification's other interconnect rows (Magic median, stage and path delay, reader warnings) and the hybrid's place in the refinement and spread rows enter with their parts and stand on ``signoff/pending`` until then. Every report in ``doc/results/`` names the command that wrote it, and the revision it ran on, in its first line.
 
 ================ ================================== ===== ==========================================================
 spec row         figure                             limit what is solved
@@ -144,8 +144,8 @@ physical         ``xsection.unphysical_steps``      0     every refinement step 
 
 The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so on a correct stack the difference of total charges reads 0.14% high for poly and 2.16% high for met5 (a one-off FEM run of the nominal stack at the bench's widths, with the total charge in place of the lower-face charge). The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
 
-The cross-section bench builds one Green's function for the corner's stack, solves every study case by both solvers over their refinement steps, and prints each case's figures before the worst ones. The spread of a case compares the finest BEM and FEM matrices by the entry rule twice, each solver taken as the reference once, and keeps the larger. A case whose spread misses 2% stays in the bench and its report, and is listed on ``signoff/pending`` as ``esker:spread:CASE/CORNER`` with its measured spread first in the reason (for example ``2.3%``). The bench reads that list and leaves a listed case out of ``solver_spread_pct`` only while it misses 2% by no more than its listed spread plus 0.2 points. A listed case back within 2% counts again and is named so its row can go, and one that drifts past its listed spread counts too, so the row fails. A listed row without its spread, a row that names no case or corner, a listed name that is not a study case, and a corner where every case is left out stop the bench. No case is listed now.
+The cross-section bench builds one Green's function for the corner's stack, solves every study case by both solvers over their refinement steps, and prints each case's figures before the worst ones. The spread of a case compares the finest BEM and FEM matrices by the entry rule twice, each solver taken as the reference once, and keeps the larger. A case whose spread misses 2% stays in the bench and its report, and is listed on ``signoff/pending`` as ``esker:spread:CASE/CORNER`` with its measured spread first in the reason (for example ``2.3%``). The bench reads that list and leaves a listed case out of ``solver_spread_pct`` only while its spread is above 2% and within 0.2 points of its listed spread, either way. A listed case back within 2% counts again and is named so its row can go, and one that moves more than 0.2 points from its listed spread counts too, so the row fails until its listing is brought up to date. A listed row without its spread, a row that names no case or corner, a listed name that is not a study case, and a corner where every case is left out stop the bench. No case is listed now.
 
-The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails. The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the interfaces of its own slab from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (18 of 19 compiles and 9 s in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
+The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails. The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs of the CI timing run in ``doc/results/ci_timing.md`` the bench read a spread of 397% at tt, 1,673% at ss and 29,859% at ff (with 39 unphysical steps at ff), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
 
-In the ``make reports`` run every plate is within 0.017% of its line at every corner. The largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three), and the largest spread between BEM and FEM is 0.21% at tt (met5_pair_s4x), 0.27% at ss (met1_three) and 0.21% at ff (met5_pair_s4x). At the finest steps a case takes 152 to 1,504 panels and 0.02 to 2.7 s by BEM, against 48,441 to 250,601 nodes and 0.2 to 2.0 s by FEM. The cross-section bench takes 73 to 78 s a corner on one core. The tables of every case, with node and panel counts and solve times, are in ``doc/results/plates_CORNER.md`` and ``doc/results/xsection_CORNER.md``.
+In the ``make reports`` run every plate is within 0.017% of its line at every corner. The largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three), and the largest spread between BEM and FEM is 0.21% at tt (met5_pair_s4x), 0.27% at ss (met1_three) and 0.21% at ff (met5_pair_s4x). At the finest steps a case takes 152 to 1,504 panels and 0.02 to 2.7 s by BEM, against 48,441 to 250,601 nodes and 0.2 to 2.0 s by FEM. The cross-section bench takes 73 to 78 s a corner on one core. The plates are in ``doc/results/plates_CORNER.md``. ``doc/results/xsection_CORNER.md`` lists every case's FEM refinement, its FEM and BEM self and ground capacitance side by side with their spread and the BEM change, and the node and panel counts and solve times of the finest steps.

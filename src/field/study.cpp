@@ -229,7 +229,7 @@ bool left_out(const CaseResult& result, const Listed& listed) {
     auto found = listed.find(result.name);
     if (found == listed.end() || !result.spread) return false;
     const double spread = result.spread->relative;
-    return spread > spread_limit && spread <= found->second + listed_margin;
+    return spread > spread_limit && std::abs(spread - found->second) <= listed_margin;
 }
 
 Worst worst_spread(const std::vector<CaseResult>& results, const Listed& listed) {

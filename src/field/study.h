@@ -81,7 +81,7 @@ struct Worst {
 Worst worst_plate(const std::vector<PlateResult>& results);
 Worst worst_case(const std::vector<CaseResult>& results);        // FEM refinement figure
 Worst worst_bem_change(const std::vector<CaseResult>& results);
-// the specification's solver spread limit, and how far a listed miss may drift above its listed spread
+// the specification's solver spread limit, and how far a listed miss may drift from its listed spread
 constexpr double spread_limit = 0.02;
 constexpr double listed_margin = 0.002;
 
@@ -90,8 +90,8 @@ constexpr double listed_margin = 0.002;
 using Listed = std::map<std::string, double>;
 Listed listed_spread_misses(const std::string& pending, const std::string& corner);
 
-// whether a listed case stays out of the figure: only while it misses the limit by no more
-// than its listed spread and the margin
+// whether a listed case stays out of the figure: only while it misses the limit and its
+// spread lies within the margin of its listed spread, either way
 bool left_out(const CaseResult& result, const Listed& listed);
 
 // the largest spread of the cases that are not left out; throws when none is left

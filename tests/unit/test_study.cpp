@@ -119,7 +119,7 @@ TEST(Study, WorstCaseEitherOrder) {
 }
 
 // The worst BEM change and spread in either order; a listed miss is left out only while it
-// misses the limit by no more than its listed spread and the margin
+// misses the limit and lies within the margin of its listed spread, either way
 TEST(Study, WorstSpreadSkipsListedMisses) {
     const std::vector<CaseResult> first{compared("small", 0.0002, 0.004), compared("large", 0.0001, 0.03)};
     const std::vector<CaseResult> second{compared("large", 0.0001, 0.03), compared("small", 0.0002, 0.004)};
@@ -143,6 +143,13 @@ TEST(Study, WorstSpreadSkipsListedMisses) {
         const auto risen = worst_spread(results, {{"large", 0.027}});
         std::cout << "  with large listed at 2.7%: " << risen.name << " " << risen.value << '\n';
         EXPECT_EQ(risen.name, "large");
+
+        // listed at 9%, far above what it measures, so it counts too
+        const auto stale = worst_spread(results, {{"large", 0.09}});
+        std::cout << "  with large listed at 9%: " << stale.name << " " << stale.value << '\n';
+        EXPECT_EQ(stale.name, "large");
+        EXPECT_EQ(worst_spread(results, {{"large", 0.03 + esker::field::listed_margin - 1e-6}}).name, "small");
+        EXPECT_EQ(worst_spread(results, {{"large", 0.03 + esker::field::listed_margin + 1e-6}}).name, "large");
     }
 
     // just past the limit a listed case stays out, just within it counts
