@@ -93,7 +93,7 @@ The weights of each set sum to zero, so the sum of logarithms is exactly the tra
 
 Within a slab pair the remainder depends on z and z' only through |z - z'| (z - z' across two slabs) and z + z', so each pair is tabulated as two tables in (Δx, t), one for each t, and a column in Δx alone. A table's integrand has a pole at small k (1/k in an open stack, 1/k² under a ceiling), and the pole is the same at every t, because the two tables' poles cancel in their sum for every z and z'. Each table therefore gives its integrand at its lowest t, times exp(-(ks)²), to the common column, and every integrand is finite at k = 0. Δx is tabulated as s sinh(ξ) on a uniform ξ grid of step 1/96, and t on a uniform grid of step s/96, where s is the pair's scale: the thinnest bounded slab from the one below the pair to the one above it, plus the gap between the two slabs. A table spans its slabs from interface to interface and holds the one-sided values there, and lookups interpolate with four-point Lagrange weights in each axis, so the remainder is never interpolated across an interface. The k integral is taken on panels of 8 Gauss nodes, with the interpolant times the cosine integrated exactly (Filon's method), up to k = 40/s. The panels are 1.5/L wide near k = 0 (L the longest decay length of the pair's terms) and grow to a tenth of k. The builder fails when the spectral tail past the last k, |integrand| / (π s ε0), exceeds 1e-9 um/aF at any node.
 
-Tables are built on first use for each slab pair a case needs, and cover the widest case of the run. In the ``make reports`` run the tables for all 53 cases hold 3.1 M entries over 18 slab pairs at each corner and are built in 1.1 to 1.2 s, and the largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.1e-22 at ff.
+Tables are built on first use for each slab pair a case needs, and cover the widest case of the run. In the ``make reports`` run of revision 155ec0e the tables for all 53 cases hold 3.1 M entries over 18 slab pairs at each corner and are built in 1.5 to 2.1 s, and the largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.1e-22 at ff.
 
 =================================== ====================================================================================
 unit test                           what it holds
@@ -148,4 +148,4 @@ The cross-section bench builds one Green's function for the corner's stack, solv
 
 The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails. The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs of the CI timing run in ``doc/results/ci_timing.md`` the bench read a spread of 397% at tt, 1,673% at ss and 29,859% at ff (with 39 unphysical steps at ff), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
 
-In the ``make reports`` run every plate is within 0.017% of its line at every corner. The largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three), and the largest spread between BEM and FEM is 0.21% at tt (met5_pair_s4x), 0.27% at ss (met1_three) and 0.21% at ff (met5_pair_s4x). At the finest steps a case takes 152 to 1,504 panels and 0.02 to 2.7 s by BEM, against 48,441 to 250,601 nodes and 0.2 to 2.0 s by FEM. The cross-section bench takes 73 to 78 s a corner on one core. The plates are in ``doc/results/plates_CORNER.md``. ``doc/results/xsection_CORNER.md`` lists every case's FEM refinement, its FEM and BEM self and ground capacitance side by side with their spread and the BEM change, and the node and panel counts and solve times of the finest steps.
+In the ``make reports`` run of revision 155ec0e every plate is within 0.017% of its line at every corner. The largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three), and the largest spread between BEM and FEM is 0.21% at tt (met5_pair_s4x), 0.27% at ss (met1_three) and 0.21% at ff (met5_pair_s4x). At the finest steps a case takes 152 to 1,504 panels and 0.02 to 4.1 s by BEM, against 48,441 to 250,601 nodes and 0.2 to 3.6 s by FEM. The cross-section bench took 84 to 108 s a corner on one core in that run, while other jobs shared the machine. The plates are in ``doc/results/plates_CORNER.md``. ``doc/results/xsection_CORNER.md`` lists every case's FEM refinement, its FEM and BEM self and ground capacitance side by side with their spread and the BEM change, and the node and panel counts and solve times of the finest steps.
