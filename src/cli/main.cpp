@@ -10,7 +10,6 @@
 #include <CLI/CLI.hpp>
 #include <algorithm>
 #include <optional>
-#include <set>
 #include <sstream>
 #include <cstdlib>
 #include <filesystem>
@@ -205,9 +204,10 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
             named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
         std::cout << "== " << study.name << " (" << field::variant_name(stack) << "): " << study.description
                   << std::endl;
+        const geometry::Section section = geometry::build_section(study, stack);
         std::optional<field::LayeredGreen> green;
-        if (methods.bem) green.emplace(field::stack_green(stack, {geometry::build_section(study, stack)}));
-        const auto result = field::solve_case(study, stack, setup, methods, green ? &*green : nullptr);
+        if (methods.bem) green.emplace(field::stack_green(stack, {section}));
+        const auto result = field::solve_case(study, section, setup, methods, green ? &*green : nullptr);
         if (result.fem) print_fem(*result.fem);
         if (result.bem) print_bem(*result.bem);
         if (result.spread)
@@ -265,8 +265,8 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     std::vector<field::CaseResult> results;
     double worst_truncation = 0.0;
     std::size_t problems = 0;
-    for (const auto& study : studies) {
-        results.push_back(field::solve_case(study, stack, setup, {true, true}, &green));
+    for (std::size_t index = 0; index < studies.size(); ++index) {
+        results.push_back(field::solve_case(studies[index], sections[index], setup, {true, true}, &green));
         const auto& result = results.back();
         const auto& fem = *result.fem;
         const auto& bem = *result.bem;

@@ -203,6 +203,7 @@ struct LayeredGreen::Table {
     bool same = true;
     double scale = 0.0;        // um
     Axis xi;                   // dx = scale sinh(xi)
+    double reach = 0.0;        // dx of the last xi node, um
     Axis difference;           // |z - zs| in one slab, z - zs across slabs
     Axis sum;                  // z + zs
     Eigen::MatrixXd by_difference;   // xi x difference
@@ -262,7 +263,6 @@ double interpolate(const Eigen::MatrixXd& data, std::size_t row, const double ro
 }  // namespace
 
 double LayeredGreen::Table::lookup(double dx, double t_difference, double t_sum) const {
-    const double reach = scale * std::sinh(xi.node(xi.count - 1));
     if (!(std::abs(dx) <= reach)) {
         std::ostringstream message;
         message << "Green's function table: dx " << dx << " um beyond the reach of " << reach << " um";
@@ -397,6 +397,7 @@ std::unique_ptr<LayeredGreen::Table> LayeredGreen::build(int upper, int lower) c
     table->sum = uniform(high.bottom + low.bottom, high_top + low_top, step);
     const double xi_last = std::asinh(options_.reach * (1.0 + 1e-9) / table->scale);
     table->xi = uniform(0.0, xi_last, 1.0 / options_.resolution);
+    table->reach = table->scale * std::sinh(table->xi.node(table->xi.count - 1));
     const std::size_t rows = table->xi.count;
     const std::size_t differences = table->difference.count, sums = table->sum.count;
     if (rows * (differences + sums) > 50'000'000)

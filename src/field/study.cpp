@@ -119,12 +119,11 @@ std::vector<PlateResult> plate_study(const stack::Stack& stack, const Interconne
     return results;
 }
 
-CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup,
+CaseResult solve_case(const geometry::Case& study, const geometry::Section& section, const InterconnectSetup& setup,
                       Methods methods, const LayeredGreen* green) {
     CaseResult result;
     result.name = study.name;
     result.description = study.description;
-    const geometry::Section section = geometry::build_section(study, stack);
     if (methods.fem) {
         geometry::GridOptions options;
         options.grading = setup.grading;

@@ -63,7 +63,7 @@ struct Methods {
 
 // Solves the case with the methods asked for and lists the steps that fail the physical
 // checks; the BEM needs the stack's Green's function
-CaseResult solve_case(const geometry::Case& study, const stack::Stack& stack, const InterconnectSetup& setup,
+CaseResult solve_case(const geometry::Case& study, const geometry::Section& section, const InterconnectSetup& setup,
                       Methods methods, const LayeredGreen* green);
 
 // Green's function of the stack whose tables cover every section given
