@@ -4,6 +4,7 @@
 #include "characterise/deck.h"
 #include "field/fem.h"
 #include "field/study.h"
+#include "geometry/window.h"
 #include "stack/stack.h"
 #include "timing/liberty.h"
 
@@ -181,11 +182,34 @@ void print_bem(const field::BemRefinement& bem) {
               << std::endl;
 }
 
+void print_hybrid(const field::HybridRefinement& hybrid) {
+    for (std::size_t step = 0; step < hybrid.steps.size(); ++step) {
+        const auto& solution = hybrid.steps[step];
+        std::cout << "hybrid step " << step << ": " << solution.regions << " window regions, " << solution.interior
+                  << " inner and " << solution.boundary << " boundary nodes, " << solution.window_panels
+                  << " window and " << solution.conductor_panels << " conductor panels, eigenvalue ratio "
+                  << std::scientific << std::setprecision(2) << solution.conditioning << ", " << std::fixed
+                  << std::setprecision(3) << solution.seconds << " s\n"
+                  << std::defaultfloat << field::format(solution.capacitance);
+    }
+    const auto& finest = hybrid.steps.back().capacitance;
+    std::cout << "hybrid network form (ground on the diagonal):\n" << field::format({finest.names, finest.network()});
+    std::cout << std::fixed << std::setprecision(4) << "hybrid change over the last refinement: "
+              << 100.0 * hybrid.last_change.relative << "% at " << hybrid.last_change.where << std::defaultfloat
+              << std::endl;
+}
+
 field::Methods methods_of(const std::string& method) {
-    if (method == "fem") return {true, false};
-    if (method == "bem") return {false, true};
-    if (method == "all") return {true, true};
-    throw std::runtime_error("method '" + method + "' is not built; fem, bem and all are");
+    if (method == "fem") return {true, false, false};
+    if (method == "bem") return {false, true, false};
+    if (method == "hybrid") return {false, false, true};
+    if (method == "all") return {true, true, true};
+    throw std::runtime_error("method '" + method + "' is not built; fem, bem, hybrid and all are");
+}
+
+bool disturbed(const geometry::Section& section) {
+    return std::any_of(section.windows.begin(), section.windows.end(),
+                       [](const geometry::Window& window) { return window.permittivity.has_value(); });
 }
 
 int run_solve(const InterconnectOptions& options, const std::string& method, int steps,
@@ -193,8 +217,9 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
     const field::Methods methods = methods_of(method);
     field::InterconnectSetup setup;
     const stack::Stack chosen = load_stack(options, setup);
-    if (steps > 0) setup.steps = setup.bem_steps = steps;
+    if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
     const bool named = !options.variant.empty() || !named_corner(options).empty();
+    const auto spacings = geometry::read_lef_spacings(setup.lef);
     std::size_t problems = 0;
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
@@ -204,14 +229,23 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
             named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
         std::cout << "== " << study.name << " (" << field::variant_name(stack) << "): " << study.description
                   << std::endl;
-        const geometry::Section section = geometry::build_section(study, stack);
+        geometry::Section section = geometry::build_section(study, stack);
+        geometry::place_windows(section, study, stack, spacings);
+
+        // the layered G holds the stack's own dielectric, so a disturbed window leaves BEM out
+        field::Methods chosen_methods = methods;
+        if (method == "all" && disturbed(section)) {
+            chosen_methods.bem = false;
+            std::cout << "BEM left out: the case's windows have a permittivity of their own" << std::endl;
+        }
         std::optional<field::LayeredGreen> green;
-        if (methods.bem) green.emplace(field::stack_green(stack, {section}));
-        const auto result = field::solve_case(study, section, setup, methods, green ? &*green : nullptr);
+        if (chosen_methods.bem || chosen_methods.hybrid) green.emplace(field::stack_green(stack, {section}));
+        const auto result = field::solve_case(study, section, setup, chosen_methods, green ? &*green : nullptr);
         if (result.fem) print_fem(*result.fem);
         if (result.bem) print_bem(*result.bem);
+        if (result.hybrid) print_hybrid(*result.hybrid);
         if (result.spread)
-            std::cout << std::fixed << std::setprecision(4) << "BEM to FEM spread at the finest steps: "
+            std::cout << std::fixed << std::setprecision(4) << "largest spread between the solvers at the finest steps: "
                       << 100.0 * result.spread->relative << "% at " << result.spread->where << std::defaultfloat
                       << std::endl;
         for (const auto& problem : result.problems) std::cerr << study.name << ": " << problem << std::endl;
@@ -247,40 +281,54 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     const stack::Stack stack = load_stack(options, setup);
     const std::string corner = named_corner(options).empty() ? "tt" : named_corner(options);
     const bool every_case = cases.empty();
-    if (every_case) cases = field::case_files(setup.cases);
+    if (every_case) {
+        cases = field::case_files(setup.cases);
+        for (const auto& path : field::case_files(setup.disturbed)) cases.push_back(path);
+    }
     std::cout << "xsection bench: " << cases.size() << " cases on the " << field::variant_name(stack) << " stack"
               << std::endl;
 
-    // one Green's function whose tables cover every case
+    // one Green's function whose tables cover every case and its windows
+    const auto spacings = geometry::read_lef_spacings(setup.lef);
     std::vector<geometry::Case> studies;
     std::vector<geometry::Section> sections;
     for (const auto& path : cases) {
         studies.push_back(geometry::read_case(path));
         sections.push_back(geometry::build_section(studies.back(), stack));
+        geometry::place_windows(sections.back(), studies.back(), stack, spacings);
     }
     const field::LayeredGreen green = field::stack_green(stack, sections);
     const field::Listed listed = field::listed_spread_misses(pending, corner);
 
     // every case, then the worst
-    std::vector<field::CaseResult> results;
+    std::vector<field::CaseResult> results, study_results, disturbed_results;
     double worst_truncation = 0.0;
     std::size_t problems = 0;
     for (std::size_t index = 0; index < studies.size(); ++index) {
-        results.push_back(field::solve_case(studies[index], sections[index], setup, {true, true}, &green));
+        const bool own_dielectric = disturbed(sections[index]);
+        results.push_back(
+            field::solve_case(studies[index], sections[index], setup, {true, !own_dielectric, true}, &green));
         const auto& result = results.back();
+        (own_dielectric ? disturbed_results : study_results).push_back(result);
         const auto& fem = *result.fem;
-        const auto& bem = *result.bem;
+        const auto& hybrid = *result.hybrid;
         std::cout << result.name << ": FEM " << fem.steps.back().nodes << " nodes in " << std::fixed
                   << std::setprecision(3) << fem.steps.back().seconds << " s, grid change " << std::setprecision(4)
                   << 100.0 * fem.last_change.relative << "% at " << fem.last_change.where << ", domain change "
-                  << 100.0 * fem.truncation_change.relative << "% at " << fem.truncation_change.where << "; BEM "
-                  << bem.steps.back().panels << " panels in " << std::setprecision(3) << bem.steps.back().seconds
-                  << " s, change " << std::setprecision(4) << 100.0 * bem.last_change.relative << "% at "
-                  << bem.last_change.where << "; spread " << 100.0 * result.spread->relative << "% at "
-                  << result.spread->where << (field::left_out(result, listed) ? " (listed miss, left out of the figure)" : "")
+                  << 100.0 * fem.truncation_change.relative << "% at " << fem.truncation_change.where;
+        if (result.bem)
+            std::cout << "; BEM " << result.bem->steps.back().panels << " panels in " << std::setprecision(3)
+                      << result.bem->steps.back().seconds << " s, change " << std::setprecision(4)
+                      << 100.0 * result.bem->last_change.relative << "% at " << result.bem->last_change.where;
+        std::cout << "; hybrid " << hybrid.steps.back().unknowns() << " unknowns in " << std::setprecision(3)
+                  << hybrid.steps.back().seconds << " s, change " << std::setprecision(4)
+                  << 100.0 * hybrid.last_change.relative << "% at " << hybrid.last_change.where << "; spread "
+                  << 100.0 * result.spread->relative << "% at " << result.spread->where
+                  << (field::left_out(result, listed) ? " (listed miss, left out of the figure)" : "")
                   << std::defaultfloat << std::endl;
         print_figure("fem_refinement_" + result.name + "_pct", 100.0 * fem.worst().relative);
-        print_figure("bem_refinement_" + result.name + "_pct", 100.0 * bem.last_change.relative);
+        if (result.bem) print_figure("bem_refinement_" + result.name + "_pct", 100.0 * result.bem->last_change.relative);
+        print_figure("hybrid_refinement_" + result.name + "_pct", 100.0 * hybrid.last_change.relative);
         print_figure("spread_" + result.name + "_pct", 100.0 * result.spread->relative);
         worst_truncation = std::max(worst_truncation, 100.0 * fem.truncation_change.relative);
         for (const auto& problem : result.problems) std::cout << result.name << ": " << problem << std::endl;
@@ -303,14 +351,18 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     }
 
     const auto worst_fem = field::worst_case(results);
-    const auto worst_bem = field::worst_bem_change(results);
+    const auto worst_hybrid = field::worst_hybrid_change(results);
     const auto worst_spread = field::worst_spread(results, listed);
-    std::cout << "worst FEM case: " << worst_fem.name << ", worst BEM case: " << worst_bem.name
-              << ", worst spread: " << worst_spread.name << ", Green's function tables " << green.table_entries()
-              << " entries, largest spectral tail " << green.worst_tail() << " um/aF" << std::endl;
+    std::optional<field::Worst> worst_bem;
+    if (!study_results.empty()) worst_bem = field::worst_bem_change(study_results);
+    std::cout << "worst FEM case: " << worst_fem.name << ", worst BEM case: " << (worst_bem ? worst_bem->name : "none")
+              << ", worst hybrid case: " << worst_hybrid.name << ", worst spread: " << worst_spread.name
+              << ", Green's function tables " << green.table_entries() << " entries, largest spectral tail "
+              << green.worst_tail() << " um/aF" << std::endl;
     print_figure("fem_refinement_pct", 100.0 * worst_fem.value);
     print_figure("fem_truncation_pct", worst_truncation);
-    print_figure("bem_refinement_pct", 100.0 * worst_bem.value);
+    if (worst_bem) print_figure("bem_refinement_pct", 100.0 * worst_bem->value);
+    print_figure("hybrid_refinement_pct", 100.0 * worst_hybrid.value);
     print_figure("solver_spread_pct", 100.0 * worst_spread.value);
     print_figure("unphysical_steps", static_cast<double>(problems));
     std::ostringstream tables;
@@ -318,9 +370,11 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
            << green.tables() << " slab pairs, built in " << std::fixed << std::setprecision(2)
            << green.build_seconds() << " s. The largest spectral tail past the last k is " << std::scientific
            << std::setprecision(1) << green.worst_tail() << " um/aF (limit " << green.options().tail_limit << ").\n";
-    write_report(report, "esker-pi bench xsection" + typed(options),
-                 field::convergence_report(stack, results) + "\n" + field::spread_report(stack, results, listed) +
-                     tables.str());
+    std::string text = field::convergence_report(stack, results) + "\n";
+    if (!study_results.empty())
+        text += field::spread_report(stack, study_results, listed) + "\n" + field::cost_report(stack, study_results) + "\n";
+    if (!disturbed_results.empty()) text += field::disturbed_report(stack, disturbed_results, listed);
+    write_report(report, "esker-pi bench xsection" + typed(options), text + tables.str());
     return 0;
 }
 
@@ -392,7 +446,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> solve_cases;
     auto* solve_command = app.add_subcommand("solve", "solve cross-sections over the refinement sequence");
     add_interconnect(solve_command);
-    solve_command->add_option("--method", method, "field solver: fem, bem, or all for both and their spread (default)");
+    solve_command->add_option("--method", method, "field solver: fem, bem, hybrid, or all for the three and their spread (default)");
     solve_command->add_option("--steps", solve_steps, "refinement steps, at least 3");
     solve_command->add_option("cases", solve_cases, "case files (a case's own variant serves when no corner is named)")
         ->required()
@@ -404,7 +458,7 @@ int main(int argc, char** argv) {
     add_interconnect(bench_stack);
     bench_stack->add_option("--report", interconnect_report, "file to write the plate table to");
     std::vector<std::string> bench_cases;
-    auto* bench_xsection = bench_command->add_subcommand("xsection", "FEM and BEM refinement and their spread on every study cross-section");
+    auto* bench_xsection = bench_command->add_subcommand("xsection", "FEM, BEM and hybrid refinement and their spread on every study cross-section and disturbed window");
     add_interconnect(bench_xsection);
     bench_xsection->add_option("--report", interconnect_report, "file to write the convergence and spread tables to");
     std::string pending = "signoff/pending";

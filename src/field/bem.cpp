@@ -35,11 +35,11 @@ std::vector<Interval> exposed(double from, double to, std::vector<Interval> cove
     return result;
 }
 
+}  // namespace
+
 Segment mirrored(const Segment& segment, const Image& image) {
     return {segment.x0, image.sign * segment.z0 + image.offset, segment.x1, image.sign * segment.z1 + image.offset};
 }
-
-}  // namespace
 
 GreenOptions green_options(const geometry::Section& section) {
     double left = std::numeric_limits<double>::infinity(), right = -left, high = 0.0;
@@ -50,6 +50,13 @@ GreenOptions green_options(const geometry::Section& section) {
             high = std::max(high, rect.z1);
         }
     if (!(right > left)) throw std::runtime_error(section.name + ": no conductor to solve");
+
+    // hybrid window edges carry panels too
+    for (const auto& window : section.windows) {
+        left = std::min(left, window.box.x0);
+        right = std::max(right, window.box.x1);
+        high = std::max(high, window.box.z1);
+    }
     GreenOptions options;
     options.reach = right - left;
     options.height = high;
@@ -57,7 +64,7 @@ GreenOptions green_options(const geometry::Section& section) {
 }
 
 std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGreen& green,
-                              const geometry::GridOptions& options) {
+                              const geometry::GridOptions& options, const std::vector<geometry::Rect>& covered) {
     if (!green.built_for(section.layers, section.ceiling))
         throw std::runtime_error(section.name + ": the Green's function was built for another stack");
     for (const auto& conductor : section.conductors)
@@ -82,8 +89,14 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
 
     std::vector<Panel> panels;
     auto add_face = [&](int conductor, double fixed, bool vertical, double from, double to, bool faces_down,
-                        bool above, const std::vector<Interval>& covered) {
-        for (const Interval& piece : exposed(from, to, covered)) {
+                        bool above, double normal, std::vector<Interval> touched) {
+        // parts in or on a covering box
+        for (const geometry::Rect& box : covered) {
+            const bool on_line = vertical ? fixed >= box.x0 - snap && fixed <= box.x1 + snap
+                                          : fixed >= box.z0 - snap && fixed <= box.z1 + snap;
+            if (on_line) touched.push_back(vertical ? Interval{box.z0, box.z1} : Interval{box.x0, box.x1});
+        }
+        for (const Interval& piece : exposed(from, to, touched)) {
             // cut vertical faces at slab interfaces, grade towards the face ends
             std::vector<double> breaks{piece.from, piece.to};
             if (vertical)
@@ -97,6 +110,7 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
                 Panel panel;
                 panel.conductor = conductor;
                 panel.faces_down = faces_down;
+                (vertical ? panel.normal_x : panel.normal_z) = normal;
                 if (vertical) {
                     panel.segment = {fixed, nodes[index], fixed, nodes[index + 1]};
                     panel.slab = green.slab_at(0.5 * (nodes[index] + nodes[index + 1]), true);
@@ -117,7 +131,7 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
 
             // a zero-thickness strip carries the charge of both sides on one face
             if (rect.z1 - rect.z0 <= snap) {
-                add_face(number, rect.z0, false, rect.x0, rect.x1, false, true, {});
+                add_face(number, rect.z0, false, rect.x0, rect.x1, false, true, 0.0, {});
                 continue;
             }
 
@@ -133,40 +147,28 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
                 if (z_overlap && std::abs(next.x1 - rect.x0) <= snap) left.push_back({next.z0, next.z1});
                 if (z_overlap && std::abs(next.x0 - rect.x1) <= snap) right.push_back({next.z0, next.z1});
             }
-            add_face(number, rect.z0, false, rect.x0, rect.x1, true, true, below);
-            add_face(number, rect.z1, false, rect.x0, rect.x1, false, false, above);
-            add_face(number, rect.x0, true, rect.z0, rect.z1, false, true, left);
-            add_face(number, rect.x1, true, rect.z0, rect.z1, false, true, right);
+            add_face(number, rect.z0, false, rect.x0, rect.x1, true, true, 1.0, below);
+            add_face(number, rect.z1, false, rect.x0, rect.x1, false, false, -1.0, above);
+            add_face(number, rect.x0, true, rect.z0, rect.z1, false, true, 1.0, left);
+            add_face(number, rect.x1, true, rect.z0, rect.z1, false, true, -1.0, right);
         }
     }
-    if (panels.empty()) throw std::runtime_error(section.name + ": no panel to solve");
+    // every face may lie in a window, but a section without windows needs panels
+    if (panels.empty() && covered.empty()) throw std::runtime_error(section.name + ": no panel to solve");
     return panels;
 }
 
-BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& green,
-                      const geometry::GridOptions& options) {
-    const auto start = std::chrono::steady_clock::now();
-    for (const auto& window : section.windows)
-        if (window.permittivity)
-            throw std::runtime_error(section.name + ": BEM takes the stack's own dielectric, not a window of its own");
-    const std::vector<Panel> panels = lay_panels(section, green, options);
-    const std::size_t count = panels.size();
-    const std::size_t conductors = section.conductors.size();
-
-    // Gauss points for the smooth remainder, more on a panel that is long against the distance
-    // to the other panel or the table's scale, whichever is larger
-    double scale = std::numeric_limits<double>::infinity();
-    for (const Panel& panel : panels) scale = std::min(scale, green.scale(panel.slab, panel.slab));
-    constexpr int most_points = 8;
-    struct Points {
-        std::vector<double> x, z, weight;
-    };
-    std::vector<std::vector<Points>> points(count, std::vector<Points>(most_points + 1));
-    for (std::size_t index = 0; index < count; ++index) {
+PanelPoints::PanelPoints(const std::vector<Panel>& panels, const LayeredGreen& green) {
+    scale_ = std::numeric_limits<double>::infinity();
+    for (const Panel& panel : panels) scale_ = std::min(scale_, green.scale(panel.slab, panel.slab));
+    sets_.assign(panels.size(), std::vector<PanelRule>(most_points + 1));
+    lengths_.reserve(panels.size());
+    for (std::size_t index = 0; index < panels.size(); ++index) {
         const Segment& segment = panels[index].segment;
+        lengths_.push_back(segment.length());
         for (int order = 2; order <= most_points; ++order) {
             const Rule& rule = gauss_legendre(order);
-            Points& set = points[index][order];
+            PanelRule& set = sets_[index][order];
             for (int m = 0; m < order; ++m) {
                 const double s = 0.5 * (1.0 + rule.nodes[m]);
                 set.x.push_back(segment.x0 + s * (segment.x1 - segment.x0));
@@ -175,13 +177,21 @@ BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& gree
             }
         }
     }
-    auto order_of = [&](const Segment& segment, double distance) {
-        const double reach = std::max(scale, distance);
-        return std::clamp(1 + static_cast<int>(std::ceil(2.0 * segment.length() / reach)), 2, most_points);
-    };
-    auto middle_distance = [](const Segment& a, const Segment& b) {
-        return std::hypot(0.5 * (a.x0 + a.x1 - b.x0 - b.x1), 0.5 * (a.z0 + a.z1 - b.z0 - b.z1));
-    };
+}
+
+const PanelRule& PanelPoints::at(std::size_t panel, double distance) const {
+    const double reach = std::max(scale_, distance);
+    const int order = std::clamp(1 + static_cast<int>(std::ceil(2.0 * lengths_[panel] / reach)), 2, most_points);
+    return sets_[panel][order];
+}
+
+double middle_distance(const Segment& a, const Segment& b) {
+    return std::hypot(0.5 * (a.x0 + a.x1 - b.x0 - b.x1), 0.5 * (a.z0 + a.z1 - b.z0 - b.z1));
+}
+
+Eigen::MatrixXd elastance_matrix(const std::vector<Panel>& panels, const LayeredGreen& green) {
+    const std::size_t count = panels.size();
+    const PanelPoints points(panels, green);
 
     // mean potential on panel i of a unit charge spread on panel j
     Eigen::MatrixXd elastance(count, count);
@@ -196,8 +206,8 @@ BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& gree
 
             double smooth = 0.0;
             const double distance = middle_distance(field.segment, source.segment);
-            const Points& p = points[i][order_of(field.segment, distance)];
-            const Points& q = points[j][order_of(source.segment, distance)];
+            const PanelRule& p = points.at(i, distance);
+            const PanelRule& q = points.at(j, distance);
             for (std::size_t a = 0; a < p.x.size(); ++a)
                 for (std::size_t b = 0; b < q.x.size(); ++b)
                     smooth += p.weight[a] * q.weight[b] *
@@ -206,6 +216,20 @@ BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& gree
             elastance(j, i) = elastance(i, j);
         }
     }
+    return elastance;
+}
+
+BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& green,
+                      const geometry::GridOptions& options) {
+    const auto start = std::chrono::steady_clock::now();
+    for (const auto& window : section.windows)
+        if (window.permittivity)
+            throw std::runtime_error(section.name + ": BEM takes the stack's own dielectric, not a window of its own");
+    const std::vector<Panel> panels = lay_panels(section, green, options);
+    const std::size_t count = panels.size();
+    const std::size_t conductors = section.conductors.size();
+
+    const Eigen::MatrixXd elastance = elastance_matrix(panels, green);
 
     // panel charges for each conductor at 1 V, the others at 0 V
     Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, conductors);

@@ -10,8 +10,6 @@
 
 namespace esker::field {
 
-namespace {
-
 // element network of a linear triangle: eps / (4 A) (b_a b_b + c_a c_b)
 Eigen::Matrix3d element_network(const geometry::Grid& grid, const geometry::Triangle& triangle) {
     double bx[3], bz[3];
@@ -30,6 +28,8 @@ Eigen::Matrix3d element_network(const geometry::Grid& grid, const geometry::Tria
         for (int b = 0; b < 3; ++b) network(a, b) = factor * (bx[a] * bx[b] + bz[a] * bz[b]);
     return network;
 }
+
+namespace {
 
 double centroid_height(const geometry::Grid& grid, const geometry::Triangle& triangle) {
     double sum = 0.0;

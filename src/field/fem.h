@@ -11,6 +11,9 @@
 
 namespace esker::field {
 
+// Capacitance network of one linear triangle of the grid (Appendix A), aF/um
+Eigen::Matrix3d element_network(const geometry::Grid& grid, const geometry::Triangle& triangle);
+
 struct FemSolution {
     Capacitance capacitance;
     // charge drawn by each conductor from the elements below `split` (the flux through

@@ -83,6 +83,17 @@ void cubic(double at, std::size_t count, std::size_t& first, double weights[4]) 
     weights[3] = u * (u - 1.0) * (u - 2.0) / 6.0;
 }
 
+// slopes of the four-point weights with respect to `at`, same stencil as cubic()
+void cubic_slope(double at, std::size_t count, std::size_t& first, double slopes[4]) {
+    double unused[4];
+    cubic(at, count, first, unused);
+    const double u = at - static_cast<double>(first);
+    slopes[0] = -((u - 2.0) * (u - 3.0) + (u - 1.0) * (u - 3.0) + (u - 1.0) * (u - 2.0)) / 6.0;
+    slopes[1] = ((u - 2.0) * (u - 3.0) + u * (u - 3.0) + u * (u - 2.0)) / 2.0;
+    slopes[2] = -((u - 1.0) * (u - 3.0) + u * (u - 3.0) + u * (u - 1.0)) / 2.0;
+    slopes[3] = ((u - 1.0) * (u - 2.0) + u * (u - 2.0) + u * (u - 1.0)) / 6.0;
+}
+
 using Slab = LayeredGreen::Slab;
 
 struct Reflections {
@@ -212,6 +223,8 @@ struct LayeredGreen::Table {
     double tail = 0.0;
 
     double lookup(double dx, double t_difference, double t_sum) const;
+    // dR/d(dx), dR/d(t_difference), dR/d(t_sum)
+    std::array<double, 3> slope(double dx, double t_difference, double t_sum) const;
 };
 
 namespace {
@@ -260,7 +273,72 @@ double interpolate(const Eigen::MatrixXd& data, std::size_t row, const double ro
     return sum;
 }
 
+// slopes along xi and along t of the same interpolation
+std::array<double, 2> interpolate_slope(const Eigen::MatrixXd& data, std::size_t row, const double row_weights[4],
+                                        const double row_slopes[4], const Axis& t, double t_at) {
+    if (t.count == 1) {
+        double along_row = 0.0;
+        for (int a = 0; a < 4; ++a) along_row += row_slopes[a] * data(row + a, 0);
+        return {along_row, 0.0};
+    }
+    std::size_t column;
+    double column_weights[4], column_slopes[4];
+    cubic(t_at, t.count, column, column_weights);
+    cubic_slope(t_at, t.count, column, column_slopes);
+    double along_row = 0.0, along_column = 0.0;
+    for (int a = 0; a < 4; ++a) {
+        double inner = 0.0, inner_slope = 0.0;
+        for (int b = 0; b < 4; ++b) {
+            inner += column_weights[b] * data(row + a, column + b);
+            inner_slope += column_slopes[b] * data(row + a, column + b);
+        }
+        along_row += row_slopes[a] * inner;
+        along_column += row_weights[a] * inner_slope;
+    }
+    return {along_row, along_column / t.step};
+}
+
+void check_heights(const std::vector<Slab>& slabs, double z, int slab, double zs, int source_slab) {
+    for (const auto& [height, index] : {std::pair{z, slab}, std::pair{zs, source_slab}}) {
+        if (index < 0 || index >= static_cast<int>(slabs.size()))
+            throw std::runtime_error("Green's function: no slab " + std::to_string(index));
+        const Slab& named = slabs[index];
+        if (height < named.bottom - snap || (named.bounded && height > named.top + snap)) {
+            std::ostringstream message;
+            message << "Green's function: z = " << height << " um is outside slab " << index << " [" << named.bottom
+                    << ", " << named.top << "]";
+            throw std::runtime_error(message.str());
+        }
+    }
+}
+
 }  // namespace
+
+std::array<double, 3> LayeredGreen::Table::slope(double dx, double t_difference, double t_sum) const {
+    if (!(std::abs(dx) <= reach)) {
+        std::ostringstream message;
+        message << "Green's function table: dx " << dx << " um beyond the reach of " << reach << " um";
+        throw std::runtime_error(message.str());
+    }
+    const double xi_at = std::min(std::asinh(std::abs(dx) / scale) / xi.step, static_cast<double>(xi.count - 1));
+    const double difference_at = position(difference, t_difference, same ? "|z - zs|" : "z - zs");
+    const double sum_at = position(sum, t_sum, "z + zs");
+
+    std::size_t row;
+    double weights[4], slopes[4];
+    cubic(xi_at, xi.count, row, weights);
+    cubic_slope(xi_at, xi.count, row, slopes);
+    double along_xi = 0.0;
+    for (int a = 0; a < 4; ++a) along_xi += slopes[a] * common(row + a);
+    const std::array<double, 2> by_d = interpolate_slope(by_difference, row, weights, slopes, difference, difference_at);
+    const std::array<double, 2> by_s = interpolate_slope(by_sum, row, weights, slopes, sum, sum_at);
+    along_xi += by_d[0] + by_s[0];
+
+    // chain rule through xi = asinh(|dx| / scale); R is even in dx, so its slope at dx = 0 is zero
+    const double sign = dx > 0.0 ? 1.0 : (dx < 0.0 ? -1.0 : 0.0);
+    const double along_dx = sign * along_xi / (xi.step * std::sqrt(scale * scale + dx * dx));
+    return {along_dx, by_d[1], by_s[1]};
+}
 
 double LayeredGreen::Table::lookup(double dx, double t_difference, double t_sum) const {
     if (!(std::abs(dx) <= reach)) {
@@ -364,6 +442,11 @@ int LayeredGreen::slab_at(double z, bool above) const {
     }
     if (ceiling_ && std::abs(z - slabs_.back().top) <= snap) return slabs() - 1;
     throw std::runtime_error("Green's function: point above the ceiling");
+}
+
+double LayeredGreen::permittivity(int slab) const {
+    if (slab < 0 || slab >= slabs()) throw std::runtime_error("Green's function: no slab " + std::to_string(slab));
+    return slabs_[slab].permittivity;
 }
 
 double LayeredGreen::scale(int slab, int source_slab) const {
@@ -512,16 +595,7 @@ const std::vector<Image>& LayeredGreen::images(int slab, int source_slab) const 
 }
 
 double LayeredGreen::remainder(double dx, double z, int slab, double zs, int source_slab) const {
-    for (const auto& [height, index] : {std::pair{z, slab}, std::pair{zs, source_slab}}) {
-        if (index < 0 || index >= slabs()) throw std::runtime_error("Green's function: no slab " + std::to_string(index));
-        const Slab& named = slabs_[index];
-        if (height < named.bottom - snap || (named.bounded && height > named.top + snap)) {
-            std::ostringstream message;
-            message << "Green's function: z = " << height << " um is outside slab " << index << " [" << named.bottom
-                    << ", " << named.top << "]";
-            throw std::runtime_error(message.str());
-        }
-    }
+    check_heights(slabs_, z, slab, zs, source_slab);
     if (slab < source_slab) {
         std::swap(slab, source_slab);
         std::swap(z, zs);
@@ -537,6 +611,38 @@ double LayeredGreen::value(double dx, double z, int slab, double zs, int source_
         sum += image.weight * 0.5 * std::log(dx * dx + dz * dz);
     }
     return sum;
+}
+
+std::array<double, 2> LayeredGreen::remainder_gradient(double dx, double z, int slab, double zs,
+                                                       int source_slab) const {
+    check_heights(slabs_, z, slab, zs, source_slab);
+
+    // place the pair in its table and take the slope of t_difference in zs
+    const bool swapped = slab < source_slab;
+    const int upper = swapped ? source_slab : slab, lower = swapped ? slab : source_slab;
+    const double high = swapped ? zs : z, low = swapped ? z : zs;
+    const Table& found = table(upper, lower);
+    double difference = high - low, difference_by_zs = swapped ? 1.0 : -1.0;
+    if (found.same) {
+        // |z - zs| has no slope at z == zs, where the table's difference part is flat anyway
+        difference = std::abs(z - zs);
+        difference_by_zs = zs > z ? 1.0 : (zs < z ? -1.0 : 0.0);
+    }
+    const std::array<double, 3> slope = found.slope(dx, difference, z + zs);
+
+    // x' = x - dx
+    return {-slope[0], slope[1] * difference_by_zs + slope[2]};
+}
+
+std::array<double, 2> LayeredGreen::source_gradient(double dx, double z, int slab, double zs, int source_slab) const {
+    std::array<double, 2> gradient = remainder_gradient(dx, z, slab, zs, source_slab);
+    for (const Image& image : images(slab, source_slab)) {
+        const double dz = z - (image.sign * zs + image.offset);
+        const double square = dx * dx + dz * dz;
+        gradient[0] -= image.weight * dx / square;
+        gradient[1] -= image.weight * image.sign * dz / square;
+    }
+    return gradient;
 }
 
 double LayeredGreen::spectral_remainder(double k, double z, int slab, double zs, int source_slab) const {

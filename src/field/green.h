@@ -4,6 +4,7 @@
 #include "geometry/section.h"
 
 #include <Eigen/Dense>
+#include <array>
 #include <cstddef>
 #include <map>
 #include <memory>
@@ -47,10 +48,18 @@ public:
     // slab holding z; on an interface, the one above or the one below
     int slab_at(double z, bool above) const;
     const GreenOptions& options() const { return options_; }
+    // relative permittivity of a slab
+    double permittivity(int slab) const;
 
     const std::vector<Image>& images(int slab, int source_slab) const;
     double remainder(double dx, double z, int slab, double zs, int source_slab) const;
     double value(double dx, double z, int slab, double zs, int source_slab) const;
+
+    // (dR/dx', dR/dzs) and (dG/dx', dG/dzs) at the source point x' = x - dx, um/aF per um.
+    // The remainder's comes from the slopes of the same cubic interpolants, so it keeps
+    // their small kinks at table nodes.
+    std::array<double, 2> remainder_gradient(double dx, double z, int slab, double zs, int source_slab) const;
+    std::array<double, 2> source_gradient(double dx, double z, int slab, double zs, int source_slab) const;
 
     // spectral form g(k; z, zs) / epsilon0 of the whole G and of its remainder, um/aF
     double spectral(double k, double z, int slab, double zs, int source_slab) const;

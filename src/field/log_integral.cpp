@@ -1,6 +1,8 @@
 // Galerkin integrals of the log kernel
 #include "field/log_integral.h"
 
+#include "field/quadrature.h"
+
 #include <algorithm>
 #include <cmath>
 #include <iomanip>
@@ -200,7 +202,84 @@ double gauss_integral(const Panel& first, const Panel& second) {
     return 0.5 * first_half * second_half * sum;
 }
 
+// Antiderivative in s of atan(s / h), h != 0
+double along_primitive(double s, double h) { return s * std::atan(s / h) - 0.5 * h * std::log(s * s + h * h); }
+
+// Antiderivative in h of atan(a / h). It is continuous through h = 0, where atan jumps.
+double across_primitive(double a, double h) {
+    if (a == 0.0) return 0.0;
+    const double turn = h == 0.0 ? 0.0 : h * std::atan(a / h);
+    return turn + 0.5 * a * std::log(h * h + a * a);
+}
+
+// a field point in the source's frame: u along the source line, v across it
+struct Frame {
+    bool horizontal = true;
+
+    double along(double x, double z) const { return horizontal ? x : z; }
+    double across(double x, double z) const { return horizontal ? z : x; }
+};
+
+// Gauss points along the field for a far pair, by the reach of the source in half lengths
+// of the field. Against 40 points, each count kept the mean subtended angle within
+// 2.2e-15 pi over source lengths of 0.05 to 2 half lengths at every direction.
+int far_points(double reach) {
+    if (reach >= 75.0) return 3;
+    if (reach >= 40.0) return 4;
+    if (reach >= 15.0) return 5;
+    return 7;
+}
+
 }  // namespace
+
+double double_layer_integral(const Segment& field, const Segment& source, double normal_x, double normal_z) {
+    check(field, "field");
+    check(source, "source");
+    const Panel first = oriented(field), second = oriented(source);
+    const double normal_along = second.horizontal ? normal_x : normal_z;
+    const double normal_across = second.horizontal ? normal_z : normal_x;
+    if (normal_along != 0.0 || std::abs(normal_across) != 1.0) {
+        std::ostringstream message;
+        message << std::setprecision(15) << "double layer integral: normal (" << normal_x << ", " << normal_z
+                << ") is not a unit normal of the source segment";
+        throw std::runtime_error(message.str());
+    }
+
+    const Frame frame{second.horizontal};
+    const double u0 = frame.along(second.x0, second.z0), u1 = frame.along(second.x1, second.z1);
+    const double line = frame.across(second.x0, second.z0);
+
+    // far pairs by Gauss-Legendre along the field, the subtended angle taken in one atan2
+    if (far_apart(first, second)) {
+        const int points = far_points(reach(first, second));
+        const Rule& rule = gauss_legendre(points);
+        const double half = 0.5 * first.length();
+        double sum = 0.0;
+        for (int m = 0; m < points; ++m) {
+            const double offset = half * rule.nodes[m];
+            const double x = first.middle_x() + (first.horizontal ? offset : 0.0);
+            const double z = first.middle_z() + (first.horizontal ? 0.0 : offset);
+            const double p = frame.along(x, z), h = line - frame.across(x, z);
+            sum += rule.weights[m] * std::atan2(h * (u1 - u0), h * h + (u1 - p) * (u0 - p));
+        }
+        return normal_across * half * sum;
+    }
+
+    // field parallel to the source: h is fixed, and zero for collinear segments
+    if (first.horizontal == second.horizontal) {
+        const double a0 = frame.along(first.x0, first.z0), a1 = frame.along(first.x1, first.z1);
+        const double h = line - frame.across(first.x0, first.z0);
+        if (h == 0.0) return 0.0;
+        return normal_across * ((along_primitive(u1 - a0, h) + along_primitive(u0 - a1, h)) -
+                                (along_primitive(u1 - a1, h) + along_primitive(u0 - a0, h)));
+    }
+
+    // field across the source line: h runs along the field
+    const double p = frame.along(first.x0, first.z0);
+    const double b0 = frame.across(first.x0, first.z0), b1 = frame.across(first.x1, first.z1);
+    return normal_across * ((across_primitive(u1 - p, line - b0) + across_primitive(u0 - p, line - b1)) -
+                            (across_primitive(u1 - p, line - b1) + across_primitive(u0 - p, line - b0)));
+}
 
 double log_integral(const Segment& field, const Segment& source) {
     const auto [first, second] = ordered(field, source);

@@ -22,4 +22,11 @@ double log_integral(const Segment& field, const Segment& source);
 double log_integral_closed(const Segment& field, const Segment& source);
 double log_integral_gauss(const Segment& field, const Segment& source);
 
+// Integral over x on `field` and y on `source` of n.(y - x) / |y - x|^2, um, with n the
+// unit normal (normal_x, normal_z) of the source. It is the signed angle the source
+// subtends, integrated along the field, so it is zero for collinear segments. The same
+// checks as log_integral apply, and a normal that is not a unit normal of the source
+// throws too.
+double double_layer_integral(const Segment& field, const Segment& source, double normal_x, double normal_z);
+
 }  // namespace esker::field

@@ -55,6 +55,15 @@ InterconnectSetup read_interconnect_setup(const std::string& path) {
     if (setup.bem_steps < 3) throw std::runtime_error(path + ": bem.steps must be at least 3");
     if (!(setup.bem_grading > 0.0)) throw std::runtime_error(path + ": bem.grading must be positive");
 
+    // hybrid refinement and the disturbed-window cases
+    setup.hybrid_steps = document["hybrid"]["steps"].value_or(0);
+    setup.hybrid_grading = document["hybrid"]["grading"].value_or(0.0);
+    if (setup.hybrid_steps < 3) throw std::runtime_error(path + ": hybrid.steps must be at least 3");
+    if (!(setup.hybrid_grading > 0.0)) throw std::runtime_error(path + ": hybrid.grading must be positive");
+    setup.hybrid_divisions = document["hybrid"]["divisions"].value_or(0);
+    if (setup.hybrid_divisions < 1) throw std::runtime_error(path + ": hybrid.divisions must be at least 1");
+    setup.disturbed = need("disturbed");
+
     // plates
     const auto* widths = document["plate"]["widths"].as_array();
     if (!widths || widths->size() != 2) throw std::runtime_error(path + ": plate.widths needs two widths");
@@ -124,6 +133,8 @@ CaseResult solve_case(const geometry::Case& study, const geometry::Section& sect
     CaseResult result;
     result.name = study.name;
     result.description = study.description;
+    for (const auto& window : section.windows)
+        if (window.permittivity) result.window_permittivity = window.permittivity;
     if (methods.fem) {
         geometry::GridOptions options;
         options.grading = setup.grading;
@@ -145,9 +156,38 @@ CaseResult solve_case(const geometry::Case& study, const geometry::Section& sect
                 result.problems.push_back("BEM step " + std::to_string(step) + ": " + *problem);
         }
     }
-    if (result.fem && result.bem)
-        result.spread = spread(result.bem->steps.back().capacitance, result.fem->steps.back().capacitance);
+    if (methods.hybrid) {
+        if (!green) throw std::runtime_error(study.name + ": the hybrid needs the stack's Green's function");
+        geometry::GridOptions options;
+        options.grading = setup.hybrid_grading;
+        options.smallest = geometry::smallest_feature(section) / setup.hybrid_divisions;
+        result.hybrid = refine_hybrid(section, *green, setup.hybrid_steps, options);
+        for (std::size_t step = 0; step < result.hybrid->steps.size(); ++step) {
+            const HybridSolution& solution = result.hybrid->steps[step];
+            if (const auto problem = physical_problem(solution.capacitance, 1e-6))
+                result.problems.push_back("hybrid step " + std::to_string(step) + ": " + *problem);
+        }
+    }
+
+    // the widest pair of the solvers that ran
+    std::vector<std::pair<std::string, Capacitance>> finest;
+    if (result.fem) finest.emplace_back("FEM", result.fem->steps.back().capacitance);
+    if (result.bem) finest.emplace_back("BEM", result.bem->steps.back().capacitance);
+    if (result.hybrid) finest.emplace_back("hybrid", result.hybrid->steps.back().capacitance);
+    result.spread = widest_spread(finest);
     return result;
+}
+
+std::optional<Difference> widest_spread(const std::vector<std::pair<std::string, Capacitance>>& finest) {
+    std::optional<Difference> widest;
+    for (std::size_t a = 0; a < finest.size(); ++a)
+        for (std::size_t b = a + 1; b < finest.size(); ++b) {
+            Difference pair = spread(finest[b].second, finest[a].second);
+            if (widest && !(pair.relative > widest->relative)) continue;
+            pair.where = finest[b].first + "/" + finest[a].first + " " + pair.where;
+            widest = pair;
+        }
+    return widest;
 }
 
 LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::Section>& sections) {
@@ -222,6 +262,40 @@ Worst worst_bem_change(const std::vector<CaseResult>& results) {
             return result.bem->last_change.relative;
         },
         keep);
+}
+
+Worst worst_hybrid_change(const std::vector<CaseResult>& results) {
+    return worst_of(
+        results, "hybrid refinement",
+        [](const CaseResult& result) -> std::optional<double> {
+            if (!result.hybrid) return std::nullopt;
+            return result.hybrid->last_change.relative;
+        },
+        keep);
+}
+
+namespace {
+
+template <typename Steps, typename Unknowns>
+std::optional<Cost> cheapest(const Steps& steps, const Capacitance& reference, double target, Unknowns unknowns) {
+    for (std::size_t step = 0; step < steps.size(); ++step) {
+        const double difference = compare(steps[step].capacitance, reference).relative;
+        if (difference <= target)
+            return Cost{static_cast<int>(step), unknowns(steps[step]), steps[step].seconds, difference};
+    }
+    return std::nullopt;
+}
+
+}  // namespace
+
+std::optional<Cost> fem_cost(const CaseResult& result, const Capacitance& reference, double target) {
+    if (!result.fem) throw std::runtime_error(result.name + ": no FEM steps to cost");
+    return cheapest(result.fem->steps, reference, target, [](const FemSolution& step) { return step.unknowns; });
+}
+
+std::optional<Cost> hybrid_cost(const CaseResult& result, const Capacitance& reference, double target) {
+    if (!result.hybrid) throw std::runtime_error(result.name + ": no hybrid steps to cost");
+    return cheapest(result.hybrid->steps, reference, target, [](const HybridSolution& step) { return step.unknowns(); });
 }
 
 bool left_out(const CaseResult& result, const Listed& listed) {
@@ -313,28 +387,94 @@ std::string convergence_report(const stack::Stack& stack, const std::vector<Case
     return text.str();
 }
 
+namespace {
+
+std::string case_label(const CaseResult& result, const Listed& listed) {
+    const bool listed_case = listed.count(result.name) > 0;
+    return result.name +
+           (left_out(result, listed) ? " (listed miss, left out)" : listed_case ? " (listed, counted)" : "");
+}
+
+}  // namespace
+
 std::string spread_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed) {
     std::ostringstream text;
     text << std::fixed;
-    text << "BEM beside FEM on the " << variant_name(stack) << " stack, each at its finest step. The spread is the "
-         << "larger of the two comparisons by the entry rule, each solver taken as the reference once. C11 and Cg1 "
-         << "are the first conductor's self and ground capacitance.\n\n";
-    text << "| case | FEM C11 | BEM C11 | FEM Cg1 | BEM Cg1 | spread % | worst at | BEM change % | FEM nodes | FEM s "
-         << "| BEM panels | BEM s |\n";
-    text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    text << "FEM, BEM and hybrid on the " << variant_name(stack) << " stack, each at its finest step. The spread is "
+         << "the largest of the three pairwise comparisons by the entry rule, each solver of a pair taken as the "
+         << "reference once. C11 and Cg1 are the first conductor's self and ground capacitance in aF/um.\n\n";
+    text << "| case | FEM C11 | BEM C11 | hybrid C11 | FEM Cg1 | BEM Cg1 | hybrid Cg1 | spread % | worst at "
+         << "| BEM change % | hybrid change % |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results) {
-        if (!result.fem || !result.bem || !result.spread)
-            throw std::runtime_error(result.name + ": no BEM and FEM pair to report");
+        if (!result.fem || !result.bem || !result.hybrid || !result.spread)
+            throw std::runtime_error(result.name + ": no three solvers to report");
+        const auto& fem = result.fem->steps.back().capacitance;
+        const auto& bem = result.bem->steps.back().capacitance;
+        const auto& hybrid = result.hybrid->steps.back().capacitance;
+        text << "| " << case_label(result, listed) << " | " << std::setprecision(3) << fem.matrix(0, 0) << " | "
+             << bem.matrix(0, 0) << " | " << hybrid.matrix(0, 0) << " | " << fem.ground()(0) << " | "
+             << bem.ground()(0) << " | " << hybrid.ground()(0) << " | " << 100.0 * result.spread->relative << " | "
+             << result.spread->where << " | " << 100.0 * result.bem->last_change.relative << " | "
+             << 100.0 * result.hybrid->last_change.relative << " |\n";
+    }
+    return text.str();
+}
+
+std::string cost_report(const stack::Stack& stack, const std::vector<CaseResult>& results) {
+    std::ostringstream text;
+    text << std::fixed;
+    text << "Cost of FEM and hybrid at the same accuracy on the " << variant_name(stack) << " stack: the first "
+         << "refinement step of each whose largest difference from the finest BEM step is within "
+         << std::setprecision(1) << 100.0 * cost_target << "% by the entry rule. The hybrid's unknowns are its "
+         << "window nodes and its panels, the FEM's its free nodes. A dash marks a solver that no step brought "
+         << "within the target.\n\n";
+    text << "| case | FEM step | FEM unknowns | FEM s | hybrid step | hybrid unknowns | hybrid s | windows | "
+         << "window panels | conductor panels | least eigenvalue ratio |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    auto cells = [&](const std::optional<Cost>& cost) {
+        std::ostringstream cell;
+        cell << std::fixed;
+        if (!cost) cell << "- | - | -";
+        else cell << cost->step << " | " << cost->unknowns << " | " << std::setprecision(2) << cost->seconds;
+        return cell.str();
+    };
+    for (const auto& result : results) {
+        if (!result.fem || !result.bem || !result.hybrid) throw std::runtime_error(result.name + ": no three solvers to cost");
+        const Capacitance& reference = result.bem->steps.back().capacitance;
+        double least = 1.0;
+        for (const auto& step : result.hybrid->steps)
+            if (step.boundary > 0) least = std::min(least, step.conditioning);
+        const HybridSolution& finest = result.hybrid->steps.back();
+        text << "| " << result.name << " | " << cells(fem_cost(result, reference, cost_target)) << " | "
+             << cells(hybrid_cost(result, reference, cost_target)) << " | " << finest.regions << " | "
+             << finest.window_panels << " | " << finest.conductor_panels << " | " << std::scientific
+             << std::setprecision(2) << least << std::fixed << " |\n";
+    }
+    return text.str();
+}
+
+std::string disturbed_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed) {
+    std::ostringstream text;
+    text << std::fixed;
+    text << "Disturbed windows on the " << variant_name(stack) << " stack: the default windows in a permittivity of "
+         << "their own, solved by FEM and by the hybrid, each at its finest step. BEM does not apply, because the "
+         << "layered Green's function holds the stack's own dielectric only. Capacitances in aF/um.\n\n";
+    text << "| case | window eps_r | FEM C11 | hybrid C11 | FEM Cg1 | hybrid Cg1 | spread % | worst at | FEM change % "
+         << "| hybrid change % | FEM unknowns | hybrid unknowns | FEM s | hybrid s |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& result : results) {
+        if (!result.fem || !result.hybrid || !result.spread || !result.window_permittivity)
+            throw std::runtime_error(result.name + ": no disturbed FEM and hybrid pair to report");
         const auto& fem = result.fem->steps.back();
-        const auto& bem = result.bem->steps.back();
-        const bool listed_case = listed.count(result.name) > 0;
-        text << "| " << result.name
-             << (left_out(result, listed) ? " (listed miss, left out)" : listed_case ? " (listed, counted)" : "") << " | "
-             << std::setprecision(3) << fem.capacitance.matrix(0, 0) << " | " << bem.capacitance.matrix(0, 0) << " | "
-             << fem.capacitance.ground()(0) << " | " << bem.capacitance.ground()(0) << " | "
-             << 100.0 * result.spread->relative << " | " << result.spread->where << " | "
-             << 100.0 * result.bem->last_change.relative << " | " << fem.nodes << " | " << std::setprecision(2)
-             << fem.seconds << " | " << bem.panels << " | " << bem.seconds << " |\n";
+        const auto& hybrid = result.hybrid->steps.back();
+        text << "| " << case_label(result, listed) << " | " << std::setprecision(2) << *result.window_permittivity
+             << " | " << std::setprecision(3) << fem.capacitance.matrix(0, 0) << " | "
+             << hybrid.capacitance.matrix(0, 0) << " | " << fem.capacitance.ground()(0) << " | "
+             << hybrid.capacitance.ground()(0) << " | " << 100.0 * result.spread->relative << " | "
+             << result.spread->where << " | " << 100.0 * result.fem->worst().relative << " | "
+             << 100.0 * result.hybrid->last_change.relative << " | " << fem.unknowns << " | " << hybrid.unknowns()
+             << " | " << std::setprecision(2) << fem.seconds << " | " << hybrid.seconds << " |\n";
     }
     return text.str();
 }

@@ -3,6 +3,7 @@
 
 #include "field/bem.h"
 #include "field/fem.h"
+#include "field/hybrid.h"
 #include "geometry/section.h"
 #include "stack/stack.h"
 
@@ -23,6 +24,10 @@ struct InterconnectSetup {
     double grading = 0.3;
     int bem_steps = 3;                             // BEM refinement steps
     double bem_grading = 0.3;
+    int hybrid_steps = 3;                          // hybrid refinement steps
+    double hybrid_grading = 0.3;
+    int hybrid_divisions = 16;                     // window cells across the smallest feature at step 0
+    std::string disturbed;                         // folder of the disturbed-window cases
     std::vector<double> plate_widths;              // two widths, um
     double plate_margin = 0.0;                     // lower plate beyond the upper on each side, um
 
@@ -51,7 +56,11 @@ struct CaseResult {
     std::string description;
     std::optional<FemRefinement> fem;
     std::optional<BemRefinement> bem;
-    std::optional<Difference> spread;   // between the finest steps, when both solvers ran
+    std::optional<HybridRefinement> hybrid;
+    // the largest spread between any two solvers that ran, at their finest steps; where
+    // names the pair, as in "hybrid/FEM C(left,right)"
+    std::optional<Difference> spread;
+    std::optional<double> window_permittivity;   // default windows of their own dielectric
     // steps whose matrix fails the checks of Section 2.4.2 or whose P is not positive definite
     std::vector<std::string> problems;
 };
@@ -59,12 +68,18 @@ struct CaseResult {
 struct Methods {
     bool fem = true;
     bool bem = true;
+    bool hybrid = true;
 };
 
 // Solves the case with the methods asked for and lists the steps that fail the physical
-// checks; the BEM needs the stack's Green's function
+// checks; the BEM and the hybrid need the stack's Green's function, the hybrid the section's
+// windows placed
 CaseResult solve_case(const geometry::Case& study, const geometry::Section& section, const InterconnectSetup& setup,
                       Methods methods, const LayeredGreen* green);
+
+// The largest spread of any two of the named matrices, its where naming the pair as
+// "second/first"; none for fewer than two
+std::optional<Difference> widest_spread(const std::vector<std::pair<std::string, Capacitance>>& finest);
 
 // Green's function of the stack whose tables cover every section given
 LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::Section>& sections);
@@ -81,6 +96,19 @@ struct Worst {
 Worst worst_plate(const std::vector<PlateResult>& results);
 Worst worst_case(const std::vector<CaseResult>& results);        // FEM refinement figure
 Worst worst_bem_change(const std::vector<CaseResult>& results);
+Worst worst_hybrid_change(const std::vector<CaseResult>& results);
+
+// The cheapest step of a solver whose largest difference from a reference matrix (the
+// finest BEM step) is within `target`, by the entry rule
+struct Cost {
+    int step = 0;
+    std::size_t unknowns = 0;
+    double seconds = 0.0;
+    double difference = 0.0;   // as a fraction
+};
+constexpr double cost_target = 0.005;
+std::optional<Cost> fem_cost(const CaseResult& result, const Capacitance& reference, double target);
+std::optional<Cost> hybrid_cost(const CaseResult& result, const Capacitance& reference, double target);
 // the specification's solver spread limit, and how far a listed miss may drift from its listed spread
 constexpr double spread_limit = 0.02;
 constexpr double listed_margin = 0.002;
@@ -104,5 +132,7 @@ std::string variant_name(const stack::Stack& stack);
 std::string plate_report(const stack::Stack& stack, const std::vector<PlateResult>& results);
 std::string convergence_report(const stack::Stack& stack, const std::vector<CaseResult>& results);
 std::string spread_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed);
+std::string cost_report(const stack::Stack& stack, const std::vector<CaseResult>& results);
+std::string disturbed_report(const stack::Stack& stack, const std::vector<CaseResult>& results, const Listed& listed);
 
 }  // namespace esker::field

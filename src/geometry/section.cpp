@@ -75,7 +75,8 @@ double Section::truncation_distance() const {
 
 Case read_case(const std::string& path) {
     const toml::table document = characterise::read_toml(path);
-    allow_keys(document, {"name", "description", "variant", "truncation", "wire", "window"}, path);
+    allow_keys(document, {"name", "description", "variant", "truncation", "window_permittivity", "wire", "window"},
+               path);
 
     Case study;
     study.path = path;
@@ -123,6 +124,14 @@ Case read_case(const std::string& path) {
             }
             study.windows.push_back(window);
         }
+    }
+
+    // permittivity of the default windows
+    if (document.contains("window_permittivity")) {
+        if (!study.windows.empty()) fail(path, "window_permittivity is for the default windows, not with [[window]]");
+        study.window_permittivity = number(document, "window_permittivity", path);
+        if (*study.window_permittivity < 1.0 || *study.window_permittivity > 15.0)
+            fail(path, "window_permittivity outside 1 to 15");
     }
     return study;
 }

@@ -65,6 +65,7 @@ struct Case {
     std::vector<Wire> wires;
     std::vector<Window> windows;
     double truncation = 0.0;
+    std::optional<double> window_permittivity;  // of the default windows when the case names none
 };
 
 // Reads a case file (TOML); throws naming the file for a missing or malformed key

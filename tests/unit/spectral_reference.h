@@ -393,6 +393,46 @@ inline double direct_green(const std::vector<Layer>& layers, std::optional<doubl
     return direct_green_integral(layers, ceiling, dx, z, zs).value;
 }
 
+// Gradient of direct_green at the source, (dG/dx', dG/dzs) in um/aF per um with x' = x - dx, by five-point
+// differences `step` um apart. dG/dzs jumps at an interface, so for a source on one `side` takes the zs
+// difference one-sided, +1 from above and -1 from below. Side 0 takes it centred, and the stencil must then
+// cross no interface.
+inline std::array<double, 2> direct_green_gradient(const std::vector<Layer>& layers, std::optional<double> ceiling,
+                                                   double dx, double z, double zs, double step, int side) {
+    const detail::Profile profile = detail::profile_of(layers, ceiling);
+    if (!(std::isfinite(step) && step > 0.0)) detail::fail("step", "must be positive, not " + detail::number(step));
+    if (side < -1 || side > 1) detail::fail("side", "must be -1, 0 or 1, not " + std::to_string(side));
+    if (!std::isfinite(dx)) detail::fail("dx", "must be finite, not " + detail::number(dx));
+    detail::check_height(profile, z, "z");
+    detail::check_height(profile, zs, "zs");
+
+    // the zs stencil must stay inside one slab
+    const double low = side == 0 ? zs - 2.0 * step : (side > 0 ? zs : zs - 4.0 * step);
+    const double high = side == 0 ? zs + 2.0 * step : (side > 0 ? zs + 4.0 * step : zs);
+    for (const double interface : profile.heights)
+        if (interface > low && interface < high)
+            detail::fail("direct_green_gradient", "the zs stencil " + detail::number(low) + " to " +
+                                                      detail::number(high) + " crosses the interface at " +
+                                                      detail::number(interface));
+
+    // dx centred; x' = x - dx turns its sign
+    const auto at_dx = [&](double offset) { return direct_green(layers, ceiling, dx + offset, z, zs); };
+    const double along = -(at_dx(-2.0 * step) - 8.0 * at_dx(-step) + 8.0 * at_dx(step) - at_dx(2.0 * step)) /
+                         (12.0 * step);
+
+    const auto at_zs = [&](double offset) { return direct_green(layers, ceiling, dx, z, zs + offset); };
+    double across = 0.0;
+    if (side == 0) {
+        across = (at_zs(-2.0 * step) - 8.0 * at_zs(-step) + 8.0 * at_zs(step) - at_zs(2.0 * step)) / (12.0 * step);
+    } else {
+        const double h = side * step;
+        across = (-25.0 * at_zs(0.0) + 48.0 * at_zs(h) - 36.0 * at_zs(2.0 * h) + 16.0 * at_zs(3.0 * h) -
+                  3.0 * at_zs(4.0 * h)) /
+                 (12.0 * h);
+    }
+    return {along, across};
+}
+
 // Image series of a layer eps1 of thickness d on the ground under a half space eps2, both points in the layer.
 // This is the two-dimensional form of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits",
 // Section 2.5.2, equation 2.95.

@@ -9,6 +9,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <iostream>
@@ -237,4 +238,123 @@ TEST(Green, BadInputsFail) {
     const LayeredGreen roofed({{0.0, unbounded, 3.9}}, 2.0, options);
     expect_failure([&] { roofed.slab_at(2.5, true); }, {"above the ceiling"});
     expect_failure([&] { roofed.slab_at(-0.1, true); }, {"below the ground plane"});
+}
+
+namespace {
+
+// a point with the slabs that hold it, and the side of the zs difference for a source on an interface
+struct Placed {
+    double dx, z;
+    int slab;
+    double zs;
+    int source, side;
+};
+
+constexpr double difference_step = 1e-3;  // um, five-point differences of the reference
+
+// The tables hold G to a few 1e-13 um/aF, and that error changes over a table cell of a few
+// 10 nm, so the gradient keeps an absolute error near 1e-10 um/aF/um where G has decayed
+constexpr double gradient_floor = 2e-10;  // um/aF/um
+
+// source_gradient against differences of direct quadrature; returns the error over
+// 1e-6 |grad G| + gradient_floor, which must stay below 1
+double gradient_error(const LayeredGreen& green, const std::vector<Layer>& layers, std::optional<double> ceiling,
+                      const Placed& point) {
+    const std::array<double, 2> value = green.source_gradient(point.dx, point.z, point.slab, point.zs, point.source);
+    const std::array<double, 2> expected = reference::direct_green_gradient(layers, ceiling, point.dx, point.z,
+                                                                            point.zs, difference_step, point.side);
+    const double size = std::hypot(expected[0], expected[1]);
+    const double error = std::hypot(value[0] - expected[0], value[1] - expected[1]);
+    std::cout << "  dx " << point.dx << ", z " << point.z << " (slab " << point.slab << "), zs " << point.zs << " (slab "
+              << point.source << "): (" << value[0] << ", " << value[1] << ") against (" << expected[0] << ", "
+              << expected[1] << ") um/aF/um, error " << error << ", relative " << error / size << '\n';
+    return error / (1e-6 * size + gradient_floor);
+}
+
+}  // namespace
+
+// The gradient at the source against five-point differences of direct quadrature, at the
+// points of the value tests, within 1e-6 of |grad G| plus the tables' floor. A source on an
+// interface takes the difference from its own slab.
+TEST(Green, SourceGradientAgainstDirectQuadrature) {
+    const std::vector<Layer> layers = kit_layers();
+    const LayeredGreen green(layers, std::nullopt, reaching(10.0, 7.0));
+    const int met1 = green.slab_at(1.55, true), met2 = green.slab_at(2.2, true), below = met1 - 1;
+    std::vector<Placed> points{{0.0, 1.700, met1, 2.3122, met2, 0},     {0.0, 2.3122, met2, 1.700, met1, 0},
+                               {0.14, 1.3761, met1, 1.3761, met1, 1},   {0.14, 1.3761, below, 1.3761, below, -1},
+                               {0.14, 1.3761, met1, 1.3761, below, -1}, {0.14, 1.3761, below, 1.3761, met1, 1}};
+    for (const Point& point : {Point{0.5, 1.0, 1.5}, Point{3.0, 6.0, 0.4}, Point{0.07, 1.0361, 1.3761}})
+        points.push_back({point.dx, point.z, green.slab_at(point.z, true), point.zs, green.slab_at(point.zs, false),
+                          point.zs == 1.3761 ? -1 : 0});
+    double worst = 0.0;
+    for (const Placed& point : points) {
+        const double error = gradient_error(green, layers, std::nullopt, point);
+        worst = std::max(worst, error);
+        EXPECT_LT(error, 1.0);
+    }
+    std::cout << "  worst error " << worst << " of the tolerance\n";
+
+    // eps dG/dzs is the same from either side of the met1 bottom interface
+    const std::array<double, 2> above = green.source_gradient(0.3, 1.2, below, 1.3761, met1);
+    const std::array<double, 2> under = green.source_gradient(0.3, 1.2, below, 1.3761, below);
+    const double flux = std::abs(green.permittivity(met1) * above[1] - green.permittivity(below) * under[1]) /
+                        std::abs(green.permittivity(below) * under[1]);
+    std::cout << "  eps dG/dzs at the met1 bottom from above and below, relative difference " << flux << '\n';
+    EXPECT_LT(flux, 1e-6);
+}
+
+TEST(Green, CeilingSourceGradientAgainstDirectQuadrature) {
+    const std::vector<Layer> layers{{0.0, 0.5, 4.0}, {0.5, 1.2, 2.5}, {1.2, unbounded, 3.2}};
+    const double ceiling = 2.0;
+    const LayeredGreen green(layers, ceiling, reaching(6.0, 0.0));
+    double worst = 0.0;
+    for (const Point& point : {Point{0.0, 0.3, 0.9}, Point{0.14, 1.0, 1.0}, Point{2.5, 1.9, 0.2},
+                               Point{0.4, 1.5, 1.7}, Point{0.3, 0.8, 1.2}}) {
+        const int side = point.zs == 1.2 ? 1 : 0;
+        const double error = gradient_error(
+            green, layers, ceiling,
+            {point.dx, point.z, green.slab_at(point.z, true), point.zs, green.slab_at(point.zs, true), side});
+        worst = std::max(worst, error);
+        EXPECT_LT(error, 1.0);
+    }
+    std::cout << "  worst error " << worst << " of the tolerance\n";
+}
+
+// The remainder's gradient is the slope of the same interpolant, so central differences
+// 1e-7 um wide inside one table cell match it, off the grid and in each axis's last interval
+TEST(Green, RemainderGradientMatchesDifferences) {
+    const std::vector<Layer> layers{{0.0, 0.4, 3.9}, {0.4, 0.76, 2.9}, {0.76, 1.2, 4.6}, {1.2, unbounded, 4.0}};
+    const double reach = 6.0, step = 1e-7;
+    const LayeredGreen green(layers, std::nullopt, reaching(reach, 2.0));
+    struct Case {
+        double dx, z;
+        int slab;
+        double zs;
+        int source;
+    };
+    const std::vector<Case> cases{
+        {0.0123, 0.4371, 1, 0.5519, 1}, {1.2345, 0.6017, 1, 0.4003, 1}, {5.9991, 0.7597, 1, 0.7531, 1},
+        {-0.5, 0.7599, 1, 0.4002, 1},   {0.3, 0.55, 1, 0.55, 1},        {0.0, 0.61, 1, 0.47, 1},
+        {0.2113, 0.9137, 2, 0.5531, 1}, {0.2113, 0.5531, 1, 0.9137, 2}, {5.9991, 1.1997, 2, 0.4003, 1},
+        {-2.71, 0.0021, 0, 1.1989, 2},  {0.77, 1.7993, 3, 0.3001, 0},   {0.77, 1.4321, 3, 1.9987, 3}};
+    for (const Case& item : cases) {
+        const auto remainder = [&](double dx, double zs) { return green.remainder(dx, item.z, item.slab, zs, item.source); };
+        const std::array<double, 2> slope = green.remainder_gradient(item.dx, item.z, item.slab, item.zs, item.source);
+        const std::array<double, 2> expected{
+            -(remainder(item.dx + step, item.zs) - remainder(item.dx - step, item.zs)) / (2.0 * step),
+            (remainder(item.dx, item.zs + step) - remainder(item.dx, item.zs - step)) / (2.0 * step)};
+        const double size = std::max(std::hypot(expected[0], expected[1]), 1e-3);
+        const double error = std::hypot(slope[0] - expected[0], slope[1] - expected[1]) / size;
+        std::cout << "  dx " << item.dx << ", z " << item.z << " (slab " << item.slab << "), zs " << item.zs
+                  << " (slab " << item.source << "): (" << slope[0] << ", " << slope[1] << ") against (" << expected[0]
+                  << ", " << expected[1] << "), relative " << error << '\n';
+        EXPECT_LT(error, 1e-6);
+    }
+
+    // the same range checks as the remainder
+    expect_failure([&] { green.remainder_gradient(reach * 1.01, 0.5, 1, 0.5, 1); }, {"dx", "beyond the reach"});
+    expect_failure([&] { green.remainder_gradient(1.0, 0.5, 0, 0.5, 1); }, {"z = 0.5", "outside slab 0"});
+    expect_failure([&] { green.remainder_gradient(1.0, 0.5, 1, 0.5, 4); }, {"no slab 4"});
+    expect_failure([&] { green.source_gradient(1.0, 2.5, 3, 2.4, 3); }, {"z + zs", "outside"});
+    expect_failure([&] { green.permittivity(-1); }, {"no slab -1"});
 }

@@ -13,6 +13,7 @@
 #include <limits>
 #include <queue>
 #include <string>
+#include <tuple>
 #include <vector>
 
 using esker::field::Segment;
@@ -320,4 +321,166 @@ TEST(LogIntegral, RejectsCoordinateThatIsNotFinite) {
     const double infinity = std::numeric_limits<double>::infinity();
     expect_failure([&] { log_integral(flat, {0.0, nan, 1.0, nan}); }, {"source", "not finite"});
     expect_failure([&] { log_integral({0.0, 0.0, infinity, 0.0}, flat); }, {"field", "not finite"});
+}
+
+namespace {
+
+using esker::field::double_layer_integral;
+
+// Double layer integral by nested adaptive quadrature of n.(y - x) / |y - x|^2 itself. The
+// inner integral is split at the foot of x on the source, the outer one where the source
+// ends project on the field and where the field meets the source's line.
+double reference_double_layer(const Segment& field, const Segment& source, double normal_x, double normal_z) {
+    const double field_length = field.length(), source_length = source.length();
+    const double field_cos = (field.x1 - field.x0) / field_length, field_sin = (field.z1 - field.z0) / field_length;
+    const double source_cos = (source.x1 - source.x0) / source_length;
+    const double source_sin = (source.z1 - source.z0) / source_length;
+
+    const auto inner = [&](double s) {
+        const double x = field.x0 + s * field_cos, z = field.z0 + s * field_sin;
+        const auto kernel = [&](double t) {
+            const double dx = source.x0 + t * source_cos - x, dz = source.z0 + t * source_sin - z;
+            return (normal_x * dx + normal_z * dz) / (dx * dx + dz * dz);
+        };
+        const double foot = std::clamp(projection(source, x, z), 0.0, source_length);
+        return adaptive(kernel, {0.0, foot, source_length}, 1e-15);
+    };
+
+    std::vector<double> breaks{0.0, field_length, std::clamp(projection(field, source.x0, source.z0), 0.0, field_length),
+                               std::clamp(projection(field, source.x1, source.z1), 0.0, field_length)};
+
+    // where the field crosses the source's line
+    const double across0 = (field.x0 - source.x0) * source_sin - (field.z0 - source.z0) * source_cos;
+    const double across1 = (field.x1 - source.x0) * source_sin - (field.z1 - source.z0) * source_cos;
+    if (across0 != across1) breaks.push_back(std::clamp(field_length * across0 / (across0 - across1), 0.0, field_length));
+    return adaptive(inner, breaks, 1e-14 * field_length);
+}
+
+// error against the brute force, in units of pi times the field length, which bounds the integral
+void expect_double_layer(const std::string& name, const Segment& field, const Segment& source, double normal_x,
+                         double normal_z) {
+    const double value = double_layer_integral(field, source, normal_x, normal_z);
+    const double reference = reference_double_layer(field, source, normal_x, normal_z);
+    const double error = std::abs(value - reference) / (M_PI * field.length());
+    std::cout << "  " << name << ", normal (" << normal_x << ", " << normal_z << "): " << digits(value) << " against "
+              << digits(reference) << ", error " << scientific(error) << " of pi L\n";
+    EXPECT_TRUE(std::isfinite(value)) << name;
+    EXPECT_LT(error, 1e-11) << name;
+
+    // the other normal turns the sign exactly
+    EXPECT_EQ(double_layer_integral(field, source, -normal_x, -normal_z), -value) << name;
+}
+
+}  // namespace
+
+TEST(DoubleLayerIntegral, PairsMatchQuadrature) {
+    for (const double sign : {1.0, -1.0}) {
+        expect_double_layer("parallel, overlapping partly", horizontal(0.0, 1.0, 0.0), horizontal(0.3, 1.5, 0.2), 0.0,
+                            sign);
+        expect_double_layer("parallel, h = 1e-3", horizontal(0.0, 1.0, 0.0), horizontal(0.5, 2.0, 1e-3), 0.0, sign);
+        expect_double_layer("parallel vertical, offset", vertical(0.0, 0.0, 0.36), vertical(0.14, 0.2, 0.9), sign, 0.0);
+        expect_double_layer("parallel, source below", horizontal(0.2, 0.6, 0.5), horizontal(0.0, 0.14, 0.1), 0.0,
+                            sign);
+        expect_double_layer("perpendicular, vertical source", horizontal(0.0, 1.0, 0.0), vertical(1.3, 0.1, 0.9), sign,
+                            0.0);
+        expect_double_layer("perpendicular, horizontal source", vertical(0.0, 0.0, 0.36), horizontal(0.2, 0.9, 0.5),
+                            0.0, sign);
+        expect_double_layer("field across the source line past its end", vertical(2.0, -0.3, 0.6),
+                            horizontal(0.0, 1.0, 0.0), 0.0, sign);
+        expect_double_layer("corner, horizontal field", horizontal(0.0, 0.5, 0.0), vertical(0.0, 0.0, 0.36), sign, 0.0);
+        expect_double_layer("corner, vertical field", vertical(0.0, 0.0, 0.36), horizontal(0.0, 0.5, 0.0), 0.0, sign);
+        expect_double_layer("corner at the far ends", horizontal(0.0, 0.5, 0.36), vertical(0.5, 0.0, 0.36), sign, 0.0);
+        expect_double_layer("far parallel", horizontal(0.0, 0.5, 0.0), horizontal(3.0, 3.3, 1.5), 0.0, sign);
+        expect_double_layer("far perpendicular", horizontal(0.0, 0.5, 0.0), vertical(2.5, 1.0, 1.4), sign, 0.0);
+        expect_double_layer("far, field across the source line", vertical(4.0, -0.1, 0.3), horizontal(0.0, 0.5, 0.0),
+                            0.0, sign);
+
+        // either side of the switch to Gauss-Legendre
+        const Segment field = horizontal(0.0, 0.5, 0.0);
+        for (const double factor : {0.99, 1.01}) {
+            const double diagonal = switch_distance(field, field, factor) / std::sqrt(2.0);
+            expect_double_layer("diagonal at " + digits(factor) + " of the switch", field,
+                                horizontal(diagonal, diagonal + 0.5, diagonal), 0.0, sign);
+            expect_double_layer("perpendicular at " + digits(factor) + " of the switch", field,
+                                vertical(0.25 + diagonal, diagonal - 0.25, diagonal + 0.25), sign, 0.0);
+        }
+
+        // either side of each change in the far point count, source nearly in line with the field
+        for (const double reach : {14.9, 15.1, 39.9, 40.1, 74.9, 75.1}) {
+            const double start = 0.25 + std::sqrt(0.25 * 0.25 * reach * reach - 0.02 * 0.02);
+            expect_double_layer("nearly in line at a reach of " + digits(reach), field,
+                                horizontal(start, start + 0.5, 0.02), 0.0, sign);
+        }
+    }
+}
+
+// Collinear pairs and a panel on itself give exactly zero, the principal value on a flat panel
+TEST(DoubleLayerIntegral, CollinearIsZero) {
+    for (const auto& [name, field, source] :
+         {std::tuple{"itself", horizontal(0.2, 1.1, 0.3), horizontal(0.2, 1.1, 0.3)},
+          std::tuple{"overlapping", horizontal(0.0, 0.8, 0.2), horizontal(0.5, 1.4, 0.2)},
+          std::tuple{"end to end", vertical(0.1, 0.0, 0.5), vertical(0.1, 0.5, 0.9)},
+          std::tuple{"far apart", horizontal(0.0, 0.3, 0.0), horizontal(5.0, 5.4, 0.0)}}) {
+        const bool flat = source.z0 == source.z1;
+        const double value = double_layer_integral(field, source, flat ? 0.0 : 1.0, flat ? 1.0 : 0.0);
+        const double reference = reference_double_layer(field, source, flat ? 0.0 : 1.0, flat ? 1.0 : 0.0);
+        std::cout << "  " << name << ": " << value << ", quadrature " << reference << '\n';
+        EXPECT_EQ(value, 0.0) << name;
+    }
+}
+
+// Over a closed curve with normals into it the angle integral is -2 pi inside, -pi on a
+// smooth part of the boundary and 0 outside. A circle of radius R with the field point at
+// its centre gives n.(y - x) = -R and |y - x|^2 = R^2, so -2 pi R / R = -2 pi.
+TEST(DoubleLayerIntegral, RectangleClosesTheAngle) {
+    const double width = 2.0, height = 1.0;
+    struct Face {
+        Segment segment;
+        double normal_x, normal_z;
+    };
+    const std::vector<Face> faces{{horizontal(0.0, width, 0.0), 0.0, 1.0},
+                                  {horizontal(0.0, width, height), 0.0, -1.0},
+                                  {vertical(0.0, 0.0, height), 1.0, 0.0},
+                                  {vertical(width, 0.0, height), -1.0, 0.0}};
+    const auto total = [&](const Segment& field) {
+        double sum = 0.0;
+        for (const Face& face : faces) sum += double_layer_integral(field, face.segment, face.normal_x, face.normal_z);
+        return sum;
+    };
+    struct Case {
+        std::string name;
+        Segment field;
+        double angle;
+    };
+    const std::vector<Case> cases{
+        {"bottom face", horizontal(0.0, width, 0.0), -M_PI},
+        {"part of the top face", horizontal(0.3, 0.9, height), -M_PI},
+        {"left face", vertical(0.0, 0.0, height), -M_PI},
+        {"piece of the right face at a corner", vertical(width, 0.0, 0.01), -M_PI},
+        {"inside", horizontal(0.5, 1.5, 0.4), -2.0 * M_PI},
+        {"outside, right", vertical(2.5, 0.0, 1.0), 0.0},
+        {"outside, above", horizontal(0.5, 1.5, 1.3), 0.0},
+        {"outside, far", horizontal(20.0, 21.0, 5.0), 0.0},
+        {"outside, on the line of the top face", horizontal(2.1, 3.0, height), 0.0},
+    };
+    for (const Case& item : cases) {
+        const double sum = total(item.field), expected = item.angle * item.field.length();
+        const double error = std::abs(sum - expected) / (M_PI * item.field.length());
+        std::cout << "  " << item.name << ": " << digits(sum) << ", expected " << digits(expected) << ", error "
+                  << scientific(error) << " of pi L\n";
+        EXPECT_LT(error, 1e-13) << item.name;
+    }
+}
+
+TEST(DoubleLayerIntegral, RejectsBadInput) {
+    const Segment flat = horizontal(0.0, 1.0, 0.0), upright = vertical(1.5, 0.0, 1.0);
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    expect_failure([&] { double_layer_integral(flat, upright, 0.0, 1.0); }, {"not a unit normal"});
+    expect_failure([&] { double_layer_integral(upright, flat, 1.0, 0.0); }, {"not a unit normal"});
+    expect_failure([&] { double_layer_integral(upright, flat, 0.0, 0.5); }, {"not a unit normal"});
+    expect_failure([&] { double_layer_integral(upright, flat, 0.0, 0.0); }, {"not a unit normal"});
+    expect_failure([&] { double_layer_integral(upright, flat, 0.0, nan); }, {"not a unit normal"});
+    expect_failure([&] { double_layer_integral(flat, {0.0, 0.0, 1.0, 0.5}, 0.0, 1.0); }, {"source", "slanted"});
+    expect_failure([&] { double_layer_integral({0.4, 0.2, 0.4, 0.2}, flat, 0.0, 1.0); }, {"field", "zero length"});
+    expect_failure([&] { double_layer_integral(flat, {0.0, nan, 1.0, nan}, 0.0, 1.0); }, {"source", "not finite"});
 }

@@ -31,6 +31,10 @@ std::string case_path(const std::string& name) {
     return std::string(ESKER_SOURCE_DIR) + "/tests/cases/section/" + name + ".toml";
 }
 
+std::string window_case(const std::string& name) {
+    return std::string(ESKER_SOURCE_DIR) + "/tests/cases/windows/" + name + ".toml";
+}
+
 // The kit's nominal stack, read once; a missing tech file throws in every test that needs it
 const Stack& nominal_stack() {
     static const Stack stack = read_stack(kit_tech(), "");
@@ -202,4 +206,30 @@ TEST(Section, AbuttingWiresOfOneNet) {
     const double whole = esker::field::solve_fem(single, options).capacitance.matrix(0, 0);
     std::cout << "  abutting " << split << " aF/um, one wire " << whole << " aF/um\n";
     EXPECT_NEAR(split, whole, 1e-3 * whole);
+}
+
+TEST(Section, WindowPermittivityReads) {
+    const Case study = read_case(window_case("window_permittivity"));
+    ASSERT_TRUE(study.window_permittivity);
+    std::cout << "  " << study.name << " window permittivity " << *study.window_permittivity << '\n';
+    EXPECT_DOUBLE_EQ(*study.window_permittivity, 7.0);
+    EXPECT_TRUE(study.windows.empty());
+    EXPECT_FALSE(read_case(case_path("met1_pair")).window_permittivity);
+}
+
+TEST(Section, WindowPermittivityOutOfRangeFails) {
+    for (const std::string name : {"window_permittivity_low", "window_permittivity_high"}) {
+        const std::string path = window_case(name);
+        expect_failure([&] { read_case(path); }, {path, "window_permittivity outside 1 to 15"});
+    }
+}
+
+TEST(Section, WindowPermittivityTextFails) {
+    const std::string path = window_case("window_permittivity_text");
+    expect_failure([&] { read_case(path); }, {path, "'window_permittivity'"});
+}
+
+TEST(Section, WindowPermittivityWithWindowFails) {
+    const std::string path = window_case("window_permittivity_and_window");
+    expect_failure([&] { read_case(path); }, {path, "window_permittivity", "[[window]]"});
 }

@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <iostream>
@@ -334,4 +335,74 @@ TEST(SpectralReference, EpsilonSettlesOrThrows) {
                                           "wandering series");
         },
         {"wandering series", "did not settle"});
+}
+
+namespace {
+
+// gradient of the single-dielectric closed form at the source, x' = x - dx
+std::array<double, 2> single_gradient(double eps, const Point& point) {
+    const double sum = point.z + point.zs, difference = point.z - point.zs;
+    const double far = point.dx * point.dx + sum * sum, near = point.dx * point.dx + difference * difference;
+    const double factor = 1.0 / (4.0 * pi * epsilon0 * eps);
+    return {-factor * (2.0 * point.dx / far - 2.0 * point.dx / near),
+            factor * (2.0 * sum / far + 2.0 * difference / near)};
+}
+
+double gradient_error(const std::array<double, 2>& value, const std::array<double, 2>& expected) {
+    return std::hypot(value[0] - expected[0], value[1] - expected[1]) / std::hypot(expected[0], expected[1]);
+}
+
+}  // namespace
+
+// Five-point differences of 1e-3 um against the closed form, centred and from either side
+TEST(SpectralReference, GradientMatchesClosedForm) {
+    const double eps = 3.9, step = 1e-3;
+    const std::vector<Layer> layers = {{0.0, infinity, eps}};
+    for (const Point& point : {Point{0.14, 0.8, 0.8}, Point{0.0, 0.4, 1.1}, Point{0.7, 0.2, 1.5}}) {
+        const std::array<double, 2> expected = single_gradient(eps, point);
+        for (const int side : {0, 1, -1}) {
+            const std::array<double, 2> value =
+                reference::direct_green_gradient(layers, std::nullopt, point.dx, point.z, point.zs, step, side);
+            const double error = gradient_error(value, expected);
+            std::cout << "  " << where(point) << ", side " << side << ": (" << text(value[0], 12) << ", "
+                      << text(value[1], 12) << ") against (" << text(expected[0], 12) << ", "
+                      << text(expected[1], 12) << "), relative " << text(error, 3) << '\n';
+            EXPECT_LT(error, 1e-8);
+        }
+    }
+}
+
+// eps dG/dzs is continuous through an interface, where dG/dzs itself jumps by the permittivity ratio
+TEST(SpectralReference, GradientFluxIsContinuousAtInterface) {
+    const double lower = 3.9, upper = 7.0, step = 1e-3;
+    const std::vector<Layer> layers = {{0.0, 1.0, lower}, {1.0, infinity, upper}};
+    for (const Point& point : {Point{0.3, 0.5, 1.0}, Point{0.14, 1.0, 1.0}, Point{0.2, 1.6, 1.0}}) {
+        const auto below = reference::direct_green_gradient(layers, std::nullopt, point.dx, point.z, point.zs, step, -1);
+        const auto above = reference::direct_green_gradient(layers, std::nullopt, point.dx, point.z, point.zs, step, 1);
+        const double flux = relative(upper * above[1], lower * below[1]);
+        const double along = relative(above[0], below[0]);
+        std::cout << "  " << where(point) << ": eps dG/dzs " << text(lower * below[1], 12) << " below, "
+                  << text(upper * above[1], 12) << " above, relative " << text(flux, 3) << "; dG/dx' relative "
+                  << text(along, 3) << '\n';
+        EXPECT_LT(flux, 1e-7);
+        EXPECT_LT(along, 1e-9);
+        EXPECT_GT(relative(above[1], below[1]), 0.1);
+    }
+}
+
+TEST(SpectralReference, GradientRejectsBadInput) {
+    const std::vector<Layer> layers = {{0.0, 1.0, 3.9}, {1.0, infinity, 7.0}};
+    const auto gradient = [&](double zs, double step, int side) {
+        reference::direct_green_gradient(layers, std::nullopt, 0.3, 0.5, zs, step, side);
+    };
+    expect_failure([&] { gradient(0.7, 0.0, 0); }, {"step", "positive"});
+    expect_failure([&] { gradient(0.7, std::nan(""), 0); }, {"step", "positive"});
+    expect_failure([&] { gradient(0.7, 1e-3, 2); }, {"side"});
+    expect_failure([&] { gradient(1.0, 1e-3, 0); }, {"crosses the interface at 1"});
+    expect_failure([&] { gradient(0.997, 1e-3, 1); }, {"crosses the interface at 1"});
+    expect_failure([&] { gradient(1.003, 1e-3, -1); }, {"crosses the interface at 1"});
+    expect_failure([&] { gradient(0.003, 1e-3, -1); }, {"crosses the interface at 0"});
+    EXPECT_NO_THROW(gradient(0.996, 1e-3, 1));
+    EXPECT_NO_THROW(gradient(1.0, 1e-3, 1));
+    EXPECT_NO_THROW(gradient(1.0, 1e-3, -1));
 }

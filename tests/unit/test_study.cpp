@@ -17,6 +17,7 @@ using esker::field::read_interconnect_setup;
 using esker::field::left_out;
 using esker::field::listed_spread_misses;
 using esker::field::worst_bem_change;
+using esker::field::worst_hybrid_change;
 using esker::field::worst_case;
 using esker::field::worst_spread;
 using esker::field::worst_plate;
@@ -53,6 +54,35 @@ CaseResult compared(const std::string& name, double bem_change, double spread) {
     return result;
 }
 
+// a 2 x 2 matrix with diagonal d and coupling -c
+esker::field::Capacitance pair_matrix(double diagonal, double coupling) {
+    esker::field::Capacitance capacitance;
+    capacitance.names = {"a", "b"};
+    capacitance.matrix.resize(2, 2);
+    capacitance.matrix << diagonal, -coupling, -coupling, diagonal;
+    return capacitance;
+}
+
+CaseResult hybrid_steps(const std::string& name, const std::vector<double>& diagonals, double change) {
+    CaseResult result;
+    result.name = name;
+    result.hybrid.emplace();
+    result.fem.emplace();
+    for (std::size_t step = 0; step < diagonals.size(); ++step) {
+        esker::field::HybridSolution hybrid;
+        hybrid.capacitance = pair_matrix(diagonals[step], 10.0);
+        hybrid.interior = 100 * (step + 1);
+        hybrid.seconds = static_cast<double>(step + 1);
+        result.hybrid->steps.push_back(hybrid);
+        esker::field::FemSolution fem;
+        fem.capacitance = pair_matrix(diagonals[diagonals.size() - 1 - step], 10.0);
+        fem.unknowns = 1000 * (step + 1);
+        result.fem->steps.push_back(fem);
+    }
+    result.hybrid->last_change = {change, "C(a,a)"};
+    return result;
+}
+
 std::string pending_path(const std::string& name) {
     return std::string(ESKER_SOURCE_DIR) + "/tests/cases/interconnect/" + name;
 }
@@ -83,6 +113,11 @@ TEST(Study, BadSetupsFail) {
     expect_failure([] { read_interconnect_setup(setup_path("no_tech")); }, {"no_tech.toml", "'tech'"});
     expect_failure([] { read_interconnect_setup(setup_path("two_steps")); }, {"two_steps.toml", "at least 3"});
     expect_failure([] { read_interconnect_setup(setup_path("bem_two_steps")); }, {"bem_two_steps.toml", "bem.steps"});
+    expect_failure([] { read_interconnect_setup(setup_path("hybrid_two_steps")); },
+                   {"hybrid_two_steps.toml", "hybrid.steps"});
+    expect_failure([] { read_interconnect_setup(setup_path("no_disturbed")); }, {"no_disturbed.toml", "'disturbed'"});
+    expect_failure([] { read_interconnect_setup(setup_path("hybrid_no_divisions")); },
+                   {"hybrid_no_divisions.toml", "hybrid.divisions"});
     expect_failure([] { read_interconnect_setup(setup_path("one_width")); }, {"one_width.toml", "two widths"});
     expect_failure([] { read_interconnect_setup(setup_path("widths_reversed")); }, {"widths_reversed.toml", "larger"});
     expect_failure([] { read_interconnect_setup(setup_path("no_margin")); }, {"no_margin.toml", "margin"});
@@ -191,4 +226,62 @@ TEST(Study, ListedSpreadMisses) {
                    {"pending_spread_garbled", "line 2", "esker:spread:met2_three/tt", "measured spread"});
     expect_failure([] { listed_spread_misses(pending_path("pending_spread_no_case"), "ff"); },
                    {"pending_spread_no_case", "line 2", "must name a case and a corner"});
+}
+
+// The widest pair of three solvers, whichever order they come in, named by the pair
+TEST(Study, WidestSpreadOfThree) {
+    const auto fem = pair_matrix(100.0, 40.0), bem = pair_matrix(101.0, 40.0), hybrid = pair_matrix(97.0, 40.0);
+    const std::vector<std::vector<std::pair<std::string, esker::field::Capacitance>>> orders{
+        {{"FEM", fem}, {"BEM", bem}, {"hybrid", hybrid}},
+        {{"hybrid", hybrid}, {"BEM", bem}, {"FEM", fem}},
+        {{"BEM", bem}, {"hybrid", hybrid}, {"FEM", fem}}};
+    for (const auto& finest : orders) {
+        const auto widest = esker::field::widest_spread(finest);
+        ASSERT_TRUE(widest.has_value());
+        std::cout << "  widest " << widest->relative << " at " << widest->where << '\n';
+        EXPECT_TRUE(widest->where.find("BEM") != std::string::npos);
+        EXPECT_TRUE(widest->where.find("hybrid") != std::string::npos);
+        EXPECT_GT(widest->relative, esker::field::spread(bem, fem).relative);
+        EXPECT_DOUBLE_EQ(widest->relative, esker::field::spread(hybrid, bem).relative);
+    }
+    EXPECT_FALSE(esker::field::widest_spread({{"FEM", fem}}).has_value());
+    EXPECT_FALSE(esker::field::widest_spread({}).has_value());
+}
+
+// The worst hybrid change in either order, and a case without the hybrid fails
+TEST(Study, WorstHybridChangeEitherOrder) {
+    const CaseResult small = hybrid_steps("small", {99.0, 100.0, 100.1}, 0.001);
+    const CaseResult large = hybrid_steps("large", {95.0, 99.0, 100.0}, 0.01);
+    for (const auto& results : {std::vector<CaseResult>{small, large}, std::vector<CaseResult>{large, small}}) {
+        const auto worst = worst_hybrid_change(results);
+        EXPECT_EQ(worst.name, "large");
+        EXPECT_DOUBLE_EQ(worst.value, 0.01);
+    }
+    CaseResult lone;
+    lone.name = "lone";
+    expect_failure([&] { worst_hybrid_change({lone}); }, {"lone", "no hybrid refinement"});
+}
+
+// The cheapest step within the target is the first one, and none is given when no step gets there
+TEST(Study, CostAtTheSameAccuracy) {
+    const CaseResult result = hybrid_steps("case", {98.0, 99.7, 100.1}, 0.004);
+    const auto reference = pair_matrix(100.0, 10.0);
+    const auto hybrid = esker::field::hybrid_cost(result, reference, 0.005);
+    ASSERT_TRUE(hybrid.has_value());
+    EXPECT_EQ(hybrid->step, 1);
+    EXPECT_EQ(hybrid->unknowns, 200u);
+    EXPECT_DOUBLE_EQ(hybrid->seconds, 2.0);
+    // the FEM steps run 100.1, 99.7, 98: its first step is already within the target
+    const auto fem = esker::field::fem_cost(result, reference, 0.005);
+    ASSERT_TRUE(fem.has_value());
+    EXPECT_EQ(fem->step, 0);
+    EXPECT_EQ(fem->unknowns, 1000u);
+    // step 1 is 0.3 off a ground capacitance of 90, 0.333%: just within and just past the target
+    EXPECT_FALSE(esker::field::hybrid_cost(result, pair_matrix(120.0, 10.0), 0.005).has_value());
+    EXPECT_EQ(esker::field::hybrid_cost(result, reference, 0.0034)->step, 1);
+    EXPECT_EQ(esker::field::hybrid_cost(result, reference, 0.0033)->step, 2);
+    CaseResult bare;
+    bare.name = "bare";
+    expect_failure([&] { esker::field::hybrid_cost(bare, reference, 0.005); }, {"bare", "no hybrid steps"});
+    expect_failure([&] { esker::field::fem_cost(bare, reference, 0.005); }, {"bare", "no FEM steps"});
 }

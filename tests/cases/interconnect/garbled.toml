@@ -1,6 +1,7 @@
 tech = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
 lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 cases = "tests/cases/xsection"
+disturbed = "tests/cases/disturbed"
 
 [variant]
 tt = "nominal"

@@ -1,5 +1,6 @@
 lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 cases = "tests/cases/xsection"
+disturbed = "tests/cases/disturbed"
 
 [variant]
 tt = "nominal"
@@ -12,6 +13,11 @@ grading = 0.3
 [bem]
 steps = 3
 grading = 0.3
+
+[hybrid]
+steps = 3
+grading = 0.3
+divisions = 8
 
 [plate]
 widths = [100.0, 200.0]

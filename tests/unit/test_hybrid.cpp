@@ -1,0 +1,230 @@
+// Hybrid element solver tests
+#include "field/bem.h"
+#include "field/fem.h"
+#include "field/green.h"
+#include "field/hybrid.h"
+#include "geometry/section.h"
+#include "geometry/window.h"
+#include "stack/stack.h"
+
+#include "expect_failure.h"
+#include "kit_files.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+using esker::field::BemRefinement;
+using esker::field::Capacitance;
+using esker::field::HybridRefinement;
+using esker::field::HybridSolution;
+using esker::field::LayeredGreen;
+using esker::field::compare;
+using esker::field::format;
+using esker::field::green_options;
+using esker::field::refine_bem;
+using esker::field::refine_hybrid;
+using esker::field::solve_fem;
+using esker::field::solve_hybrid;
+using esker::field::transformer;
+using esker::geometry::Case;
+using esker::geometry::GridOptions;
+using esker::geometry::Section;
+using esker::geometry::Window;
+using esker::geometry::Wire;
+
+namespace {
+
+const esker::stack::Stack& nominal() {
+    static const esker::stack::Stack stack = esker::stack::read_stack(kit_tech(), "");
+    return stack;
+}
+
+const std::map<std::string, double>& spacings() {
+    static const std::map<std::string, double> rules = esker::geometry::read_lef_spacings(kit_lef());
+    return rules;
+}
+
+// minimum met1 wires at minimum spacing in their default window
+Section met1_wires(int count) {
+    Case study;
+    study.name = "met1 x" + std::to_string(count);
+    const double width = 0.14, spacing = spacings().at("met1");
+    const char* names[] = {"left", "middle", "right"};
+    for (int index = 0; index < count; ++index)
+        study.wires.push_back({names[index], "met1", index * (width + spacing), width});
+    Section section = esker::geometry::build_section(study, nominal());
+    esker::geometry::place_windows(section, study, nominal(), spacings());
+    return section;
+}
+
+LayeredGreen green_for(const Section& section) {
+    return LayeredGreen(section.layers, section.ceiling, green_options(section));
+}
+
+void print_steps(const HybridRefinement& refinement) {
+    for (std::size_t step = 0; step < refinement.steps.size(); ++step) {
+        const HybridSolution& solution = refinement.steps[step];
+        std::cout << "  step " << step << ": " << solution.unknowns() << " unknowns (" << solution.window_panels
+                  << " window panels), eigenvalue ratio " << solution.conditioning << ", " << solution.seconds
+                  << " s\n"
+                  << format(solution.capacitance);
+    }
+}
+
+}  // namespace
+
+// Every panel's charge goes in halves to its two end nodes
+TEST(Hybrid, TransformerColumnsSumToOne) {
+    const Eigen::MatrixXd t = Eigen::MatrixXd(transformer(5, {{0, 1}, {1, 2}, {2, 3}, {3, 4}, {4, 0}, {2, 2}}));
+    for (Eigen::Index column = 0; column < t.cols(); ++column) EXPECT_DOUBLE_EQ(t.col(column).sum(), 1.0);
+    EXPECT_DOUBLE_EQ(t(1, 0), 0.5);
+    EXPECT_DOUBLE_EQ(t(0, 0), 0.5);
+    EXPECT_DOUBLE_EQ(t(2, 5), 1.0);
+    expect_failure([] { transformer(3, {{0, 3}}); }, {"beyond the node count"});
+
+    // the window panels of a solved region end on its numbered nodes, two each
+    const Section section = met1_wires(1);
+    const LayeredGreen green = green_for(section);
+    const auto regions = esker::geometry::window_regions(section);
+    ASSERT_EQ(regions.size(), 1u);
+    const auto grid = esker::field::build_region_grid(section, regions[0], green, GridOptions{});
+    const Eigen::MatrixXd region_t = Eigen::MatrixXd(transformer(grid.grid.nodes(), grid.ends));
+    std::cout << "  " << grid.panels.size() << " window panels on " << grid.grid.nodes() << " nodes\n";
+    for (Eigen::Index column = 0; column < region_t.cols(); ++column) EXPECT_DOUBLE_EQ(region_t.col(column).sum(), 1.0);
+    EXPECT_DOUBLE_EQ(region_t.sum(), static_cast<double>(grid.panels.size()));
+}
+
+// The thesis's k2 = k1 check: a window of the stack's own dielectric reproduces BEM
+TEST(Hybrid, OwnDielectricWindowReproducesBem) {
+    const Section section = met1_wires(1);
+    const LayeredGreen green = green_for(section);
+    const HybridRefinement hybrid = refine_hybrid(section, green, 3, GridOptions{});
+    const BemRefinement bem = refine_bem(section, green, 3, GridOptions{});
+    print_steps(hybrid);
+    std::cout << "  BEM\n" << format(bem.steps.back().capacitance);
+    double previous = 1.0;
+    for (std::size_t step = 0; step < hybrid.steps.size(); ++step) {
+        const double difference = compare(hybrid.steps[step].capacitance, bem.steps.back().capacitance).relative;
+        std::cout << "  step " << step << " against the finest BEM: " << 100.0 * difference << " %\n";
+        EXPECT_LT(difference, previous) << "step " << step;
+        previous = difference;
+    }
+    EXPECT_LT(previous, 1e-3);
+    EXPECT_LT(hybrid.last_change.relative, 1e-2);
+}
+
+// Two minimum met1 wires are mirror images, so their ground capacitances must agree at every step
+TEST(Hybrid, Met1PairEqualGrounds) {
+    const Section section = met1_wires(2);
+    const LayeredGreen green = green_for(section);
+    const HybridRefinement hybrid = refine_hybrid(section, green, 3, GridOptions{});
+    print_steps(hybrid);
+    for (std::size_t step = 0; step < hybrid.steps.size(); ++step) {
+        const Eigen::VectorXd ground = hybrid.steps[step].capacitance.ground();
+        const double difference = std::abs(ground(0) - ground(1)) / std::max(ground(0), ground(1));
+        std::cout << "  step " << step << ": grounds " << ground(0) << " and " << ground(1) << " aF/um, "
+                  << 100.0 * difference << " % apart, block eigenvalues " << hybrid.steps[step].smallest_eigenvalue
+                  << " to " << hybrid.steps[step].largest_eigenvalue << " aF/um\n";
+        EXPECT_LT(difference, 1e-4) << "step " << step;
+        EXPECT_GT(hybrid.steps[step].conditioning, 1e-3) << "step " << step;
+    }
+
+    // A nodal block's smallest eigenvalue falls with the node count even when every mode is
+    // stiff, so the ratio above halves per step; per boundary node it must hold still
+    for (std::size_t step = 1; step < hybrid.steps.size(); ++step) {
+        const auto per_node = [&](std::size_t at) {
+            return hybrid.steps[at].smallest_eigenvalue * static_cast<double>(hybrid.steps[at].boundary);
+        };
+        std::cout << "  step " << step << ": smallest eigenvalue times boundary nodes " << per_node(step)
+                  << " aF/um, " << per_node(step - 1) << " the step before\n";
+        EXPECT_LT(std::abs(per_node(step) / per_node(step - 1) - 1.0), 0.02) << "step " << step;
+    }
+    const BemRefinement bem = refine_bem(section, green, 3, GridOptions{});
+    const double spread = compare(hybrid.steps.back().capacitance, bem.steps.back().capacitance).relative;
+    std::cout << "  against the finest BEM: " << 100.0 * spread << " %\n";
+    EXPECT_LT(spread, 2e-2);
+}
+
+// A window holding only dielectric beside an outside wire leaves Cs as BEM has it
+TEST(Hybrid, DielectricOnlyWindow) {
+    Case study;
+    study.name = "met1 wire beside a window";
+    study.wires.push_back({"wire", "met1", 0.0, 0.14});
+    Section section = esker::geometry::build_section(study, nominal());
+    const auto& met1 = nominal().plane("met1");
+    section.windows.push_back({{0.42, 1.12, met1.bottom + 0.1, met1.top + 0.2}, std::nullopt});
+    const LayeredGreen green = green_for(section);
+    const HybridRefinement hybrid = refine_hybrid(section, green, 3, GridOptions{});
+    const BemRefinement bem = refine_bem(section, green, 3, GridOptions{});
+    print_steps(hybrid);
+    std::cout << "  BEM\n" << format(bem.steps.back().capacitance);
+    EXPECT_EQ(hybrid.steps.back().interior + hybrid.steps.back().boundary > 0, true);
+    EXPECT_GT(hybrid.steps.back().conductor_panels, 0u);
+    const double difference = compare(hybrid.steps.back().capacitance, bem.steps.back().capacitance).relative;
+    std::cout << "  against the finest BEM: " << 100.0 * difference << " %\n";
+    EXPECT_LT(difference, 1e-3);
+}
+
+// A window that names the stack's own permittivity solves as one that names none
+TEST(Hybrid, NamedOwnPermittivityChangesNothing) {
+    Case study;
+    study.name = "met1 wire beside a level window";
+    study.wires.push_back({"wire", "met1", 0.0, 0.14});
+    Section unnamed = esker::geometry::build_section(study, nominal());
+    const auto& met1 = nominal().plane("met1");
+    unnamed.windows.push_back({{0.28, 0.84, met1.bottom + 0.01, met1.top - 0.01}, std::nullopt});
+    Section named = unnamed;
+    named.windows[0].permittivity = unnamed.permittivity_at(0.5 * (met1.bottom + met1.top));
+    const LayeredGreen green = green_for(unnamed);
+    GridOptions options;
+    options.step = 1;
+    const HybridSolution with = solve_hybrid(named, green, options), without = solve_hybrid(unnamed, green, options);
+    const double difference = compare(with.capacitance, without.capacitance).relative;
+    std::cout << "  named " << with.capacitance.matrix(0, 0) << ", unnamed " << without.capacitance.matrix(0, 0)
+              << " aF/um, " << difference << " apart\n";
+    EXPECT_LT(difference, 1e-12);
+}
+
+// A window of lower permittivity around a wire lowers its capacitance, as FEM finds
+TEST(Hybrid, DisturbedWindowAgainstFem) {
+    Case study;
+    study.name = "met1 wire in air";
+    study.wires.push_back({"wire", "met1", 0.0, 0.14});
+    study.window_permittivity = 1.0;
+    Section section = esker::geometry::build_section(study, nominal());
+    esker::geometry::place_windows(section, study, nominal(), spacings());
+    const LayeredGreen green = green_for(section);
+    GridOptions options;
+    options.step = 2;
+    const HybridSolution hybrid = solve_hybrid(section, green, options);
+    const auto fem = solve_fem(section, options);
+    const Section undisturbed = met1_wires(1);
+    const HybridSolution plain = solve_hybrid(undisturbed, green, options);
+    std::cout << "  hybrid\n" << format(hybrid.capacitance) << "  FEM\n" << format(fem.capacitance) << "  undisturbed\n"
+              << format(plain.capacitance);
+    EXPECT_LT(hybrid.capacitance.matrix(0, 0), plain.capacitance.matrix(0, 0));
+    EXPECT_LT(compare(hybrid.capacitance, fem.capacitance).relative, 2e-2);
+}
+
+TEST(Hybrid, RejectsWhatItCannotSolve) {
+    const Section section = met1_wires(1);
+    const LayeredGreen green = green_for(section);
+    Section bare = section;
+    bare.windows.clear();
+    expect_failure([&] { solve_hybrid(bare, green, GridOptions{}); }, {"at least one window"});
+
+    Section strip = section;
+    strip.conductors[0].rects[0].z1 = strip.conductors[0].rects[0].z0;
+    expect_failure([&] { solve_hybrid(strip, green, GridOptions{}); }, {"positive thickness"});
+
+    Section on_interface = section;
+    on_interface.windows[0].box.z0 = nominal().plane("met1").bottom;
+    expect_failure([&] { solve_hybrid(on_interface, green, GridOptions{}); }, {"window 1"});
+
+    expect_failure([&] { refine_hybrid(section, green, 2, GridOptions{}); }, {"at least three steps"});
+}
