@@ -258,15 +258,8 @@ BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& gree
 
 BemRefinement refine_bem(const geometry::Section& section, const LayeredGreen& green, int steps,
                          geometry::GridOptions options) {
-    if (steps < 3) throw std::runtime_error("BEM refinement needs at least three steps");
-    BemRefinement refinement;
-    for (int step = 0; step < steps; ++step) {
-        options.step = step;
-        refinement.steps.push_back(solve_bem(section, green, options));
-    }
-    refinement.last_change =
-        compare(refinement.steps.back().capacitance, refinement.steps[refinement.steps.size() - 2].capacitance);
-    return refinement;
+    return refine<BemSolution>("BEM", steps, options,
+                           [&](const geometry::GridOptions& step) { return solve_bem(section, green, step); });
 }
 
 }  // namespace esker::field

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "field/capacitance.h"
+#include "field/refinement.h"
 #include "field/green.h"
 #include "field/log_integral.h"
 #include "geometry/grid.h"
@@ -73,10 +74,7 @@ Eigen::MatrixXd elastance_matrix(const std::vector<Panel>& panels, const Layered
 BemSolution solve_bem(const geometry::Section& section, const LayeredGreen& green,
                       const geometry::GridOptions& options);
 
-struct BemRefinement {
-    std::vector<BemSolution> steps;
-    Difference last_change;   // finest step against the one before
-};
+using BemRefinement = Refinement<BemSolution>;
 
 // Steps 0 .. steps-1, at least three, every panel halved per step
 BemRefinement refine_bem(const geometry::Section& section, const LayeredGreen& green, int steps,

@@ -225,6 +225,12 @@ struct LayeredGreen::Table {
     double lookup(double dx, double t_difference, double t_sum) const;
     // dR/d(dx), dR/d(t_difference), dR/d(t_sum)
     std::array<double, 3> slope(double dx, double t_difference, double t_sum) const;
+
+    // positions in node units on the three axes; throws beyond the reach or off the t axes
+    struct Place {
+        double xi = 0.0, difference = 0.0, sum = 0.0;
+    };
+    Place place(double dx, double t_difference, double t_sum) const;
 };
 
 namespace {
@@ -314,15 +320,22 @@ void check_heights(const std::vector<Slab>& slabs, double z, int slab, double zs
 
 }  // namespace
 
-std::array<double, 3> LayeredGreen::Table::slope(double dx, double t_difference, double t_sum) const {
+LayeredGreen::Table::Place LayeredGreen::Table::place(double dx, double t_difference, double t_sum) const {
     if (!(std::abs(dx) <= reach)) {
         std::ostringstream message;
         message << "Green's function table: dx " << dx << " um beyond the reach of " << reach << " um";
         throw std::runtime_error(message.str());
     }
-    const double xi_at = std::min(std::asinh(std::abs(dx) / scale) / xi.step, static_cast<double>(xi.count - 1));
-    const double difference_at = position(difference, t_difference, same ? "|z - zs|" : "z - zs");
-    const double sum_at = position(sum, t_sum, "z + zs");
+    Place at;
+    at.xi = std::min(std::asinh(std::abs(dx) / scale) / xi.step, static_cast<double>(xi.count - 1));
+    at.difference = position(difference, t_difference, same ? "|z - zs|" : "z - zs");
+    at.sum = position(sum, t_sum, "z + zs");
+    return at;
+}
+
+std::array<double, 3> LayeredGreen::Table::slope(double dx, double t_difference, double t_sum) const {
+    const Place at = place(dx, t_difference, t_sum);
+    const double xi_at = at.xi, difference_at = at.difference, sum_at = at.sum;
 
     std::size_t row;
     double weights[4], slopes[4];
@@ -341,14 +354,8 @@ std::array<double, 3> LayeredGreen::Table::slope(double dx, double t_difference,
 }
 
 double LayeredGreen::Table::lookup(double dx, double t_difference, double t_sum) const {
-    if (!(std::abs(dx) <= reach)) {
-        std::ostringstream message;
-        message << "Green's function table: dx " << dx << " um beyond the reach of " << reach << " um";
-        throw std::runtime_error(message.str());
-    }
-    const double xi_at = std::min(std::asinh(std::abs(dx) / scale) / xi.step, static_cast<double>(xi.count - 1));
-    const double difference_at = position(difference, t_difference, same ? "|z - zs|" : "z - zs");
-    const double sum_at = position(sum, t_sum, "z + zs");
+    const Place at = place(dx, t_difference, t_sum);
+    const double xi_at = at.xi, difference_at = at.difference, sum_at = at.sum;
 
     std::size_t row;
     double weights[4];

@@ -317,10 +317,15 @@ HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen
     const Eigen::MatrixXd elastance = elastance_matrix(panels, green);
     Eigen::MatrixXd right = double_layer_matrix(panels, green);
     for (std::size_t index = 0; index < panels.size(); ++index) right(index, index) += free_term(panels[index], green);
+    // a block that is not positive definite is solved all the same and flagged, so the case still reports
+    Eigen::MatrixXd outside;
     const Eigen::LLT<Eigen::MatrixXd> factor(elastance);
-    if (factor.info() != Eigen::Success)
-        throw std::runtime_error(section.name + ": the outside elastance is not positive definite");
-    Eigen::MatrixXd outside = factor.solve(right);
+    if (factor.info() == Eigen::Success) {
+        outside = factor.solve(right);
+    } else {
+        solution.outside_definite = false;
+        outside = elastance.partialPivLu().solve(right);
+    }
     outside = (0.5 * (outside + outside.transpose())).eval();
     const Eigen::MatrixXd gathered = mapping.transpose() * outside;
     joined += (mapping.transpose() * gathered.transpose()).transpose();
@@ -331,10 +336,14 @@ HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen
     if (boundary > 0) {
         const Eigen::MatrixXd block = joined.bottomRightCorner(boundary, boundary);
         const Eigen::LLT<Eigen::MatrixXd> joined_factor(block);
-        if (joined_factor.info() != Eigen::Success)
-            throw std::runtime_error(section.name + ": the joined boundary block is not positive definite");
-        reduced -= joined.topRightCorner(conductors, boundary) *
-                   joined_factor.solve(joined.bottomLeftCorner(boundary, conductors));
+        if (joined_factor.info() == Eigen::Success) {
+            reduced -= joined.topRightCorner(conductors, boundary) *
+                       joined_factor.solve(joined.bottomLeftCorner(boundary, conductors));
+        } else {
+            solution.joined_definite = false;
+            reduced -= joined.topRightCorner(conductors, boundary) *
+                       block.partialPivLu().solve(joined.bottomLeftCorner(boundary, conductors));
+        }
         const Eigen::VectorXd eigenvalues = Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd>(block, Eigen::EigenvaluesOnly).eigenvalues();
         solution.smallest_eigenvalue = eigenvalues.minCoeff();
         solution.largest_eigenvalue = eigenvalues.maxCoeff();
@@ -350,15 +359,8 @@ HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen
 
 HybridRefinement refine_hybrid(const geometry::Section& section, const LayeredGreen& green, int steps,
                                geometry::GridOptions options) {
-    if (steps < 3) throw std::runtime_error("hybrid refinement needs at least three steps");
-    HybridRefinement refinement;
-    for (int step = 0; step < steps; ++step) {
-        options.step = step;
-        refinement.steps.push_back(solve_hybrid(section, green, options));
-    }
-    refinement.last_change =
-        compare(refinement.steps.back().capacitance, refinement.steps[refinement.steps.size() - 2].capacitance);
-    return refinement;
+    return refine<HybridSolution>("hybrid", steps, options,
+                           [&](const geometry::GridOptions& step) { return solve_hybrid(section, green, step); });
 }
 
 }  // namespace esker::field

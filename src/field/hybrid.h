@@ -3,6 +3,7 @@
 
 #include "field/bem.h"
 #include "field/capacitance.h"
+#include "field/refinement.h"
 #include "field/green.h"
 #include "geometry/grid.h"
 #include "geometry/section.h"
@@ -43,21 +44,22 @@ struct HybridSolution {
     double smallest_eigenvalue = 0.0;
     double largest_eigenvalue = 0.0;
     double conditioning = 0.0;
+    // false when Cholesky found the outside elastance or the joined boundary block not
+    // positive definite and LU solved it instead
+    bool outside_definite = true;
+    bool joined_definite = true;
     double seconds = 0.0;
 
     std::size_t unknowns() const { return interior + boundary + window_panels + conductor_panels; }
 };
 
 // FEM inside the section's windows, BEM of the layered G outside them on the direct
-// formulation C_out = sym(G^-1 (I/2 + Gn)), joined by T and reduced to the conductors by
-// Schur complement (Section 4.7). The section must hold at least one checked window.
+// formulation C_out = sym(P^-1 (D + Gn)), D the free terms, joined by T and reduced to the
+// conductors by Schur complement (Section 4.7). The section must hold at least one checked window.
 HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen& green,
                             const geometry::GridOptions& options);
 
-struct HybridRefinement {
-    std::vector<HybridSolution> steps;
-    Difference last_change;   // finest step against the one before
-};
+using HybridRefinement = Refinement<HybridSolution>;
 
 // Steps 0 .. steps-1, at least three, the window grids and the panels halved per step
 HybridRefinement refine_hybrid(const geometry::Section& section, const LayeredGreen& green, int steps,

@@ -164,6 +164,12 @@ CaseResult solve_case(const geometry::Case& study, const geometry::Section& sect
         result.hybrid = refine_hybrid(section, *green, setup.hybrid_steps, options);
         for (std::size_t step = 0; step < result.hybrid->steps.size(); ++step) {
             const HybridSolution& solution = result.hybrid->steps[step];
+            if (!solution.outside_definite)
+                result.problems.push_back("hybrid step " + std::to_string(step) +
+                                          ": the outside elastance is not positive definite");
+            if (!solution.joined_definite)
+                result.problems.push_back("hybrid step " + std::to_string(step) +
+                                          ": the joined boundary block is not positive definite");
             if (const auto problem = physical_problem(solution.capacitance, 1e-6))
                 result.problems.push_back("hybrid step " + std::to_string(step) + ": " + *problem);
         }
@@ -404,8 +410,8 @@ std::string spread_report(const stack::Stack& stack, const std::vector<CaseResul
          << "the largest of the three pairwise comparisons by the entry rule, each solver of a pair taken as the "
          << "reference once. C11 and Cg1 are the first conductor's self and ground capacitance in aF/um.\n\n";
     text << "| case | FEM C11 | BEM C11 | hybrid C11 | FEM Cg1 | BEM Cg1 | hybrid Cg1 | spread % | worst at "
-         << "| BEM change % | hybrid change % |\n";
-    text << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+         << "| BEM change % | hybrid change % | BEM panels | BEM s |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results) {
         if (!result.fem || !result.bem || !result.hybrid || !result.spread)
             throw std::runtime_error(result.name + ": no three solvers to report");
@@ -416,7 +422,8 @@ std::string spread_report(const stack::Stack& stack, const std::vector<CaseResul
              << bem.matrix(0, 0) << " | " << hybrid.matrix(0, 0) << " | " << fem.ground()(0) << " | "
              << bem.ground()(0) << " | " << hybrid.ground()(0) << " | " << 100.0 * result.spread->relative << " | "
              << result.spread->where << " | " << 100.0 * result.bem->last_change.relative << " | "
-             << 100.0 * result.hybrid->last_change.relative << " |\n";
+             << 100.0 * result.hybrid->last_change.relative << " | " << result.bem->steps.back().panels << " | "
+             << std::setprecision(2) << result.bem->steps.back().seconds << " |\n";
     }
     return text.str();
 }
