@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 onwards). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The default hybrid window between two minimum met1 wires spans z = 1.3761 to 1.7361 um, so its horizontal edges lie on slab interfaces and its sides are conductor faces.
      - high
      - One default window per group of facing wires, from mid-slab below to mid-slab above the plane (met1 nominal: 1.2061 to 1.8711 um). Edges on conductor faces are Dirichlet edges; no panels on edges shared by two windows.
-     - Hybrid solver, not built: its unit test of default windows for one, two and three met1 wires and one wire per layer, and the xsection bench on the met1 pair.
+     - ``Window.DefaultWindowsForMet1Groups``, ``Window.DefaultWindowOnEveryPlane``, ``Window.EdgeNearInterface``; the xsection bench's three-way spread on ``met1_pair_s1x`` at every corner.
    * - 2
      - The stack equations as first written can't be solved on the installed tech file: diff has no area lines and touches poly, and the level-slab rule left out the gap above the plane (li 0.96, met1 2.22 instead of 3.77 and 3.74).
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The layered G fills the window interiors with dielectric, and the FEM network of the same region is added on top, so a dielectric-only window over the middle third between wide plates gives 1.2 ε/d instead of ε/d.
      - high
      - Replaced by row 16: joining H - H0 leaves the alternating boundary mode without stiffness. The outside region takes the direct boundary formulation on window panels and the window joins as H.
-     - Hybrid solver, not built (pending row ``esker:hybrid``): a unit test that a window of the stack's own dielectric reproduces the BEM.
+     - ``Hybrid.DielectricOnlyWindow``, ``Hybrid.OwnDielectricWindowReproducesBem``.
    * - R2
      - The ``*R_NET`` pi is written wire-only, but OpenSTA adds pin capacitance only to ``*D_NET``. A short net with 1 fF of wire and a 4.3 fF receiver is timed at 1 fF from ``*R_NET``.
      - high
@@ -91,12 +91,12 @@ The plan was reviewed before design work by three reviewers who were given only 
      - Joining H - H0 leaves the alternating boundary mode of a window (+1, -1 around it) without stiffness, so the minimum met1 pair in its default window gave unequal ground capacitances and no convergence in a scratch model.
      - high
      - The outside region uses C_out = sym(G^-1 (I/2 + Gn)) on window panels and the window joins as H. Touching windows are merged.
-     - Hybrid solver, not built (pending row ``esker:hybrid``). The FEM grid is mirror-symmetric (row S2), so a symmetric pair's ground capacitances agree to 1e-9 in ``Fem.SymmetricPair``.
+     - ``Hybrid.Met1PairEqualGrounds`` (equal ground capacitances at every step, eigenvalue ratio above 1e-3 at every step, row H2), ``Hybrid.OwnDielectricWindowReproducesBem``; the xsection bench's hybrid refinement and spread rows.
    * - 17
      - The met5 level slab and the space above it have no area line to be solved from.
      - medium
      - They take the met4 to met5 gap's permittivity of the same variant, printed as an assumption.
-     - ``StackKit.CornerSlabs`` (3.897 at (), 6.559 at (hrhc), 2.778 at (lrlc)) and ``StackKit.AssumptionInReport``; the met5 cases of the xsection bench solve by FEM and BEM at every corner. The hybrid is pending.
+     - ``StackKit.CornerSlabs`` (3.897 at (), 6.559 at (hrhc), 2.778 at (lrlc)) and ``StackKit.AssumptionInReport``; the met5 cases of the xsection bench solve by FEM, BEM and the hybrid at every corner.
    * - 18
      - Plates on adjacent planes fill the level slabs, so a wrong level permittivity leaves every pair's error unchanged.
      - medium
@@ -272,3 +272,73 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - ``make reports`` passes the revision (``git describe --always --dirty``) and every report names it in its first line.
      - The first lines of ``doc/results/*.md``.
+   * - H1
+     - The direct formulation's free term is 1/2 only where the boundary runs inside one slab. Every horizontal conductor face of the kit's stack lies on an interface, where the layered G's double layer jumps by ε_in / (ε_in + ε_out), so with 1/2 on every panel a met1 wire outside a dielectric-only window came out 1.27% below the BEM.
+     - high
+     - The free term of each panel is ε_out / (ε_in + ε_out), with ε_in on the side its normal points to, which is 1/2 inside a slab and off every interface, so on every window panel. The plan's I/2 is replaced by this diagonal.
+     - ``DoubleLayer.ClosesInKitStack`` (row sums over a closed conductor of 1 minus that term, within 4e-9 at step 2), ``Hybrid.DielectricOnlyWindow`` (1e-6 from the BEM).
+   * - H2
+     - The joined block's smallest eigenvalue over its largest halves with each refinement step in every healthy case, because the smallest eigenvalue of a nodal block falls with the number of boundary nodes. For the minimum met1 pair it is 1.10e-2, 4.65e-3 and 2.11e-3 over three steps at 16 cells across the smallest feature, so the 1e-3 of row 16 holds over the sequence but is not a property of the method.
+     - low
+     - The unit test holds the ratio above 1e-3 at every step of its sequence as row 16 asks, and also holds the smallest eigenvalue times the number of boundary nodes steady within 2% per step (534, 530 and 529 aF/um), which a mode without stiffness would break. The bench reports the least ratio of each case's steps and does not gate it.
+     - ``Hybrid.Met1PairEqualGrounds``; the cost table of ``doc/results/xsection_CORNER.md``.
+   * - H3
+     - The technology LEF gives no minimum spacing for poly, so a poly wire has no default window.
+     - low
+     - A plane without a spacing gets no default window and its wires stay outside as BEM conductors, which the direct formulation handles (the poly plate of ``li_over_poly_plate`` and ``li_between_poly_met1_plates``).
+     - ``Window.PolyHasNoWindow``; the two li plate cases of the xsection bench.
+   * - H4
+     - The hybrid's outside block is dense in the window panels, so its finest step costs more than FEM's in two dimensions. In a one-off ``esker-pi solve --method hybrid`` of ``met1_between_li_met2_plates`` on one core while the solver was built, the finest of three steps from 16 cells across the smallest feature had 1,848 window panels and took 36 s, and a CI run runs the bench at three corners three times.
+     - medium
+     - The hybrid starts at 8 cells across the smallest feature (``[hybrid] divisions``), one halving coarser than FEM and BEM. The region's inner nodes are solved 64 right-hand sides at a time, and the panel map is sparse. The refinement and spread rows hold it to the same limits as the other solvers.
+     - The xsection bench's ``hybrid_refinement_pct`` and ``solver_spread_pct``; the cost table of ``doc/results/xsection_CORNER.md``; ``doc/results/ci_timing.md``.
+   * - H5
+     - A zero-thickness strip has no inside, so the direct formulation has no normal to take on it.
+     - low
+     - The hybrid rejects a conductor of zero thickness with the case's name. The centred stripline stays a test of FEM and BEM.
+     - ``Hybrid.RejectsWhatItCannotSolve``, ``DoubleLayer.RejectsBadInput``.
+   * - W1
+     - A window whose edge lies on a face of the wire inside it passes every window check, but the face borders the outside region. Its panels were dropped as covered by the window, and the FEM gives it no window panel, so its charge went missing: a scratch model of the reviewer's put Cs 54% low with the window's bottom on the wire's bottom face and 11% low with its side on the wire's side.
+     - high
+     - A conductor face loses its panels only where its dielectric side lies in a window. A face on a window's edge that looks out of the window keeps them, with the free term of its interface.
+     - ``Hybrid.WindowEdgeOnAnInsideWiresFace`` (both windows within 0.02% of the BEM).
+   * - W2
+     - The plan did not say that FEM cuts its grid at the edges of a window of its own permittivity, and said that windows matter to the hybrid only. A jump inside cells would put FEM, the reference of the disturbed cases, 0.8% off at the finest step in the reviewer's scratch model.
+     - medium
+     - None needed in the method: the FEM grid has lines at the four edges of such a window. The plan now says so.
+     - ``Fem.WindowPermittivity``, ``Hybrid.WindowSeriesPlates``.
+   * - W3
+     - ``Hybrid.DielectricOnlyWindow`` placed its window two spacings from the wire. Further out a window's dielectric barely moves Cs, so the test could pass with the window counted twice (row R1).
+     - medium
+     - The window now lies one spacing beside the wire, and the test shows by FEM that twice the permittivity there raises Cs by 3.5%.
+     - ``Hybrid.DielectricOnlyWindow``.
+   * - W4
+     - The disturbed cases compare FEM with the hybrid only, and both take the window's box and permittivity from one place, so a fault there would pass both.
+     - medium
+     - A closed form for both solvers: plates under a grounded ceiling with a window in their gap, two widths differenced, against the series formula of the gap's layers. The ceiling takes the upper plate's top-face charge, which without it reached the lower plate's margins and read 0.5% high in both solvers alike.
+     - ``Hybrid.WindowSeriesPlates`` (within 2e-6 by both solvers).
+   * - W5
+     - An outside elastance or joined block that is not positive definite stopped the hybrid, so under the image_charge fault the bench stopped before it printed its spread, and sign-off's fault run read no value.
+     - low
+     - Solved by LU, flagged, and counted in ``unphysical_steps``, as the BEM's elastance is. Found by sign-off's fault run at the same time as by the review.
+     - Sign-off's ``image_charge_spread`` fault run; a patched copy's bench on ``met1_between_li_met2_plates`` and ``met1_pair_s1x`` read a spread of 405% with 5 unphysical steps.
+   * - W6
+     - The plan did not say that a window with no area, one that reaches below the substrate and one above a ceiling are rejected.
+     - low
+     - None needed in the method; the plan now says so.
+     - ``Window.WindowWithoutAreaFails``, ``Window.GroundPlaneAndCeiling``.
+   * - W7
+     - The cost at the same accuracy was measured against the finest BEM step, which the disturbed cases do not have, and a case with no step within the target printed a dash.
+     - low
+     - For a disturbed case the reference is the finest step of whichever of FEM and the hybrid changed less over its last refinement. A solver that never reaches the target reads "not reached".
+     - The cost columns of the disturbed table in ``doc/results/xsection_CORNER.md``; ``Study.CostAtTheSameAccuracy``.
+   * - W8
+     - The plan did not name the unit test of row 15's pair of matrices.
+     - low
+     - None needed: ``Capacitance.GroundDifferenceOutweighsEntries`` reports 11.04% for them (row R4). The plan now names it.
+     - ``Capacitance.GroundDifferenceOutweighsEntries``.
+   * - W9
+     - ``--steps 2`` was taken by ``esker-pi solve`` and failed only inside the first solver that refused it.
+     - low
+     - The command rejects fewer than three steps before it solves anything.
+     - ``esker-pi solve --steps 2`` exits with "--steps must be at least 3".

@@ -1,27 +1,24 @@
-Stack and field solvers
-=======================
+Field solvers
+=============
 
-esker-pi computes the capacitance of a wire cross-section from the dielectric stack of the kit's Magic tech file and the wires' positions. The stack is a set of planar slabs over a grounded substrate. Wires are infinitely long rectangles, so every capacitance is per unit length, in aF/um. Two of the three solvers are built: finite elements (FEM) and boundary elements on the layered Green's function of the stack (BEM). The hybrid method of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits" (Sections 4.5 to 4.8) will join them. ``esker-pi solve CASE`` solves a case with both, prints each refinement step and the spread between the two, and ``--method fem`` or ``--method bem`` runs one of them.
+esker-pi computes the capacitance of a wire cross-section from the dielectric stack of the kit's Magic tech file (``doc/stack.rst``) and the wires' positions. Wires are infinitely long rectangles over a grounded substrate, so every capacitance is per unit length, in aF/um. Three solvers are built, and each returns the short-circuit matrix Cs with the substrate as reference, together with its network form (ground capacitance on the diagonal, coupling as -Cs(i, j)), as in Section 2.4.3 of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits":
 
-The dielectric stack
---------------------
+=========== ============================================================ ===============================================
+method      what it discretises                                          what it needs
+=========== ============================================================ ===============================================
+``fem``     the whole dielectric, truncated 40 stack heights out          nothing beyond the case
+``bem``     the conductor faces, on the stack's layered Green's function  the stack's own dielectric everywhere
+``hybrid``  windows around the wires by FEM, the rest by BEM              windows, by default one per group of wires
+=========== ============================================================ ===============================================
 
-``esker-pi stack`` reads the ``extract`` section (style ``ngspice``) of ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` for one extract variant and solves the permittivity of every slab. The tech file gives each plane's height and thickness, its sheet resistance and its parallel-plate capacitances (``defaultareacap`` to the substrate, ``defaultoverlap`` between two planes) in aF/um², but no permittivity. The stack is cut at the bottom and top faces of poly, li and met1 to met5, and the slabs are solved from the bottom up with ε0 = 8.854 aF/um:
+You solve a case with ``esker-pi solve CASE``, which runs all three over their refinement steps, prints every step's matrix, the network form of the finest and each solver's change over its last refinement, and ends with the largest spread between any two of them:
 
-========================================= ===============================================================
-slab                                      solved from
-========================================= ===============================================================
-substrate to poly                         poly's ``defaultareacap``
-gap between two adjacent planes           their ``defaultoverlap``
-level slab of plane k                     what the ``defaultareacap`` of plane k+1 leaves after every slab below plane k and the gap above it
-met5 level and the space above met5       the met4 to met5 gap of the same variant, printed as an assumption because no area line covers them
-========================================= ===============================================================
+.. code-block:: sh
 
-The corners take the variants of the sign-off configuration: tt the nominal ``()``, ss ``(hrhc)`` and ff ``(lrlc)``. Heights are the same in every variant, and permittivities and sheet resistances are not. The solved stack of each corner is in ``doc/results/stack_tt.md``, ``stack_ss.md`` and ``stack_ff.md``, written by ``make reports``. At tt the met1 level solves to 3.736 and the li to met1 gap to 4.385. The met4 to met5 gap gives 3.897 at tt, 6.559 at ss and 2.778 at ff.
+   build/cmake/esker-pi solve --corner tt tests/cases/xsection/met1_pair_s1x.toml
+   build/cmake/esker-pi solve --method hybrid --corner ss tests/cases/disturbed/met1_pair_air.toml
 
-The lines used in the solve are reproduced exactly. Every other area and overlap line between the seven planes is recomputed from the solved stack and printed as a residual, because the tech file is not exactly a planar stack. In the ``make reports`` run the largest residual is met3 over met1, at -7.1% at tt, 0.6% at ss and -0.7% at ff. Residuals are reported and not gated. The report also counts, by keyword, the extract lines of the variant that the stack does not use (248 at ss, 73 of them ``device`` lines), since none is dropped unread.
-
-A tech line that does not parse, a missing line and a permittivity outside 1 to 15 stop the command with the file and line number. Layers can be named by any of Magic's names for them (``met1``, ``m1``, ``metal1`` and the alias ``allm1`` are one plane).
+``--method fem``, ``bem`` or ``hybrid`` runs one solver, and ``--steps N`` sets the number of refinement steps of all three (at least 3). A case whose windows have a permittivity of their own is outside the BEM, so ``solve`` leaves it out and says so. The command exits with an error when any step fails the checks of Section 2.4.2 (see Boundary elements).
 
 Case files
 ----------
@@ -39,18 +36,28 @@ A case file describes one cross-section in TOML:
    x = 0.0        # left edge, um
    width = 0.14   # um
 
-==================== ==========================================================================
-key                  meaning
-==================== ==========================================================================
-``name``             the case's name, used in figures and reports
-``description``      one line for reports
-``variant``          optional stack variant when the case is solved without a corner
-``truncation``       optional distance from the wires to the domain's sides and top, in um
-``[[wire]]``         ``net``, ``layer`` (a Magic layer), ``x`` of the left edge and ``width``
-``[[window]]``       ``x0``, ``x1``, ``z0``, ``z1`` and an optional ``permittivity``
-==================== ==========================================================================
+========================= ==========================================================================
+key                       meaning
+========================= ==========================================================================
+``name``                  the case's name, used in figures and reports
+``description``           one line for reports
+``variant``               optional stack variant when the case is solved without a corner
+``truncation``            optional distance from the wires to the domain's sides and top, in um
+``[[wire]]``              ``net``, ``layer`` (a Magic layer), ``x`` of the left edge and ``width``
+``[[window]]``            a hybrid window: ``x0``, ``x1``, ``z0``, ``z1`` in um and an optional ``permittivity`` (1 to 15)
+``window_permittivity``   optional permittivity of the default windows, for a case that names no window
+========================= ==========================================================================
 
 A wire's vertical extent is its plane's. Wires with one net name form one conductor, and two of them may abut. Two wires of one plane that overlap, two nets that touch on one plane, an unknown layer and a width that is not positive are errors that name the file and the wire. A corner or ``--variant`` on the command line wins over the case's own ``variant``, which serves only when ``esker-pi solve`` is given neither.
+
+A window without a permittivity holds the stack's own slabs and matters to the hybrid only. One with a permittivity fills its whole box with it, in FEM as in the hybrid, and the BEM can't solve it. When a case names no window, one default window is built for each group of wires on one plane whose facing edges are less than three minimum spacings apart, with the spacings read from the technology LEF named in ``config/interconnect.toml``. It covers the group's span plus one spacing on each side, from the middle of the slab below the plane to the middle of the slab above it, so at nominal a met1 window runs from z = 1.2061 to 1.8711 um. Above met5, where the slab is open, the top lies one spacing (1.6 um) above the plane. The LEF has no rule for poly, so poly wires get no default window and stay outside as BEM conductors. Every window, default or named, is checked before a solve, and the check names the case and the window:
+
+- a window must have an area, and must lie above the substrate and below a ceiling;
+- two windows may touch but must not overlap;
+- a conductor rectangle must lie inside a window's closed box or clear of its interior, so no window edge cuts through a wire;
+- any part of a window's top or bottom edge that does not lie on a conductor face, and is not shared with a touching window, must lie at least 1 nm from every slab interface, the substrate and a ceiling, so that the boundary never runs along a permittivity jump (thesis Section 4.2).
+
+Windows that touch, even at a corner, are solved as one FEM region. A case that names both ``[[window]]`` and ``window_permittivity`` is an error.
 
 The study cases in ``tests/cases/xsection/`` are written by ``scripts/study_cases.py`` (``make cases``) from the minimum width and spacing of each routing layer in the kit's technology LEF, ``sky130_fd_sc_hd__nom.tlef``. ``ctest`` runs the generator with ``--check`` and fails when a committed case differs from what it writes. For li and met1 to met5 there are 53 cases:
 
@@ -64,16 +71,27 @@ case                                    geometry
 ``LAYER_between_BELOW_ABOVE_plates``    the same wire between plates below and above (not met5)
 ======================================= ===================================================
 
+The same generator writes the disturbed-window cases in ``tests/cases/disturbed/``, in the spirit of the thesis's Section 6.2, where the window around a wire takes a permittivity other than the stack's. Each names ``window_permittivity`` and uses its default windows:
+
+======================= ==========================================================
+case                    geometry
+======================= ==========================================================
+``met1_single_air``     one minimum met1 wire in a window of permittivity 1
+``met1_single_dense``   the same wire in a window of permittivity 7
+``met1_pair_air``       two minimum met1 wires at minimum spacing, permittivity 1
+``met3_pair_air``       the same on met3, permittivity 1
+======================= ==========================================================
+
 Finite elements
 ---------------
 
 ``esker-pi solve --method fem CASE`` lays a rectilinear grid through every conductor edge and every slab interface, splits each cell into two linear triangles and assembles the element capacitance network of Appendix A of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits". Conductor nodes and the substrate (z = 0) are Dirichlet nodes. The sides and the top of the domain are zero-flux boundaries, placed at 40 times the largest of the widest wire, the outermost spacing and the stack height (6.63 um, the top of met5) from the wires. The sparse system is factored once with Eigen's ``SimplicialLDLT`` and solved for each conductor at 1 V, and the charges give the short-circuit matrix Cs. The network form (ground capacitance on the diagonal, coupling as -Cs(i, j)) is printed beside it.
 
-The cell size grows with the distance d from the nearest conductor edge as h = h0 + 0.3 d, where h0 is 1/16 of the smallest wire width, thickness or gap that is not zero (a zero-thickness strip and two abutting wires of one net add none). The grading is worked out in closed form, so a mirror-symmetric section gets a mirror-symmetric grid and a symmetric pair gets equal ground capacitances. Each refinement step halves every cell of the one before, so the grids are nested. Three steps are solved (``fem.steps`` in ``config/interconnect.toml``). The truncation is checked by solving the step before the finest again at twice the distance, because the far field is equally coarse at every step.
+A window with a permittivity of its own adds grid lines at its four edges, so its permittivity jump falls on element edges, and its cells take its permittivity. The cell size grows with the distance d from the nearest conductor edge as h = h0 + 0.3 d, where h0 is 1/16 of the smallest wire width, thickness or gap that is not zero (a zero-thickness strip and two abutting wires of one net add none). The grading is worked out in closed form, so a mirror-symmetric section gets a mirror-symmetric grid and a symmetric pair gets equal ground capacitances. Each refinement step halves every cell of the one before, so the grids are nested. Three steps are solved (``fem.steps`` in ``config/interconnect.toml``). The truncation is checked by solving the step before the finest again at twice the distance, because the far field is equally coarse at every step.
 
 The refinement figure of a case is the larger of two changes: the finest step against the one before (the grid change), and the step before the finest at twice the truncation distance against the same step (the domain change). A domain cut too close to the wires converges on its grid and is still wrong, so it must show in the figure. In the unit test ``Fem.SmallDomainShowsInTheFigure``, a met5 wire in a domain cut 5 um from it changes 0.09% over the grid and 28.8% with the domain.
 
-Two figures compare matrices, the change over the last refinement and the spread between solvers. Both take the worst of every entry of Cs and every conductor's ground capacitance (the row sum). A figure whose magnitude is at least 1% of its row's diagonal is taken relative to itself, and a smaller one relative to the diagonal. The ground capacitance is compared because it is a small difference of large entries: a second solver can move every entry of a minimum met1 pair by less than 2% and its ground capacitance by 11%.
+Two figures compare matrices, the change over the last refinement and the spread between solvers. Both take the worst of every entry of Cs and every conductor's ground capacitance (the row sum). A figure whose magnitude is at least 1% of its row's diagonal is taken relative to itself, and a smaller one relative to the diagonal. The ground capacitance is compared because it is a small difference of large entries: a second solver can move every entry of a minimum met1 pair by less than 2% and its ground capacitance by 11% (``Capacitance.GroundDifferenceOutweighsEntries``). In ``Fem.WindowPermittivity`` a window of permittivity 1 and one of 4 filling the gap under a plate give area terms in the ratio 1/4 within 1e-3.
 
 Layered Green's function
 ------------------------
@@ -93,7 +111,7 @@ The weights of each set sum to zero, so the sum of logarithms is exactly the tra
 
 Within a slab pair the remainder depends on z and z' only through |z - z'| (z - z' across two slabs) and z + z', so each pair is tabulated as two tables in (Δx, t), one for each t, and a column in Δx alone. A table's integrand has a pole at small k (1/k in an open stack, 1/k² under a ceiling), and the pole is the same at every t, because the two tables' poles cancel in their sum for every z and z'. Each table therefore gives its integrand at its lowest t, times exp(-(ks)²), to the common column, and every integrand is finite at k = 0. Δx is tabulated as s sinh(ξ) on a uniform ξ grid of step 1/96, and t on a uniform grid of step s/96, where s is the pair's scale: the thinnest bounded slab from the one below the pair to the one above it, plus the gap between the two slabs. A table spans its slabs from interface to interface and holds the one-sided values there, and lookups interpolate with four-point Lagrange weights in each axis, so the remainder is never interpolated across an interface. The k integral is taken on panels of 8 Gauss nodes, with the interpolant times the cosine integrated exactly (Filon's method), up to k = 40/s. The panels are 1.5/L wide near k = 0 (L the longest decay length of the pair's terms) and grow to a tenth of k. The builder fails when the spectral tail past the last k, |integrand| / (π s ε0), exceeds 1e-9 um/aF at any node.
 
-Tables are built on first use for each slab pair a case needs, and cover the widest case of the run. In the ``make reports`` run of revision 155ec0e the tables for all 53 cases hold 3.1 M entries over 18 slab pairs at each corner and are built in 1.5 to 2.1 s, and the largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.1e-22 at ff.
+Tables are built on first use for each slab pair a case needs, and cover the widest case of the run and its windows. In the ``make reports`` run of revision @REV@ the tables for all 57 cases hold 14.4 M entries over 73 slab pairs at each corner, since the window panels add the pairs of the gap slabs, and are built in 7.3 to 8.8 s. The largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.9e-22 at ff.
 
 =================================== ====================================================================================
 unit test                           what it holds
@@ -107,6 +125,16 @@ unit test                           what it holds
 =================================== ====================================================================================
 
 The reference values in these tests come from ``tests/unit/spectral_reference.h``, which shares no code with the solver: transfer matrices of (g, ε g'), adaptive Gauss-Kronrod quadrature, and half-period sums accelerated by Wynn's epsilon algorithm where the integrand falls only as cos(kΔx)/k.
+
+The hybrid also needs the derivative of G along the source's normal. It is taken from the same split: the image terms are differentiated in closed form, and the remainder through the slopes of the same four-point interpolants, with the chain rule through ξ and through |z - z'|. By reciprocity ε ∂G/∂n' is continuous across an interface, so a source on an interface can be taken from either side with that side's permittivity. The direct quadrature of the tests above is differenced by five points 1e-3 um apart for the reference gradient.
+
+============================================== ====================================================================================
+unit test                                      what it holds
+============================================== ====================================================================================
+``Green.SourceGradientAgainstDirectQuadrature`` the source gradient at every point of the value tests, both slab orders and both sides of an interface, within 2.4e-8 of the reference; ε ∂G/∂z' across the met1 bottom within 1.1e-10
+``Green.CeilingSourceGradientAgainstDirectQuadrature`` under a ceiling within 1e-6 of the gradient plus 2e-10 um/aF/um, since far out, where G has decayed, the tables hold G to a few 1e-13 um/aF
+``Green.RemainderGradientMatchesDifferences``  the interpolants' slopes against differences of the remainder off the grid and in the last intervals, within 7e-9
+============================================== ====================================================================================
 
 Boundary elements
 -----------------
@@ -127,25 +155,71 @@ unit test                           what it holds
 ``Bem.Met1PairAgainstFem``          the minimum met1 pair of the kit's stack against FEM within 0.5%, and a BEM change under 0.1%
 =================================== ====================================================================================
 
+Hybrid elements
+---------------
+
+``esker-pi solve --method hybrid CASE`` solves the inside of the case's windows by FEM and everything outside them by boundary elements on the layered Green's function, and joins the two by the transformer of Appendix A of the thesis (Sections 4.5 to 4.8). The windows are the case's own or its default ones (see Case files), and touching windows form one region.
+
+Each region gets its own grid: the region's bounding box, cut at every window edge, conductor edge and slab interface inside it and graded as the FEM grid is. Only the cells inside one of the region's windows and outside the conductors carry triangles, in the window's permittivity or the stack's. A node on a conductor face is that conductor's Dirichlet node, also where an outside conductor touches the window's edge. The region's network H (the element networks of Appendix A) is reduced by Schur complement to its boundary nodes and the conductors it touches. The inner nodes are factored once with ``SimplicialLDLT`` and solved for 64 right-hand sides at a time, so the factor is read once per block.
+
+Outside, panels are laid on the conductor faces as for the BEM, less the parts whose dielectric side lies in a window (a face on a window's edge that looks out of the window keeps its panels), and one panel on every grid edge of a region's boundary that borders the outside region. An edge shared by two windows of one region gets none. Each panel carries a constant potential and a constant flux, and every normal points out of the outside region, into a conductor or a window. The outside region is described by the direct boundary formulation of the thesis (Sections 2.1.2 and 2.3.1, and equation 4.4 of Section 4.4). In Galerkin form, with P the BEM's elastance and Gn the mean over panel i of ε ∂G/∂n' integrated over panel j, the panel charges are q = P⁻¹ (D + Gn) φ, and the outside network is C_out = sym(P⁻¹ (D + Gn)). D is diagonal and holds the free term of each panel. It is 1/2 on a panel inside a slab, as in the thesis. On a conductor face that lies on a slab interface the layered G's double layer jumps by ε_in / (ε_in + ε_out), with ε_in on the conductor's side, so the free term there is ε_out / (ε_in + ε_out). Every horizontal conductor face of the kit's stack lies on an interface, and with 1/2 there a met1 wire outside a dielectric-only window came out 1.27% below the BEM (design review row H1). The image terms of Gn are integrated in closed form over axis-aligned panels (the inner integral is the angle the source panel subtends), and the remainder's slopes at the elastance's Gauss points.
+
+The transformer T has a column for each window panel with 1/2 in the rows of its two end nodes. A panel's charge is spread in halves to its end nodes (δ = T σ) and its potential is the mean of theirs (Φ = Tᵀ φ). A panel that ends on a conductor node hands that half to the conductor. With B the map from conductor potentials and boundary node potentials to panel potentials (the conductor incidence on conductor panels, Tᵀ on window panels), the joined network is Bᵀ C_out B plus the reduced H. Its boundary block is factored by Cholesky and eliminated by Schur complement (Section 4.7), which leaves Cs. The window's dielectric is counted once, in H, because C_out holds only the field outside the windows.
+
+The refinement halves every window cell and every panel per step, and three steps are solved (``[hybrid]`` in ``config/interconnect.toml``). The hybrid starts one halving coarser than FEM and BEM, at 8 cells across the smallest feature (``divisions``), because its dense outside block makes its finest step the costliest of the three solvers. A case without a window, a conductor of zero thickness, a window that fails its checks and a Cs that is not finite stop the solve with the case's name. An outside elastance or a joined boundary block that is not positive definite is solved by LU all the same and flagged, as the BEM's elastance is, and every step's Cs is held to the checks of Section 2.4.2 as the other solvers' are. The bench counts both in ``unphysical_steps``, so a bad Green's function fails the rows and does not stop the bench.
+
+The joined block's smallest eigenvalue over its largest halves with every step, because the largest stays near the stiffest element network while the smallest falls with the number of boundary nodes. For the minimum met1 pair of ``Hybrid.Met1PairEqualGrounds`` (16 cells across the smallest feature at step 0) the ratio is 1.10e-2, 4.65e-3 and 2.11e-3 over the three steps, above the 1e-3 of the third review. The smallest eigenvalue times the number of boundary nodes holds at 534, 530 and 529 aF/um, so no mode loses its stiffness, where joining H - H0 had left one with almost none (row 16).
+
+======================================== ====================================================================================
+unit test                                what it holds
+======================================== ====================================================================================
+``Hybrid.OwnDielectricWindowReproducesBem`` the thesis's k2 = k1 check: a minimum met1 wire in its default window of the stack's own dielectric, 0.20%, 0.068% and 0.026% from the finest BEM over three steps, falling at every step and below 0.1% at the last
+``Hybrid.Met1PairEqualGrounds``          the minimum met1 pair in its default window: ground capacitances equal within 0.01% at every step (they agree to 1e-13), the joined block's eigenvalue ratio above 1e-3 at every step, its smallest eigenvalue per boundary node steady within 2% per step, and the finest step within 2% of BEM (0.10%)
+``Hybrid.DielectricOnlyWindow``          a window holding only dielectric one spacing beside a met1 wire leaves Cs as BEM has it, within 0.1% (6e-6 in the run of this test), where FEM shows that twice the permittivity in that window raises Cs by 3.5%
+``Hybrid.WindowEdgeOnAnInsideWiresFace`` a window whose bottom edge lies on the wire's bottom face, and one whose side lies on the wire's side, both within 0.1% of BEM, the faces that look out of the window keeping their panels
+``Hybrid.WindowSeriesPlates``            plates under a grounded ceiling with a window in their gap, coupling per um of width from two widths differenced, against the series formula within 1e-3 by FEM and by the hybrid (both within 2e-6 in the run of this test): a window of twice the permittivity in one dielectric, one of the same permittivity, which must give ε/d, and one across an interface of two slabs
+``Hybrid.NamedOwnPermittivityChangesNothing`` a window that names the level slab's own permittivity gives the same Cs as one that names none
+``Hybrid.DisturbedWindowAgainstFem``     a met1 wire in a window of permittivity 1 lies below the undisturbed one and within 2% of FEM
+``Hybrid.TransformerColumnsSumToOne``    every column of T sums to one, on hand-made edges and on a solved region, and an end beyond the node count fails
+``Hybrid.RejectsWhatItCannotSolve``      no window, a zero-thickness conductor, a window edge on the met1 bottom interface and two refinement steps fail
+``Window.DefaultWindowsForMet1Groups``   default windows for one, two and three minimum met1 wires: one window each, z = 1.2061 to 1.8711 um, no dielectric edge within 1 nm of an interface
+``Window.DefaultWindowOnEveryPlane``     one minimum wire on each of li and met1 to met5, every default window edge at least 135 nm from the nearest interface, met5's top one spacing above the plane
+``Window.EdgeNearInterface``             a window edge 0 and 0.9 nm from the met1 bottom interface (z = 1.3761 um) fails and one 1.1 nm from it passes, for a bottom and a top edge
+``Window.ChainBreaksAtThreeSpacings``    wires exactly three spacings apart get two windows, 2.9 spacings one, in either order
+``DoubleLayer.ClosesInKitStack``         over the closed boundary of a conductor, with normals into it, the row sums of Gn are 1 minus the free term on its own panels and 0 on another conductor's, within 1.6e-7 at step 0 and 4e-9 at step 2 on the kit's stack (``ClosesInOneDielectric`` and ``ClosesUnderCeiling`` likewise)
+``DoubleLayerIntegral.PairsMatchQuadrature`` the closed-form double layer against adaptive quadrature for parallel, perpendicular, corner-sharing, collinear, near and far pairs
+======================================== ====================================================================================
+
+Choosing a solver
+-----------------
+
+For the stack's own dielectric the BEM is the reference. It converges fastest and has no domain to truncate, and its change over the last refinement is the smallest of the three in every study case. FEM needs no Green's function and handles any dielectric, but it truncates the far field and needs the most unknowns. The hybrid keeps the BEM's exact far field while the windows take any dielectric, which is what it is for: a disturbed region around the wires, as in the disturbed-window cases.
+
+The cross-section bench reports each solver's cost at the same accuracy: the first refinement step of FEM and of the hybrid whose largest difference from the finest BEM step is within 0.5% by the entry rule, with its unknowns and its solve time. The hybrid's unknowns are its window nodes and its panels, the FEM's its free nodes. In the ``make reports`` run of revision @REV@, FEM gets there at its second step in every case but 14 at ss, which need the third. The hybrid gets there with 1.6 to 85 times fewer unknowns than FEM, but it takes from a seventh of FEM's time to 51 times it, the most in the plate cases, whose long windows carry up to 1,440 panels. Its dense outside block grows as the square of the panel count and is solved at the cube, while FEM's sparse factor grows little faster than its nodes. At ss the hybrid reaches 0.50% from the BEM on ``met1_three`` at its finest step, so no step of it is within the target there and its row shows a dash.
+
 Benches and limits
 ------------------
 
-``signoff run signoff/interconnect.toml`` runs both benches at tt, ss and ff. Each is a script in ``benches/`` that calls ``esker-pi bench`` with sign-off's corner and prints its figures as ``name = number``. The configuration states ``no_liberty``, because these models are capacitance matrices and stacks, and sign-off's Liberty checks have nothing to judge in it. The row ``physical`` is the project's own, and the other rows are the specification's. The specification's other interconnect rows (Magic median, stage and path delay, reader warnings) and the hybrid's place in the refinement and spread rows enter with their parts and stand on ``signoff/pending`` until then. Every report in ``doc/results/`` names the command that wrote it, and the revision it ran on, in its first line.
+``signoff run signoff/interconnect.toml`` runs the plate bench of ``doc/stack.rst`` and the cross-section bench at tt, ss and ff. Each is a script in ``benches/`` that calls ``esker-pi bench`` with sign-off's corner and prints its figures as ``name = number``. The configuration states ``no_liberty``, because these models are capacitance matrices and stacks, and sign-off's Liberty checks have nothing to judge in it. The row ``physical`` is the project's own, and the other rows are the specification's. The specification's other interconnect rows (Magic median, stage and path delay, reader warnings) enter with their parts and stand on ``signoff/pending`` until then. Every report in ``doc/results/`` names the command that wrote it, and the revision it ran on, in its first line.
 
-================ ================================== ===== ==========================================================
-spec row         figure                             limit what is solved
-================ ================================== ===== ==========================================================
-plate_error      ``stack.plate_error_pct``          1%    a wide plate on each plane over the substrate, and on each adjacent pair, against the tech file's line
-refinement       ``xsection.fem_refinement_pct``    1%    every study case by FEM, the larger of its grid and domain changes
-bem_refinement   ``xsection.bem_refinement_pct``    1%    every study case by BEM, the finest step against the one before
-solver_spread    ``xsection.solver_spread_pct``     2%    every study case, BEM against FEM at their finest steps
-physical         ``xsection.unphysical_steps``      0     every refinement step of both solvers passes the checks of Section 2.4.2, and every BEM elastance is positive definite
-================ ================================== ===== ==========================================================
+================== ==================================== ===== ==========================================================
+spec row           figure                               limit what is solved
+================== ==================================== ===== ==========================================================
+plate_error        ``stack.plate_error_pct``            1%    a wide plate on each plane over the substrate, and on each adjacent pair, against the tech file's line
+refinement         ``xsection.fem_refinement_pct``      1%    every study case and disturbed window by FEM, the larger of its grid and domain changes
+bem_refinement     ``xsection.bem_refinement_pct``      1%    every study case by BEM, the finest step against the one before
+hybrid_refinement  ``xsection.hybrid_refinement_pct``   1%    every study case and disturbed window by the hybrid, the finest step against the one before
+solver_spread      ``xsection.solver_spread_pct``       2%    the widest pair of FEM, BEM and hybrid at their finest steps on every study case, and FEM against the hybrid on every disturbed window
+physical           ``xsection.unphysical_steps``        0     every refinement step of every solver passes the checks of Section 2.4.2, and every BEM elastance is positive definite
+================== ==================================== ===== ==========================================================
 
-The plate bench prints the variant it solved and, for each plate, the tech line it compares with. It solves each plate at 100 and 200 um (the lower plate of a pair 20 um wider on each side) and takes the charge on the upper plate's lower face, from the elements below it, so the difference of the two widths is the area term alone. The total charge can't be used: the top face of a plate over open space carries a charge that grows with the logarithm of the width, so on a correct stack the difference of total charges reads 0.14% high for poly and 2.16% high for met5 (a one-off FEM run of the nominal stack at the bench's widths, with the total charge in place of the lower-face charge). The area plates reach every level slab below met5, which plates on adjacent planes fill and never test.
+The cross-section bench builds one Green's function for the corner's stack whose tables cover every case and window, places each case's windows, solves every study case by all three solvers and every disturbed-window case by FEM and the hybrid, and prints each case's figures before the worst ones. The spread of a case compares each pair of its solvers' finest matrices by the entry rule twice, each solver of the pair taken as the reference once, and keeps the largest, naming the pair. A case whose spread misses 2% stays in the bench and its report, and is listed on ``signoff/pending`` as ``esker:spread:CASE/CORNER`` with its measured spread first in the reason (for example ``2.3%``). The bench reads that list and leaves a listed case out of ``solver_spread_pct`` only while its spread is above 2% and within 0.2 points of its listed spread, either way. A listed case back within 2% counts again and is named so its row can go, and one that moves more than 0.2 points from its listed spread counts too, so the row fails until its listing is brought up to date. A listed row without its spread, a row that names no case or corner, a listed name that is not a case of the bench, and a corner where every case is left out stop the bench. No case is listed now.
 
-The cross-section bench builds one Green's function for the corner's stack, solves every study case by both solvers over their refinement steps, and prints each case's figures before the worst ones. The spread of a case compares the finest BEM and FEM matrices by the entry rule twice, each solver taken as the reference once, and keeps the larger. A case whose spread misses 2% stays in the bench and its report, and is listed on ``signoff/pending`` as ``esker:spread:CASE/CORNER`` with its measured spread first in the reason (for example ``2.3%``). The bench reads that list and leaves a listed case out of ``solver_spread_pct`` only while its spread is above 2% and within 0.2 points of its listed spread, either way. A listed case back within 2% counts again and is named so its row can go, and one that moves more than 0.2 points from its listed spread counts too, so the row fails until its listing is brought up to date. A listed row without its spread, a row that names no case or corner, a listed name that is not a study case, and a corner where every case is left out stop the bench. No case is listed now.
+Its report, ``doc/results/xsection_CORNER.md``, holds four tables: every case's FEM refinement, the three solvers' self and ground capacitance side by side with the spread and the BEM and hybrid changes, the cost of FEM and the hybrid at the same accuracy with the window count, the panel counts and the least eigenvalue ratio of the joined block over the steps, and the disturbed windows with FEM and the hybrid side by side.
 
-The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails. The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs of the CI timing run in ``doc/results/ci_timing.md`` the bench read a spread of 397% at tt, 1,673% at ss and 29,859% at ff (with 39 unphysical steps at ff), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
+The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs of the CI timing run in ``doc/results/ci_timing.md`` the bench read a spread of 397% at tt, 1,673% at ss and 29,859% at ff (with 39 unphysical steps at ff), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
 
-In the ``make reports`` run of revision 155ec0e every plate is within 0.017% of its line at every corner. The largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three), and the largest spread between BEM and FEM is 0.21% at tt (met5_pair_s4x), 0.27% at ss (met1_three) and 0.21% at ff (met5_pair_s4x). At the finest steps a case takes 152 to 1,504 panels and 0.02 to 4.1 s by BEM, against 48,441 to 250,601 nodes and 0.2 to 3.6 s by FEM. The cross-section bench took 84 to 108 s a corner on one core in that run, while other jobs shared the machine. The plates are in ``doc/results/plates_CORNER.md``. ``doc/results/xsection_CORNER.md`` lists every case's FEM refinement, its FEM and BEM self and ground capacitance side by side with their spread and the BEM change, and the node and panel counts and solve times of the finest steps.
+
+The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. @FAULT@
+
+In the ``make reports`` run of revision @REV@ the largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three). The largest hybrid change is 0.46% at tt (li_three), 0.68% at ss (met1_three) and 0.42% at ff (met5_three). The largest spread of the three solvers is 0.27% at tt (li_three), 0.50% at ss (met1_three) and 0.26% at ff (met5_three), each between the hybrid and the BEM. In the disturbed windows FEM and the hybrid lie within 0.11% of each other at every corner, and a window of permittivity 1 lowers a minimum met1 wire from 72.06 to 42.69 aF/um at tt by the hybrid. At the finest steps a case takes 152 to 1,504 panels by BEM, 48,441 to 250,601 nodes by FEM, and 184 to 1,440 window panels by the hybrid. The cross-section bench took 317 to 340 s a corner on one core in that run.

@@ -217,6 +217,7 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
     const field::Methods methods = methods_of(method);
     field::InterconnectSetup setup;
     const stack::Stack chosen = load_stack(options, setup);
+    if (steps < 0 || (steps > 0 && steps < 3)) throw std::runtime_error("--steps must be at least 3");
     if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
     const bool named = !options.variant.empty() || !named_corner(options).empty();
     const auto spacings = geometry::read_lef_spacings(setup.lef);

@@ -90,11 +90,14 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
     std::vector<Panel> panels;
     auto add_face = [&](int conductor, double fixed, bool vertical, double from, double to, bool faces_down,
                         bool above, double normal, std::vector<Interval> touched) {
-        // parts in or on a covering box
+        // parts whose dielectric side lies in a covering box; a face on a box's edge that
+        // looks out of the box borders the outside region and keeps its panels
+        const double outward = -normal;
         for (const geometry::Rect& box : covered) {
-            const bool on_line = vertical ? fixed >= box.x0 - snap && fixed <= box.x1 + snap
-                                          : fixed >= box.z0 - snap && fixed <= box.z1 + snap;
-            if (on_line) touched.push_back(vertical ? Interval{box.z0, box.z1} : Interval{box.x0, box.x1});
+            const double low = vertical ? box.x0 : box.z0, high = vertical ? box.x1 : box.z1;
+            const bool looks_in = outward > 0.0 ? fixed >= low - snap && fixed < high - snap
+                                                : fixed > low + snap && fixed <= high + snap;
+            if (looks_in) touched.push_back(vertical ? Interval{box.z0, box.z1} : Interval{box.x0, box.x1});
         }
         for (const Interval& piece : exposed(from, to, touched)) {
             // cut vertical faces at slab interfaces, grade towards the face ends

@@ -428,24 +428,30 @@ std::string spread_report(const stack::Stack& stack, const std::vector<CaseResul
     return text.str();
 }
 
+namespace {
+
+// step, unknowns and seconds of a cost, or "not reached" in each column
+std::string cells(const std::optional<Cost>& cost) {
+    std::ostringstream cell;
+    cell << std::fixed;
+    if (!cost) cell << "not reached | not reached | not reached";
+    else cell << cost->step << " | " << cost->unknowns << " | " << std::setprecision(2) << cost->seconds;
+    return cell.str();
+}
+
+}  // namespace
+
 std::string cost_report(const stack::Stack& stack, const std::vector<CaseResult>& results) {
     std::ostringstream text;
     text << std::fixed;
     text << "Cost of FEM and hybrid at the same accuracy on the " << variant_name(stack) << " stack: the first "
          << "refinement step of each whose largest difference from the finest BEM step is within "
          << std::setprecision(1) << 100.0 * cost_target << "% by the entry rule. The hybrid's unknowns are its "
-         << "window nodes and its panels, the FEM's its free nodes. A dash marks a solver that no step brought "
-         << "within the target.\n\n";
+         << "window nodes and its panels, the FEM's its free nodes. \"not reached\" marks a solver that no step "
+         << "brought within the target.\n\n";
     text << "| case | FEM step | FEM unknowns | FEM s | hybrid step | hybrid unknowns | hybrid s | windows | "
          << "window panels | conductor panels | least eigenvalue ratio |\n";
     text << "|---|---|---|---|---|---|---|---|---|---|---|\n";
-    auto cells = [&](const std::optional<Cost>& cost) {
-        std::ostringstream cell;
-        cell << std::fixed;
-        if (!cost) cell << "- | - | -";
-        else cell << cost->step << " | " << cost->unknowns << " | " << std::setprecision(2) << cost->seconds;
-        return cell.str();
-    };
     for (const auto& result : results) {
         if (!result.fem || !result.bem || !result.hybrid) throw std::runtime_error(result.name + ": no three solvers to cost");
         const Capacitance& reference = result.bem->steps.back().capacitance;
@@ -466,22 +472,27 @@ std::string disturbed_report(const stack::Stack& stack, const std::vector<CaseRe
     text << std::fixed;
     text << "Disturbed windows on the " << variant_name(stack) << " stack: the default windows in a permittivity of "
          << "their own, solved by FEM and by the hybrid, each at its finest step. BEM does not apply, because the "
-         << "layered Green's function holds the stack's own dielectric only. Capacitances in aF/um.\n\n";
+         << "layered Green's function holds the stack's own dielectric only. Capacitances in aF/um. The cost "
+         << "columns give the first step of each solver within " << std::setprecision(1) << 100.0 * cost_target
+         << "% of the reference, the finest step of whichever solver changed less over its last refinement.\n\n";
     text << "| case | window eps_r | FEM C11 | hybrid C11 | FEM Cg1 | hybrid Cg1 | spread % | worst at | FEM change % "
-         << "| hybrid change % | FEM unknowns | hybrid unknowns | FEM s | hybrid s |\n";
-    text << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+         << "| hybrid change % | reference | FEM step | FEM unknowns | FEM s | hybrid step | hybrid unknowns | hybrid s |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& result : results) {
         if (!result.fem || !result.hybrid || !result.spread || !result.window_permittivity)
             throw std::runtime_error(result.name + ": no disturbed FEM and hybrid pair to report");
         const auto& fem = result.fem->steps.back();
         const auto& hybrid = result.hybrid->steps.back();
+        const bool fem_reference = result.fem->worst().relative < result.hybrid->last_change.relative;
+        const Capacitance& reference = fem_reference ? fem.capacitance : hybrid.capacitance;
         text << "| " << case_label(result, listed) << " | " << std::setprecision(2) << *result.window_permittivity
              << " | " << std::setprecision(3) << fem.capacitance.matrix(0, 0) << " | "
              << hybrid.capacitance.matrix(0, 0) << " | " << fem.capacitance.ground()(0) << " | "
              << hybrid.capacitance.ground()(0) << " | " << 100.0 * result.spread->relative << " | "
              << result.spread->where << " | " << 100.0 * result.fem->worst().relative << " | "
-             << 100.0 * result.hybrid->last_change.relative << " | " << fem.unknowns << " | " << hybrid.unknowns()
-             << " | " << std::setprecision(2) << fem.seconds << " | " << hybrid.seconds << " |\n";
+             << 100.0 * result.hybrid->last_change.relative << " | " << (fem_reference ? "FEM" : "hybrid") << " | "
+             << cells(fem_cost(result, reference, cost_target)) << " | "
+             << cells(hybrid_cost(result, reference, cost_target)) << " |\n";
     }
     return text.str();
 }

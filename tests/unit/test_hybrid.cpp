@@ -150,24 +150,102 @@ TEST(Hybrid, Met1PairEqualGrounds) {
     EXPECT_LT(spread, 2e-2);
 }
 
-// A window holding only dielectric beside an outside wire leaves Cs as BEM has it
+// A window holding only dielectric one spacing beside an outside wire leaves Cs as BEM has it,
+// where FEM shows that a window of twice the permittivity there moves Cs by more than 1%
 TEST(Hybrid, DielectricOnlyWindow) {
     Case study;
     study.name = "met1 wire beside a window";
     study.wires.push_back({"wire", "met1", 0.0, 0.14});
     Section section = esker::geometry::build_section(study, nominal());
     const auto& met1 = nominal().plane("met1");
-    section.windows.push_back({{0.42, 1.12, met1.bottom + 0.1, met1.top + 0.2}, std::nullopt});
+    const double spacing = spacings().at("met1");
+    section.windows.push_back({{0.14 + spacing, 0.84 + spacing, met1.bottom + 0.1, met1.top + 0.2}, std::nullopt});
     const LayeredGreen green = green_for(section);
     const HybridRefinement hybrid = refine_hybrid(section, green, 3, GridOptions{});
     const BemRefinement bem = refine_bem(section, green, 3, GridOptions{});
     print_steps(hybrid);
     std::cout << "  BEM\n" << format(bem.steps.back().capacitance);
-    EXPECT_EQ(hybrid.steps.back().interior + hybrid.steps.back().boundary > 0, true);
+    EXPECT_GT(hybrid.steps.back().interior, 0u);
     EXPECT_GT(hybrid.steps.back().conductor_panels, 0u);
     const double difference = compare(hybrid.steps.back().capacitance, bem.steps.back().capacitance).relative;
     std::cout << "  against the finest BEM: " << 100.0 * difference << " %\n";
     EXPECT_LT(difference, 1e-3);
+
+    GridOptions options;
+    options.step = 1;
+    Section doubled = section;
+    doubled.windows[0].permittivity = 2.0 * section.permittivity_at(0.5 * (met1.bottom + met1.top));
+    const double plain = solve_fem(section, options).capacitance.matrix(0, 0);
+    const double dense = solve_fem(doubled, options).capacitance.matrix(0, 0);
+    std::cout << "  FEM " << plain << " aF/um, " << dense << " with the window's permittivity doubled\n";
+    EXPECT_GT(dense / plain - 1.0, 1e-2);
+}
+
+// A window whose edges lie on faces of the wire inside it leaves those faces to the outside
+// region, so they keep their panels
+TEST(Hybrid, WindowEdgeOnAnInsideWiresFace) {
+    const Section plain = met1_wires(1);
+    const auto& met1 = nominal().plane("met1");
+    const auto& box = plain.windows[0].box;
+    Section on_bottom = plain, on_side = plain;
+    on_bottom.windows[0].box = {0.0, 0.14, met1.bottom, box.z1};
+    on_side.windows[0].box = {0.0, box.x1, box.z0, box.z1};
+    const LayeredGreen green = green_for(plain);
+    const BemRefinement bem = refine_bem(plain, green, 3, GridOptions{});
+    for (const Section* section : {&on_bottom, &on_side}) {
+        const HybridRefinement hybrid = refine_hybrid(*section, green, 3, GridOptions{});
+        const double difference = compare(hybrid.steps.back().capacitance, bem.steps.back().capacitance).relative;
+        std::cout << "  window " << section->windows[0].box.x0 << " to " << section->windows[0].box.x1 << ", "
+                  << section->windows[0].box.z0 << " to " << section->windows[0].box.z1 << ": "
+                  << hybrid.steps.back().conductor_panels << " conductor panels, "
+                  << hybrid.steps.back().capacitance.matrix(0, 0) << " aF/um, " << 100.0 * difference
+                  << " % from the finest BEM\n";
+        EXPECT_GT(hybrid.steps.back().conductor_panels, 0u);
+        EXPECT_LT(difference, 1e-3);
+    }
+}
+
+// Wide plates with a window of its own permittivity in their gap: the coupling per um of
+// width, two widths differenced, is the series formula of the gap's layers. A grounded
+// ceiling takes the upper plate's top-face charge, which would otherwise reach the lower
+// plate's margins and grow with the logarithm of the width.
+TEST(Hybrid, WindowSeriesPlates) {
+    struct Setup {
+        std::vector<esker::geometry::Layer> layers;
+        double window;
+        double expected;   // aF/um^2
+    };
+    const double lower_top = 0.8, upper_bottom = 1.4, window_bottom = 0.9, window_top = 1.3;
+    const double unbounded = esker::stack::unbounded, epsilon0 = esker::stack::epsilon0;
+    const std::vector<Setup> setups{
+        {{{0.0, unbounded, 3.9}}, 7.8, epsilon0 / (0.2 / 3.9 + 0.4 / 7.8)},
+        {{{0.0, unbounded, 3.9}}, 3.9, epsilon0 * 3.9 / 0.6},
+        {{{0.0, 1.15, 3.0}, {1.15, unbounded, 4.5}}, 7.0, epsilon0 / (0.1 / 3.0 + 0.4 / 7.0 + 0.1 / 4.5)}};
+    for (const Setup& setup : setups) {
+        double coupling[2][2];
+        const double widths[2] = {3.0, 6.0};
+        for (int index = 0; index < 2; ++index) {
+            const double width = widths[index];
+            Section section;
+            section.name = "plates " + std::to_string(width);
+            section.layers = setup.layers;
+            section.conductors = {{"lower", {{-1.0, width + 1.0, 0.5, lower_top}}},
+                                  {"upper", {{0.0, width, upper_bottom, upper_bottom + 0.3}}}};
+            section.windows = {{{-0.3, width + 0.3, window_bottom, window_top}, setup.window}};
+            section.ceiling = 2.0;
+            const LayeredGreen green = green_for(section);
+            GridOptions options;
+            options.step = 1;
+            coupling[0][index] = -solve_fem(section, options).capacitance.matrix(0, 1);
+            coupling[1][index] = -solve_hybrid(section, green, options).capacitance.matrix(0, 1);
+        }
+        for (int solver = 0; solver < 2; ++solver) {
+            const double area = (coupling[solver][1] - coupling[solver][0]) / (widths[1] - widths[0]);
+            std::cout << "  " << (solver == 0 ? "FEM" : "hybrid") << " " << area << " aF/um^2 against "
+                      << setup.expected << " in series\n";
+            EXPECT_NEAR(area, setup.expected, 1e-3 * setup.expected);
+        }
+    }
 }
 
 // A window that names the stack's own permittivity solves as one that names none

@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements and with boundary elements on the stack's layered Green's function, and signs off the stack, both solvers' refinement and their spread at all three corners. The hybrid solver, the interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. The interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 
@@ -34,8 +34,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make test` | unit tests only |
 | `make crosscheck` | pin capacitance, leakage and energy against a second simulation |
 | `make pending` | prints the open items |
-| `make cases` | writes the study cross-sections in `tests/cases/xsection/` from the technology LEF |
-| `make reports` | writes the stack, plate and cross-section reports (FEM and BEM refinement, their spread) of every corner to `doc/results/` |
+| `make cases` | writes the study cross-sections in `tests/cases/xsection/` and the disturbed windows in `tests/cases/disturbed/` from the technology LEF |
+| `make reports` | writes the stack, plate and cross-section reports (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) of every corner to `doc/results/` |
 
 The characteriser can also be run by hand, for example:
 
@@ -45,9 +45,9 @@ and the field solvers, for example:
 
     build/cmake/esker-pi stack --corner ss
     build/cmake/esker-pi solve --corner tt tests/cases/xsection/met1_pair_s1x.toml
-    build/cmake/esker-pi solve --method bem --corner tt tests/cases/xsection/met1_pair_s1x.toml
+    build/cmake/esker-pi solve --method hybrid --corner tt tests/cases/disturbed/met1_pair_air.toml
 
-`doc/field_solvers.rst` describes the stack, the case files, the solvers and their benches.
+`doc/stack.rst` describes the stack and its plate bench, and `doc/field_solvers.rst` the case files, the three solvers and the cross-section bench.
 
 ## Layout
 
@@ -56,7 +56,7 @@ and the field solvers, for example:
 | `src/` | the C++ sources, one folder a stage |
 | `decks/` | SPICE deck templates |
 | `config/characterise.toml` | corners, libraries and the cells' functions |
-| `config/interconnect.toml` | tech file, technology LEF, the corners' extract variants, FEM and BEM refinement and plate settings |
+| `config/interconnect.toml` | tech file, technology LEF, case folders, the corners' extract variants, FEM, BEM and hybrid refinement and plate settings |
 | `benches/` | the commands that sign-off runs for the interconnect models |
 | `lib/` | generated Liberty, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
