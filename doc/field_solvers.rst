@@ -109,32 +109,32 @@ two slabs       the source transmitted through the interfaces between, weighted 
 
 The weights of each set sum to zero, so the sum of logarithms is exactly the transform of the subtracted spectral terms. An image of one slab is never subtracted for a point in another, because its singularity would then sit inside the other slab's remainder (for a source on a met2 sidewall at z' = 2.3122 um, the met2 bottom image lies at 1.700 um, inside the met1 slab).
 
-Within a slab pair the remainder depends on z and z' only through |z - z'| (z - z' across two slabs) and z + z', so each pair is tabulated as two tables in (Δx, t), one for each t, and a column in Δx alone. A table's integrand has a pole at small k (1/k in an open stack, 1/k² under a ceiling), and the pole is the same at every t, because the two tables' poles cancel in their sum for every z and z'. Each table therefore gives its integrand at its lowest t, times exp(-(ks)²), to the common column, and every integrand is finite at k = 0. Δx is tabulated as s sinh(ξ) on a uniform ξ grid of step 1/96, and t on a uniform grid of step s/96, where s is the pair's scale: the thinnest bounded slab from the one below the pair to the one above it, plus the gap between the two slabs. A table spans its slabs from interface to interface and holds the one-sided values there, and lookups interpolate with four-point Lagrange weights in each axis, so the remainder is never interpolated across an interface. The k integral is taken on panels of 8 Gauss nodes, with the interpolant times the cosine integrated exactly (Filon's method), up to k = 40/s. The panels are 1.5/L wide near k = 0 (L the longest decay length of the pair's terms) and grow to a tenth of k. The builder fails when the spectral tail past the last k, |integrand| / (π s ε0), exceeds 1e-9 um/aF at any node.
+Within a slab pair the remainder depends on z and z' only through \|z - z'\| (z - z' across two slabs) and z + z', so each pair is tabulated as two tables in (Δx, t), one for each t, and a column in Δx alone. A table's integrand has a pole at small k (1/k in an open stack, 1/k² under a ceiling), and the pole is the same at every t, because the two tables' poles cancel in their sum for every z and z'. Each table therefore gives its integrand at its lowest t, times exp(-(ks)²), to the common column, and every integrand is finite at k = 0. Δx is tabulated as s sinh(ξ) on a uniform ξ grid of step 1/96, and t on a uniform grid of step s/96, where s is the pair's scale: the thinnest bounded slab from the one below the pair to the one above it, plus the gap between the two slabs. A table spans its slabs from interface to interface and holds the one-sided values there, and lookups interpolate with four-point Lagrange weights in each axis, so the remainder is never interpolated across an interface. The k integral is taken on panels of 8 Gauss nodes, with the interpolant times the cosine integrated exactly (Filon's method), up to k = 40/s. The panels are 1.5/L wide near k = 0 (L the longest decay length of the pair's terms) and grow to a tenth of k. The builder fails when the spectral tail past the last k, \|integrand\| / (π s ε0), exceeds 1e-9 um/aF at any node.
 
-Tables are built on first use for each slab pair a case needs, and cover the widest case of the run and its windows. In the ``make reports`` run of revision @REV@ the tables for all 57 cases hold 14.4 M entries over 73 slab pairs at each corner, since the window panels add the pairs of the gap slabs, and are built in 7.3 to 8.8 s. The largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.9e-22 at ff.
+Tables are built on first use for each slab pair a case needs, and cover the widest case of the run and its windows. In the ``make reports`` run of revision 7eb63c1 the tables for all 57 cases hold 14.4 M entries over 73 slab pairs at each corner, since the window panels add the pairs of the gap slabs, and are built in 7.3 to 8.8 s. The largest tail is 5.1e-23 um/aF at tt, 2.0e-22 at ss and 1.9e-22 at ff.
 
-=================================== ====================================================================================
-unit test                           what it holds
-=================================== ====================================================================================
-``Green.TwoSlabImageSeries``        a layer over the substrate under a half space of another permittivity, both contrasts, against the image series of the thesis (Section 2.5.2) in two dimensions, to 1e-6 of the value
+========================================= ====================================================================================
+unit test                                 what it holds
+========================================= ====================================================================================
+``Green.TwoSlabImageSeries``              a layer over the substrate under a half space of another permittivity, both contrasts, against the image series of the thesis (Section 2.5.2) in two dimensions, to 1e-6 of the value
 ``Green.KitStackAgainstDirectQuadrature`` the kit's nominal stack against direct quadrature of the whole spectral integral to 1e-6 of the value, at Δx = 0, z = 1.700 um, z' = 2.3122 um both ways round, at z = z' = 1.3761 um, Δx = 0.14 um from either side of the interface, and at three other points
-``Green.CeilingAgainstDirectQuadrature`` three slabs under a grounded ceiling against direct quadrature to 1e-6 of the value, out to Δx = 5 um, where G has fallen to 2e-6 um/aF
-``Green.SpectralForm``              the spectral form against transfer matrices to 1e-10, and the remainder's decay at the met2 image point
-``Green.TableOffGrid``              lookups off the grid in both axes and in the last interval, against the remainder integrated without a table, to 1e-8 um/aF
-``Green.TailLimit``                 a tail limit just below a table's tail stops the build, and just above it passes
-=================================== ====================================================================================
+``Green.CeilingAgainstDirectQuadrature``  three slabs under a grounded ceiling against direct quadrature to 1e-6 of the value, out to Δx = 5 um, where G has fallen to 2e-6 um/aF
+``Green.SpectralForm``                    the spectral form against transfer matrices to 1e-10, and the remainder's decay at the met2 image point
+``Green.TableOffGrid``                    lookups off the grid in both axes and in the last interval, against the remainder integrated without a table, to 1e-8 um/aF
+``Green.TailLimit``                       a tail limit just below a table's tail stops the build, and just above it passes
+========================================= ====================================================================================
 
 The reference values in these tests come from ``tests/unit/spectral_reference.h``, which shares no code with the solver: transfer matrices of (g, ε g'), adaptive Gauss-Kronrod quadrature, and half-period sums accelerated by Wynn's epsilon algorithm where the integrand falls only as cos(kΔx)/k.
 
-The hybrid also needs the derivative of G along the source's normal. It is taken from the same split: the image terms are differentiated in closed form, and the remainder through the slopes of the same four-point interpolants, with the chain rule through ξ and through |z - z'|. By reciprocity ε ∂G/∂n' is continuous across an interface, so a source on an interface can be taken from either side with that side's permittivity. The direct quadrature of the tests above is differenced by five points 1e-3 um apart for the reference gradient.
+The hybrid also needs the derivative of G along the source's normal. It is taken from the same split: the image terms are differentiated in closed form, and the remainder through the slopes of the same four-point interpolants, with the chain rule through ξ and through \|z - z'\|. By reciprocity ε ∂G/∂n' is continuous across an interface, so a source on an interface can be taken from either side with that side's permittivity. The direct quadrature of the tests above is differenced by five points 1e-3 um apart for the reference gradient.
 
-============================================== ====================================================================================
-unit test                                      what it holds
-============================================== ====================================================================================
-``Green.SourceGradientAgainstDirectQuadrature`` the source gradient at every point of the value tests, both slab orders and both sides of an interface, within 2.4e-8 of the reference; ε ∂G/∂z' across the met1 bottom within 1.1e-10
+====================================================== ====================================================================================
+unit test                                              what it holds
+====================================================== ====================================================================================
+``Green.SourceGradientAgainstDirectQuadrature``        the source gradient at every point of the value tests, both slab orders and both sides of an interface, within 2.4e-8 of the reference; ε ∂G/∂z' across the met1 bottom within 1.1e-10
 ``Green.CeilingSourceGradientAgainstDirectQuadrature`` under a ceiling within 1e-6 of the gradient plus 2e-10 um/aF/um, since far out, where G has decayed, the tables hold G to a few 1e-13 um/aF
-``Green.RemainderGradientMatchesDifferences``  the interpolants' slopes against differences of the remainder off the grid and in the last intervals, within 7e-9
-============================================== ====================================================================================
+``Green.RemainderGradientMatchesDifferences``          the interpolants' slopes against differences of the remainder off the grid and in the last intervals, within 7e-9
+====================================================== ====================================================================================
 
 Boundary elements
 -----------------
@@ -170,32 +170,32 @@ The refinement halves every window cell and every panel per step, and three step
 
 The joined block's smallest eigenvalue over its largest halves with every step, because the largest stays near the stiffest element network while the smallest falls with the number of boundary nodes. For the minimum met1 pair of ``Hybrid.Met1PairEqualGrounds`` (16 cells across the smallest feature at step 0) the ratio is 1.10e-2, 4.65e-3 and 2.11e-3 over the three steps, above the 1e-3 of the third review. The smallest eigenvalue times the number of boundary nodes holds at 534, 530 and 529 aF/um, so no mode loses its stiffness, where joining H - H0 had left one with almost none (row 16).
 
-======================================== ====================================================================================
-unit test                                what it holds
-======================================== ====================================================================================
-``Hybrid.OwnDielectricWindowReproducesBem`` the thesis's k2 = k1 check: a minimum met1 wire in its default window of the stack's own dielectric, 0.20%, 0.068% and 0.026% from the finest BEM over three steps, falling at every step and below 0.1% at the last
-``Hybrid.Met1PairEqualGrounds``          the minimum met1 pair in its default window: ground capacitances equal within 0.01% at every step (they agree to 1e-13), the joined block's eigenvalue ratio above 1e-3 at every step, its smallest eigenvalue per boundary node steady within 2% per step, and the finest step within 2% of BEM (0.10%)
-``Hybrid.DielectricOnlyWindow``          a window holding only dielectric one spacing beside a met1 wire leaves Cs as BEM has it, within 0.1% (6e-6 in the run of this test), where FEM shows that twice the permittivity in that window raises Cs by 3.5%
-``Hybrid.WindowEdgeOnAnInsideWiresFace`` a window whose bottom edge lies on the wire's bottom face, and one whose side lies on the wire's side, both within 0.1% of BEM, the faces that look out of the window keeping their panels
-``Hybrid.WindowSeriesPlates``            plates under a grounded ceiling with a window in their gap, coupling per um of width from two widths differenced, against the series formula within 1e-3 by FEM and by the hybrid (both within 2e-6 in the run of this test): a window of twice the permittivity in one dielectric, one of the same permittivity, which must give ε/d, and one across an interface of two slabs
+============================================= ====================================================================================
+unit test                                     what it holds
+============================================= ====================================================================================
+``Hybrid.OwnDielectricWindowReproducesBem``   the thesis's k2 = k1 check: a minimum met1 wire in its default window of the stack's own dielectric, 0.20%, 0.068% and 0.026% from the finest BEM over three steps, falling at every step and below 0.1% at the last
+``Hybrid.Met1PairEqualGrounds``               the minimum met1 pair in its default window: ground capacitances equal within 0.01% at every step (they agree to 1e-13), the joined block's eigenvalue ratio above 1e-3 at every step, its smallest eigenvalue per boundary node steady within 2% per step, and the finest step within 2% of BEM (0.10%)
+``Hybrid.DielectricOnlyWindow``               a window holding only dielectric one spacing beside a met1 wire leaves Cs as BEM has it, within 0.1% (6e-6 in the run of this test), where FEM shows that twice the permittivity in that window raises Cs by 3.5%
+``Hybrid.WindowEdgeOnAnInsideWiresFace``      a window whose bottom edge lies on the wire's bottom face, and one whose side lies on the wire's side, both within 0.1% of BEM, the faces that look out of the window keeping their panels
+``Hybrid.WindowSeriesPlates``                 plates under a grounded ceiling with a window in their gap, coupling per um of width from two widths differenced, against the series formula within 1e-3 by FEM and by the hybrid (both within 2e-6 in the run of this test): a window of twice the permittivity in one dielectric, one of the same permittivity, which must give ε/d, and one across an interface of two slabs
 ``Hybrid.NamedOwnPermittivityChangesNothing`` a window that names the level slab's own permittivity gives the same Cs as one that names none
-``Hybrid.DisturbedWindowAgainstFem``     a met1 wire in a window of permittivity 1 lies below the undisturbed one and within 2% of FEM
-``Hybrid.TransformerColumnsSumToOne``    every column of T sums to one, on hand-made edges and on a solved region, and an end beyond the node count fails
-``Hybrid.RejectsWhatItCannotSolve``      no window, a zero-thickness conductor, a window edge on the met1 bottom interface and two refinement steps fail
-``Window.DefaultWindowsForMet1Groups``   default windows for one, two and three minimum met1 wires: one window each, z = 1.2061 to 1.8711 um, no dielectric edge within 1 nm of an interface
-``Window.DefaultWindowOnEveryPlane``     one minimum wire on each of li and met1 to met5, every default window edge at least 135 nm from the nearest interface, met5's top one spacing above the plane
-``Window.EdgeNearInterface``             a window edge 0 and 0.9 nm from the met1 bottom interface (z = 1.3761 um) fails and one 1.1 nm from it passes, for a bottom and a top edge
-``Window.ChainBreaksAtThreeSpacings``    wires exactly three spacings apart get two windows, 2.9 spacings one, in either order
-``DoubleLayer.ClosesInKitStack``         over the closed boundary of a conductor, with normals into it, the row sums of Gn are 1 minus the free term on its own panels and 0 on another conductor's, within 1.6e-7 at step 0 and 4e-9 at step 2 on the kit's stack (``ClosesInOneDielectric`` and ``ClosesUnderCeiling`` likewise)
-``DoubleLayerIntegral.PairsMatchQuadrature`` the closed-form double layer against adaptive quadrature for parallel, perpendicular, corner-sharing, collinear, near and far pairs
-======================================== ====================================================================================
+``Hybrid.DisturbedWindowAgainstFem``          a met1 wire in a window of permittivity 1 lies below the undisturbed one and within 2% of FEM
+``Hybrid.TransformerColumnsSumToOne``         every column of T sums to one, on hand-made edges and on a solved region, and an end beyond the node count fails
+``Hybrid.RejectsWhatItCannotSolve``           no window, a zero-thickness conductor, a window edge on the met1 bottom interface and two refinement steps fail
+``Window.DefaultWindowsForMet1Groups``        default windows for one, two and three minimum met1 wires: one window each, z = 1.2061 to 1.8711 um, no dielectric edge within 1 nm of an interface
+``Window.DefaultWindowOnEveryPlane``          one minimum wire on each of li and met1 to met5, every default window edge at least 135 nm from the nearest interface, met5's top one spacing above the plane
+``Window.EdgeNearInterface``                  a window edge 0 and 0.9 nm from the met1 bottom interface (z = 1.3761 um) fails and one 1.1 nm from it passes, for a bottom and a top edge
+``Window.ChainBreaksAtThreeSpacings``         wires exactly three spacings apart get two windows, 2.9 spacings one, in either order
+``DoubleLayer.ClosesInKitStack``              over the closed boundary of a conductor, with normals into it, the row sums of Gn are 1 minus the free term on its own panels and 0 on another conductor's, within 1.6e-7 at step 0 and 4e-9 at step 2 on the kit's stack (``ClosesInOneDielectric`` and ``ClosesUnderCeiling`` likewise)
+``DoubleLayerIntegral.PairsMatchQuadrature``  the closed-form double layer against adaptive quadrature for parallel, perpendicular, corner-sharing, collinear, near and far pairs
+============================================= ====================================================================================
 
 Choosing a solver
 -----------------
 
 For the stack's own dielectric the BEM is the reference. It converges fastest and has no domain to truncate, and its change over the last refinement is the smallest of the three in every study case. FEM needs no Green's function and handles any dielectric, but it truncates the far field and needs the most unknowns. The hybrid keeps the BEM's exact far field while the windows take any dielectric, which is what it is for: a disturbed region around the wires, as in the disturbed-window cases.
 
-The cross-section bench reports each solver's cost at the same accuracy: the first refinement step of FEM and of the hybrid whose largest difference from the finest BEM step is within 0.5% by the entry rule, with its unknowns and its solve time. The hybrid's unknowns are its window nodes and its panels, the FEM's its free nodes. In the ``make reports`` run of revision @REV@, FEM gets there at its second step in every case but 14 at ss, which need the third. The hybrid gets there with 1.6 to 85 times fewer unknowns than FEM, but it takes from a seventh of FEM's time to 51 times it, the most in the plate cases, whose long windows carry up to 1,440 panels. Its dense outside block grows as the square of the panel count and is solved at the cube, while FEM's sparse factor grows little faster than its nodes. At ss the hybrid reaches 0.50% from the BEM on ``met1_three`` at its finest step, so no step of it is within the target there and its row shows a dash.
+The cross-section bench reports each solver's cost at the same accuracy: the first refinement step of FEM and of the hybrid whose largest difference from the finest BEM step is within 0.5% by the entry rule, with its unknowns and its solve time. The hybrid's unknowns are its window nodes and its panels, the FEM's its free nodes. In the ``make reports`` run of revision 7eb63c1, FEM gets there at its second step in every case but 14 at ss, which need the third. The hybrid gets there with 1.6 to 85 times fewer unknowns than FEM, but it takes from about a ninth of FEM's time (solve times are printed to 0.01 s) to 49 times it, the most in the plate cases, whose long windows carry up to 1,440 panels. Its dense outside block grows as the square of the panel count and is solved at the cube, while FEM's sparse factor grows little faster than its nodes. At ss the hybrid reaches 0.50% from the BEM on ``met1_three`` at its finest step, so no step of it is within the target there and its row reads "not reached". The disturbed cases have no BEM, so each is costed against the finest step of whichever of FEM and the hybrid changed less over its last refinement. There the hybrid reaches 0.5% at its first or second step with 333 to 1,865 unknowns, against FEM's 18,039 to 22,168 at its second step, in 0.02 to 0.25 s against 0.06 to 0.13 s at every corner.
 
 Benches and limits
 ------------------
@@ -217,9 +217,9 @@ The cross-section bench builds one Green's function for the corner's stack whose
 
 Its report, ``doc/results/xsection_CORNER.md``, holds four tables: every case's FEM refinement, the three solvers' self and ground capacitance side by side with the spread and the BEM and hybrid changes, the cost of FEM and the hybrid at the same accuracy with the window count, the panel counts and the least eigenvalue ratio of the joined block over the steps, and the disturbed windows with FEM and the hybrid side by side.
 
-The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs of the CI timing run in ``doc/results/ci_timing.md`` the bench read a spread of 397% at tt, 1,673% at ss and 29,859% at ff (with 39 unphysical steps at ff), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
+The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs on revision 7eb63c1, with the hybrid on the same faulty G, the bench read a spread of 782% at tt, 9,150% at ss and 29,859% at ff (with 18, 263 and 154 unphysical steps), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (22 of 23 compiles and 13 to 19 s for ``esker-pi``, 32 of 38 and 56 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
 
 
-The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. @FAULT@
+The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. A third of the charge is lost at every window edge, and in sign-off's fault runs on revision 7eb63c1 the bench read a spread of 508% at tt, 641% at ss and 555% at ff, each between the hybrid and another solver, with 6 unphysical steps at each corner. Its build took 48 s and each corner's bench 314 to 325 s.
 
-In the ``make reports`` run of revision @REV@ the largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three). The largest hybrid change is 0.46% at tt (li_three), 0.68% at ss (met1_three) and 0.42% at ff (met5_three). The largest spread of the three solvers is 0.27% at tt (li_three), 0.50% at ss (met1_three) and 0.26% at ff (met5_three), each between the hybrid and the BEM. In the disturbed windows FEM and the hybrid lie within 0.11% of each other at every corner, and a window of permittivity 1 lowers a minimum met1 wire from 72.06 to 42.69 aF/um at tt by the hybrid. At the finest steps a case takes 152 to 1,504 panels by BEM, 48,441 to 250,601 nodes by FEM, and 184 to 1,440 window panels by the hybrid. The cross-section bench took 317 to 340 s a corner on one core in that run.
+In the ``make reports`` run of revision 7eb63c1 the largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three). The largest hybrid change is 0.46% at tt (li_three), 0.68% at ss (met1_three) and 0.42% at ff (met5_three). The largest spread of the three solvers is 0.27% at tt (li_three), 0.50% at ss (met1_three) and 0.26% at ff (met5_three), each between the hybrid and the BEM. In the disturbed windows FEM and the hybrid lie within 0.11% of each other at every corner, and a window of permittivity 1 lowers a minimum met1 wire from 72.06 to 42.69 aF/um at tt by the hybrid. At the finest steps a case takes 152 to 1,504 panels and 0.03 to 3.9 s by BEM, 48,441 to 250,601 nodes by FEM, and 184 to 1,440 window panels by the hybrid. The cross-section bench took 318 to 331 s a corner on one core in that run, while sign-off ran on other cores of the machine.

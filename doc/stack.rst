@@ -32,4 +32,4 @@ The bench prints the variant it solved and, for each plate, the tech line it com
 
 The fault ``slab_permittivity`` (``tests/faults/slab_permittivity.patch``) gives the met1 level slab the li to met1 gap's permittivity. The met2 plate over the substrate then reads 2.90% high at tt in sign-off's fault run, and the plate_error row fails.
 
-In the ``make reports`` run of revision 155ec0e every plate is within 0.017% of its line at every corner. The plates are in ``doc/results/plates_CORNER.md``.
+In the ``make reports`` run of revision 7eb63c1 every plate is within 0.017% of its line at every corner. The plates are in ``doc/results/plates_CORNER.md``.
