@@ -291,7 +291,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The hybrid's outside block is dense in the window panels, so its finest step costs more than FEM's in two dimensions. In a one-off ``esker-pi solve --method hybrid`` of ``met1_between_li_met2_plates`` on one core while the solver was built, the finest of three steps from 16 cells across the smallest feature had 1,848 window panels and took 36 s, and a CI run runs the bench at three corners three times.
      - medium
      - The hybrid starts at 8 cells across the smallest feature (``[hybrid] divisions``), one halving coarser than FEM and BEM. The region's inner nodes are solved 64 right-hand sides at a time, and the panel map is sparse. The refinement and spread rows hold it to the same limits as the other solvers.
-     - The xsection bench's ``hybrid_refinement_pct`` and ``solver_spread_pct``; the cost table of ``doc/results/xsection_CORNER.md``; ``doc/results/ci_timing.md``.
+     - The xsection bench's ``hybrid_refinement_pct`` and ``solver_spread_pct``; the cost table of ``doc/results/xsection_CORNER.md``; ``doc/results/ci_timing.md`` (1788 s on 2 cores, of which the faults take 957 s against the plan's 10 minutes, listed as ``esker:budget:faults``).
    * - H5
      - A zero-thickness strip has no inside, so the direct formulation has no normal to take on it.
      - low
