@@ -278,8 +278,10 @@ void check_windows(const Section& section) {
                 for (const auto& rect : conductor.rects)
                     if (std::abs(rect.z0 - z) < tolerance || std::abs(rect.z1 - z) < tolerance)
                         covers.emplace_back(rect.x0, rect.x1);
+            // only a window on the other side of the edge shares it: below a bottom edge, above a top one
+            const bool bottom = z == box.z0;
             for (std::size_t j = 0; j < windows.size(); ++j)
-                if (j != i && (std::abs(windows[j].box.z0 - z) < tolerance || std::abs(windows[j].box.z1 - z) < tolerance))
+                if (j != i && std::abs((bottom ? windows[j].box.z1 : windows[j].box.z0) - z) < tolerance)
                     covers.emplace_back(windows[j].box.x0, windows[j].box.x1);
 
             const auto gaps = uncovered(box.x0, box.x1, covers);

@@ -309,6 +309,12 @@ TEST(Window, SharedEdgeIsExempt) {
     // a narrower upper window leaves part of the lower window's top in dielectric
     const Section part = with_windows(study, {{1.0, 2.0, 1.2061, met1.bottom}, {1.0, 1.5, met1.bottom, 1.6}});
     expect_failure([&] { check_windows(part); }, {"window 1", "top edge", "x = 1.5 to 2"});
+
+    // side by side on the interface, neither lies across the other's edge
+    const Section beside = with_windows(study, {{1.0, 2.0, 1.2061, met1.bottom}, {2.0, 3.0, 1.2061, met1.bottom}});
+    expect_failure([&] { check_windows(beside); }, {"window 1", "top edge", "x = 1 to 2"});
+    const Section reversed = with_windows(study, {{2.0, 3.0, 1.2061, met1.bottom}, {1.0, 2.0, 1.2061, met1.bottom}});
+    expect_failure([&] { check_windows(reversed); }, {"window 1", "top edge", "x = 2 to 3"});
 }
 
 TEST(Window, GroundPlaneAndCeiling) {
