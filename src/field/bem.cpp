@@ -74,7 +74,7 @@ std::vector<Panel> lay_panels(const geometry::Section& section, const LayeredGre
             if (section.ceiling && rect.z1 >= *section.ceiling - snap)
                 throw std::runtime_error(section.name + ": conductor " + conductor.name + " reaches the ceiling");
         }
-    const double smallest = options.smallest > 0.0 ? options.smallest : geometry::smallest_feature(section) / 16.0;
+    const double smallest = geometry::first_cell(section, options);
     std::vector<double> interfaces;
     for (const auto& layer : section.layers)
         if (layer.bottom > 0.0) interfaces.push_back(layer.bottom);

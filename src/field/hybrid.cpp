@@ -24,10 +24,6 @@ bool inside(const geometry::Rect& box, double x, double z) {
     return x > box.x0 && x < box.x1 && z > box.z0 && z < box.z1;
 }
 
-bool touches(const geometry::Rect& a, const geometry::Rect& b) {
-    return a.x0 <= b.x1 + snap && b.x0 <= a.x1 + snap && a.z0 <= b.z1 + snap && b.z0 <= a.z1 + snap;
-}
-
 std::size_t first_at_least(const std::vector<double>& axis, double value) {
     return static_cast<std::size_t>(std::lower_bound(axis.begin(), axis.end(), value - snap) - axis.begin());
 }
@@ -76,7 +72,7 @@ double free_term(const Panel& panel, const LayeredGreen& green) {
 RegionGrid build_region_grid(const geometry::Section& section, const geometry::Region& region,
                              const LayeredGreen& green, const geometry::GridOptions& options) {
     const geometry::Rect& bounds = region.bounds;
-    const double smallest = options.smallest > 0.0 ? options.smallest : geometry::smallest_feature(section) / 16.0;
+    const double smallest = geometry::first_cell(section, options);
 
     // lines at window edges, conductor edges and interfaces in the region
     std::vector<double> x_breaks{bounds.x0, bounds.x1}, z_breaks{bounds.z0, bounds.z1};
@@ -90,7 +86,7 @@ RegionGrid build_region_grid(const geometry::Section& section, const geometry::R
         for (const auto& rect : conductor.rects) {
             x_corners.insert(x_corners.end(), {rect.x0, rect.x1});
             z_corners.insert(z_corners.end(), {rect.z0, rect.z1});
-            if (!touches(rect, bounds)) continue;
+            if (!geometry::boxes_touch(rect, bounds)) continue;
             for (double x : {rect.x0, rect.x1})
                 if (x > bounds.x0 && x < bounds.x1) x_breaks.push_back(x);
             for (double z : {rect.z0, rect.z1})
@@ -109,7 +105,7 @@ RegionGrid build_region_grid(const geometry::Section& section, const geometry::R
     grid.conductor.assign(nx * nz, -1);
     for (std::size_t index = 0; index < section.conductors.size(); ++index)
         for (const auto& rect : section.conductors[index].rects) {
-            if (!touches(rect, bounds)) continue;
+            if (!geometry::boxes_touch(rect, bounds)) continue;
             const std::size_t i0 = first_at_least(grid.x, rect.x0), i1 = last_at_most(grid.x, rect.x1);
             const std::size_t k0 = first_at_least(grid.z, rect.z0), k1 = last_at_most(grid.z, rect.z1);
             for (std::size_t k = k0; k < k1; ++k)

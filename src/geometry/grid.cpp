@@ -136,6 +136,14 @@ double smallest_feature(const Section& section) {
     return smallest;
 }
 
+double first_cell(const Section& section, const GridOptions& options) {
+    return options.smallest > 0.0 ? options.smallest : smallest_feature(section) / 16.0;
+}
+
+bool boxes_touch(const Rect& a, const Rect& b) {
+    return a.x0 <= b.x1 + snap && b.x0 <= a.x1 + snap && a.z0 <= b.z1 + snap && b.z0 <= a.z1 + snap;
+}
+
 Grid build_grid(const Section& section, const GridOptions& options) {
     if (section.conductors.empty()) throw std::runtime_error(section.name + ": no conductor to solve");
     if (section.layers.empty() || section.layers.front().bottom != 0.0)
@@ -148,7 +156,7 @@ Grid build_grid(const Section& section, const GridOptions& options) {
 
     Grid grid;
     grid.truncation = section.truncation_distance() * options.scale;
-    const double smallest = options.smallest > 0.0 ? options.smallest : smallest_feature(section) / 16.0;
+    const double smallest = first_cell(section, options);
 
     // extent of the wires
     double left = std::numeric_limits<double>::infinity(), right = -left, high = 0.0;

@@ -45,4 +45,10 @@ Grid build_grid(const Section& section, const GridOptions& options);
 // Smallest wire width, thickness or gap of the section, in um
 double smallest_feature(const Section& section);
 
+// Cell size at a conductor edge at step 0: the options' own, else 1/16 of the smallest feature
+double first_cell(const Section& section, const GridOptions& options);
+
+// whether two closed rectangles share a point
+bool boxes_touch(const Rect& a, const Rect& b);
+
 }  // namespace esker::geometry

@@ -1,6 +1,8 @@
 // Hybrid windows
 #include "geometry/window.h"
 
+#include "geometry/grid.h"
+
 #include <algorithm>
 #include <cmath>
 #include <fstream>
@@ -77,11 +79,6 @@ std::pair<double, double> window_heights(const stack::Plane& plane, const stack:
 bool interiors_overlap(const Rect& a, const Rect& b) {
     return std::min(a.x1, b.x1) - std::max(a.x0, b.x0) > tolerance &&
            std::min(a.z1, b.z1) - std::max(a.z0, b.z0) > tolerance;
-}
-
-bool closed_boxes_touch(const Rect& a, const Rect& b) {
-    return a.x0 <= b.x1 + tolerance && b.x0 <= a.x1 + tolerance && a.z0 <= b.z1 + tolerance &&
-           b.z0 <= a.z1 + tolerance;
 }
 
 bool inside_closed(const Rect& inner, const Rect& box) {
@@ -305,7 +302,7 @@ std::vector<Region> window_regions(const Section& section) {
     };
     for (std::size_t j = 1; j < windows.size(); ++j)
         for (std::size_t i = 0; i < j; ++i)
-            if (closed_boxes_touch(windows[i].box, windows[j].box)) {
+            if (boxes_touch(windows[i].box, windows[j].box)) {
                 const std::size_t a = root(i), b = root(j);
                 parent[std::max(a, b)] = std::min(a, b);
             }
