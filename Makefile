@@ -84,14 +84,16 @@ signoff:
 cases:
 	scripts/study_cases.py
 
-# stack and convergence reports of every corner, committed under doc/results
+# stack, convergence and sample-net reports of every corner, committed under doc/results
 reports: build
 	@export ESKER_REVISION=$$(git describe --always --dirty); \
 	for corner in $(CORNERS); do \
 		$(TIMED) stack-$$corner sh -c "$(ESKER) stack --corner $$corner --report doc/results/stack_$$corner.md > /dev/null" && \
 		$(TIMED) plates-$$corner sh -c "$(ESKER) bench stack --corner $$corner --report doc/results/plates_$$corner.md > /dev/null" && \
 		$(TIMED) xsection-$$corner sh -c "$(ESKER) bench xsection --corner $$corner \
-			--report doc/results/xsection_$$corner.md > /dev/null" || exit 1; \
+			--report doc/results/xsection_$$corner.md > /dev/null" && \
+		$(TIMED) nets-$$corner sh -c "$(ESKER) bench spef --corner $$corner \
+			--report doc/results/nets_$$corner.md > /dev/null" || exit 1; \
 	done
 
 pending:

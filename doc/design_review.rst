@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - R2
      - The ``*R_NET`` pi is written wire-only, but OpenSTA adds pin capacitance only to ``*D_NET``. A short net with 1 fF of wire and a 4.3 fF receiver is timed at 1 fF from ``*R_NET``.
      - high
-     - ``*R_NET`` pi and ``*RC`` values come from the ladder with the pins' capacitance; ``*D_NET`` stays wire-only. Not simulated, since SPEF isn't built; the rule is in its pending row.
-     - SPEF, not built: OpenSTA delays from both files on a short net where pin capacitance dominates.
+     - ``*R_NET`` pi and ``*RC`` values come from the ladder with the pins' capacitance; ``*D_NET`` stays wire-only.
+     - The spef bench's ``spef_pin_dominated`` row (1%) on ``met1_10um`` in both libraries at every corner, and ``spef_pi`` on every sample net.
    * - R3
      - The stage and path benches run at three corners but own driver tables exist only where a library passes the kit median, which ss and ff are expected to miss.
      - high
@@ -347,3 +347,58 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - The command rejects fewer than three steps before it solves anything.
      - ``esker-pi solve --steps 2`` exits with "--steps must be at least 3".
+   * - P1
+     - OpenSTA 3.1.0 keeps an ``*R_NET`` pi under the rising output transition only, so it times the falling edge from an ``*R_NET`` file at the receiver pin load alone. This is the scratch run of the plan in which one edge had no pi model and a 31 ps delay. On the sample nets the file's falling wire delay reads 0 ps.
+     - high
+     - The cause is in OpenSTA's reader, and SPEF carries one pi per driver, so the writer is unchanged. The ``spef_pi`` row takes the rising edge from the file and the falling edge from the falling pi given by ``set_pi_model`` and ``set_elmore``. The file's own falling edge is reported as ``spef.rnet_file_fall_ratio`` and listed in ``signoff/pending``.
+     - The spef bench at every corner; ``report_dcalc -from [get_pins driver/A] -to [get_pins driver/Y]`` on an ``*R_NET`` prints no ``Pi model`` line for the falling output edge.
+   * - P2
+     - The issue's list of what must be shown gives the uniform line's pi as C_near = 5C/6 and C_far = C/6. The moments give C_far = y2^2/y3 = 5C/6 and C_near = C/6, as the plan and the sound-on-review line of the first review have it. A test written to the issue's line would hold the exchanged pi, which is the planted fault.
+     - medium
+     - The test holds the closed form: C_near = C/6, R = 12R/25, C_far = 5C/6.
+     - ``Pi.UniformLineAgainstClosedForm`` (1,024 segments, within 1e-5).
+   * - P3
+     - The design review's row 13 asks that delay and slew from both files agree within 1% on a short net where pin capacitance dominates, and the issue's spef row holds the two at the stage bound only.
+     - medium
+     - A second row, ``spef_pin_dominated``, holds the driver's delay and slew on every net whose receiver pin capacitance exceeds its wire's at 1%. The bench fails when no sample net qualifies.
+     - ``spef_pin_dominated`` at every corner.
+   * - P4
+     - A net of zero length has no resistance, its moments give y2 = 0, and the pi formula divides by it. Row 4 asks that such a net give Ceff equal to the receiver's pin capacitance.
+     - low
+     - ``build_net`` rejects a length that is not positive. The Ceff work must take such a net as a lumped load, and its pending row says so.
+     - ``Net.RejectsEmptyNets``; effective capacitance, not built.
+   * - N1
+     - Row P2, found by the reviewer independently. At 16 segments the ladder's C_near is 0.98% above the closed form, so a closed-form test at the bench's N would need a loose tolerance.
+     - medium
+     - The closed-form test runs at 1,024 segments with a tolerance of 1e-5.
+     - ``Pi.UniformLineAgainstClosedForm``.
+   * - N2
+     - The segment rule can't show "just past 0.1%" on a real net: from 8 to 16 segments every sample net changes by 0.005 to 0.022%, so N is always 16 and the doubling limit is never reached.
+     - medium
+     - The search takes its first count and tolerance as arguments. A bare line behind a 1 ohm driver under a step, started at 2 segments, changes by 0.107% from 4 to 8, and the search stops at 8 or 16 with the tolerance 1% either side of that change. The plan says that N is 16 on the sample nets.
+     - ``Segments.BareLineJustEitherSideOfTheTolerance``, ``Segments.StopsOnlyBelowTheTolerance``, ``Segments.FailsAtTheDoublingLimit``.
+   * - N3
+     - OpenSTA adds a load pin's rise_capacitance to a ``*D_NET`` on the rising edge and its fall_capacitance on the falling one. With the kit's inv_2 (4.642 and 4.276 fF) one pi can't match both edges: with the rise value, the falling edge by ``set_pi_model`` reached 0.87 of the stage bound on li_50um, and with the plain capacitance both edges were 0.9 to 2.1% off.
+     - medium
+     - The ladder is loaded and reduced once for each edge. The ``*R_NET`` file holds the rising edge's pi, which is the edge OpenSTA reads it on, and ``set_pi_model`` gives the falling edge's. On the project's own Liberty the two capacitances differ by 0.02%.
+     - ``PinCapacitance.EdgeValueElsePinValueInFarads``, ``Net.LadderIsWireOnlyAndThePiHoldsTheReceiver``; the spef bench.
+   * - N4
+     - ``set_pi_model`` and ``set_elmore`` take the Liberty's units; the SPEF's fF, ohm and ps given unchanged timed met1_1mm at 41,606 ps. Given in the same run as the file's rising edge, they would replace the file's pi.
+     - low
+     - The bench converts to pF, kohm and ns and runs the commands in an OpenSTA run of their own. The plan now says so.
+     - The spef bench's commanded runs, which agree with the ``*D_NET`` within 0.0002 of the bound.
+   * - N5
+     - The plan's list of ``*R_NET`` sections left out ``*LOADS``, without which OpenSTA 3.1.0 stops with a syntax error.
+     - low
+     - None needed in the writer, which writes it, and the reader, which requires it. The plan now lists it.
+     - ``Spef.MissingSectionsFail``.
+   * - N6
+     - A ``*D_NET`` that spells a pi out with its far capacitor on the load pin gets that pin's capacitance added, so it can't match the ``*R_NET`` of the same pi unless the pin's capacitance is taken off.
+     - low
+     - None needed: the order test takes the rise capacitance off the ``*D_NET``'s far capacitor.
+     - ``Spef.OpenStaReadsTheNearCapacitorFirst``.
+   * - N7
+     - Row P4, reasoned by the reviewer: a zero-length net would be rejected where row 4 asks for a lumped Ceff.
+     - low
+     - As row P4.
+     - As row P4.

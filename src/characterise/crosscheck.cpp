@@ -6,6 +6,7 @@
 #include "characterise/measure.h"
 #include "characterise/runner.h"
 #include "characterise/setup.h"
+#include "config/toml_file.h"
 
 #include <algorithm>
 #include <chrono>
@@ -50,7 +51,7 @@ std::string percent_text(double percent) {
 // Schematic netlist of the kit that ngspice reads, by library key
 std::string schematic_netlist(const std::string& library_key, std::string& reason) {
     if (library_key == "hd")
-        return expand_path("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+        return config::expand_path("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     if (library_key == "hdll")
         reason = "the kit has the hdll cells only as CDL, whose M cards and topography=normal ngspice can't "
                  "read, so leakage is cross-checked for hd only";

@@ -2,16 +2,19 @@
 #include "characterise/setup.h"
 
 #include "characterise/deck.h"
+#include "config/toml_file.h"
 
 #include <algorithm>
 #include <cctype>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <toml++/toml.hpp>
 
 namespace esker::characterise {
+
+using config::expand_path;
+using config::read_toml;
 
 namespace {
 
@@ -41,16 +44,6 @@ const toml::table& need_table(const toml::table& table, const std::string& key, 
 
 }  // namespace
 
-std::string expand_path(const std::string& text) {
-    const char* root = std::getenv("PDK_ROOT");
-    std::string pdk_root = root && *root ? root : "/opt/pdk";
-    std::string result = text;
-    for (std::size_t at = result.find("$PDK_ROOT"); at != std::string::npos;
-         at = result.find("$PDK_ROOT", at + pdk_root.size()))
-        result.replace(at, 9, pdk_root);
-    return result;
-}
-
 const Corner& Setup::corner(const std::string& name) const {
     auto found = corners.find(name);
     if (found == corners.end()) throw std::runtime_error("no corner " + name + " in the set-up");
@@ -67,16 +60,6 @@ const CellSetup& Setup::cell(const std::string& name) const {
     auto found = cells.find(name);
     if (found == cells.end()) throw std::runtime_error("no cell " + name + " in the set-up");
     return found->second;
-}
-
-toml::table read_toml(const std::string& path) {
-    try {
-        return toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << path << ": line " << error.source().begin.line << ": " << error.description();
-        throw std::runtime_error(message.str());
-    }
 }
 
 Setup read_setup(const std::string& path) {

@@ -1,8 +1,6 @@
 // Characterisation set-up
 #pragma once
 
-#include <toml++/toml.hpp>
-
 #include <map>
 #include <string>
 #include <utility>
@@ -45,12 +43,8 @@ struct Setup {
     const CellSetup& cell(const std::string& name) const;
 };
 
-// Parses a TOML file; a syntax error throws with the file and line
-toml::table read_toml(const std::string& path);
-
 // Reads the TOML set-up; $PDK_ROOT (default /opt/pdk) is expanded in paths
 Setup read_setup(const std::string& path);
-std::string expand_path(const std::string& text);
 
 // Port order of the cell's .subckt line
 std::vector<std::string> subckt_ports(const std::string& netlist_path, const std::string& cell);

@@ -2,9 +2,11 @@
 #include "characterise/characterise.h"
 #include "characterise/crosscheck.h"
 #include "characterise/deck.h"
+#include "characterise/setup.h"
 #include "field/fem.h"
 #include "field/study.h"
 #include "geometry/window.h"
+#include "interconnect/spef_bench.h"
 #include "stack/stack.h"
 #include "timing/liberty.h"
 
@@ -379,6 +381,98 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
     return 0;
 }
 
+// the corner's own Liberty of every library of the characterisation set-up
+std::vector<interconnect::BenchLibrary> bench_libraries(const std::string& characterise_setup,
+                                                        const std::string& pattern, const std::string& corner) {
+    const characterise::Setup setup = characterise::read_setup(characterise_setup);
+    const std::string conditions = setup.corner(corner).conditions;
+    std::vector<interconnect::BenchLibrary> libraries;
+    for (const auto& [key, library] : setup.libraries) {
+        std::string path = pattern;
+        for (const auto& [field, value] : {std::pair<std::string, std::string>{"{library}", key}, {"{conditions}", conditions}})
+            for (auto at = path.find(field); at != std::string::npos; at = path.find(field))
+                path.replace(at, field.size(), value);
+        libraries.push_back({key, library.prefix, path});
+    }
+    return libraries;
+}
+
+std::string corner_or_tt(const InterconnectOptions& options) {
+    return named_corner(options).empty() ? "tt" : named_corner(options);
+}
+
+void print_net(const interconnect::NetRun& run) {
+    const auto& net = run.net;
+    std::cout << net.spec.name << " " << run.library << ": " << run.layer << " " << net.spec.length << " um, "
+              << net.spec.resistance << " ohm/um, " << net.spec.capacitance << " aF/um, " << net.search.segments
+              << " segments (last change " << 100.0 * net.search.change << "%, drive " << net.drive.resistance
+              << " ohm from " << net.drive.arc << "), rise y1 " << net.rise.moments.y1 << " y2 " << net.rise.moments.y2
+              << " y3 " << net.rise.moments.y3 << ", rise pi " << net.rise.pi.near * 1e15 << " fF / "
+              << net.rise.pi.resistance << " ohm / " << net.rise.pi.far * 1e15 << " fF, Elmore "
+              << net.rise.elmore * 1e12 << " ps, fall pi " << net.fall.pi.near * 1e15 << " fF / "
+              << net.fall.pi.resistance << " ohm / " << net.fall.pi.far * 1e15 << " fF" << std::endl;
+}
+
+int run_net(const InterconnectOptions& options, const std::string& characterise_setup, const std::string& library_key,
+            const interconnect::BenchNet& bench_net, const std::string& output) {
+    field::InterconnectSetup setup;
+    const stack::Stack stack = load_stack(options, setup);
+    const auto bench = interconnect::read_spef_bench(options.setup);
+    const auto libraries = bench_libraries(characterise_setup, bench.liberty, corner_or_tt(options));
+    const auto library = std::find_if(libraries.begin(), libraries.end(),
+                                      [&](const auto& candidate) { return candidate.key == library_key; });
+    if (library == libraries.end()) throw std::runtime_error("no library " + library_key + " in " + characterise_setup);
+
+    const auto wires = interconnect::solve_wires(stack, setup, {bench_net});
+    const auto cells = timing::read_library_file(library->liberty);
+    const auto run = interconnect::write_net(stack, bench, *library, cells, bench_net, wires.at(bench_net.name), output);
+    print_net(run);
+    std::cout << "wrote dnet.spef, rnet.spef, wire.sp and top.v in " << output << std::endl;
+    return 0;
+}
+
+int run_bench_spef(const InterconnectOptions& options, const std::string& characterise_setup, std::string work,
+                   const std::string& report) {
+    field::InterconnectSetup setup;
+    const stack::Stack stack = load_stack(options, setup);
+    const std::string corner = corner_or_tt(options);
+    const auto bench = interconnect::read_spef_bench(options.setup);
+    const auto libraries = bench_libraries(characterise_setup, bench.liberty, corner);
+    if (work.empty()) {
+        const char* signoff = std::getenv("SIGNOFF_DIR");
+        work = signoff && *signoff ? std::string(signoff) : "build/spef/" + corner;
+    }
+    std::cout << "spef bench: " << bench.nets.size() << " nets in " << libraries.size() << " libraries on the "
+              << field::variant_name(stack) << " stack, files in " << work << std::endl;
+    const auto result = interconnect::run_spef_bench(stack, setup, bench, libraries, work);
+
+    // each net, then the worst
+    for (const auto& run : result.runs) {
+        print_net(run);
+        std::vector<interconnect::Comparison> own;
+        const std::string label = run.net.spec.name + " " + run.library + " ";
+        for (const auto& comparison : result.gated)
+            if (comparison.where.rfind(label, 0) == 0) own.push_back(comparison);
+        const auto worst = interconnect::worst_comparison(own);
+        std::cout << "  worst: " << worst.where << ", " << worst.value * 1e3 << " against " << worst.reference * 1e3
+                  << " ps; " << run.messages << " OpenSTA messages" << std::endl;
+        print_figure("rnet_" + run.net.spec.name + "_" + run.library + "_ratio", worst.ratio);
+    }
+    const auto worst = interconnect::worst_comparison(result.gated);
+    const auto fall = interconnect::worst_comparison(result.file_fall);
+    std::cout << "worst R_NET against D_NET: " << worst.where << "; worst falling edge from the file alone: "
+              << fall.where << std::endl;
+    if (result.pin_dominated.empty()) throw std::runtime_error("spef bench: no net's receiver pin capacitance exceeds its wire's");
+    const auto pinned = interconnect::worst_comparison(result.pin_dominated, &interconnect::Comparison::relative);
+    std::cout << "worst driver delay or slew where the pin capacitance exceeds the wire's: " << pinned.where << std::endl;
+    print_figure("rnet_bound_ratio", worst.ratio);
+    print_figure("pin_dominated_pct", 100.0 * pinned.relative);
+    print_figure("rnet_file_fall_ratio", fall.ratio);
+    print_figure("reader_messages", static_cast<double>(result.messages));
+    write_report(report, "esker-pi bench spef" + typed(options), interconnect::spef_report(stack, bench, result));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -467,6 +561,30 @@ int main(int argc, char** argv) {
     bench_xsection->add_option("cases", bench_cases, "case files (default: the set-up's folder)")
         ->check(CLI::ExistingFile);
 
+    std::string characterise_setup = "config/characterise.toml";
+    std::string spef_work;
+    auto* bench_spef = bench_command->add_subcommand(
+        "spef", "OpenSTA times every sample net from its *D_NET and its *R_NET, in every library");
+    add_interconnect(bench_spef);
+    bench_spef->add_option("--characterise-setup", characterise_setup, "set-up naming the libraries")
+        ->check(CLI::ExistingFile);
+    bench_spef->add_option("--work", spef_work, "folder for the nets' files (default $SIGNOFF_DIR, else build/spef/CORNER)");
+    bench_spef->add_option("--report", interconnect_report, "file to write the net table to");
+
+    interconnect::BenchNet bench_net;
+    bench_net.name = "net";
+    std::string net_library = "hd", net_output;
+    auto* net_command = app.add_subcommand("net", "build one net's ladder, moments and pi, and write its SPEF and subcircuit");
+    add_interconnect(net_command);
+    net_command->add_option("--characterise-setup", characterise_setup, "set-up naming the libraries")
+        ->check(CLI::ExistingFile);
+    net_command->add_option("--library", net_library, "library whose cells drive and receive (default hd)");
+    net_command->add_option("--case", bench_net.case_path, "study case file")->required()->check(CLI::ExistingFile);
+    net_command->add_option("--wire", bench_net.wire, "the case's net name of the wire")->required();
+    net_command->add_option("--length", bench_net.length, "length, um")->required();
+    net_command->add_option("--name", bench_net.name, "net name in the files (default net)");
+    net_command->add_option("--output", net_output, "folder to write the files to")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -476,6 +594,8 @@ int main(int argc, char** argv) {
         if (*solve_command) return run_solve(interconnect, method, solve_steps, solve_cases);
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);
         if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report, pending);
+        if (*bench_spef) return run_bench_spef(interconnect, characterise_setup, spef_work, interconnect_report);
+        if (*net_command) return run_net(interconnect, characterise_setup, net_library, bench_net, net_output);
         if (*lookup_command)
             return run_lookup(lookup_path, lookup_cell, lookup_related, lookup_table, lookup_slew, lookup_load);
     } catch (const std::exception& error) {

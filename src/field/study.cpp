@@ -1,7 +1,7 @@
 // Stack and cross-section benches
 #include "field/study.h"
 
-#include "characterise/setup.h"
+#include "config/toml_file.h"
 
 #include <toml++/toml.hpp>
 
@@ -24,7 +24,7 @@ std::string InterconnectSetup::variant(const std::string& corner) const {
 }
 
 InterconnectSetup read_interconnect_setup(const std::string& path) {
-    const toml::table document = characterise::read_toml(path);
+    const toml::table document = config::read_toml(path);
     auto need = [&](const std::string& key) {
         auto value = document[key].value<std::string>();
         if (!value) throw std::runtime_error(path + ": needs '" + key + "'");
@@ -32,8 +32,8 @@ InterconnectSetup read_interconnect_setup(const std::string& path) {
     };
 
     InterconnectSetup setup;
-    setup.tech = characterise::expand_path(need("tech"));
-    setup.lef = characterise::expand_path(need("lef"));
+    setup.tech = config::expand_path(need("tech"));
+    setup.lef = config::expand_path(need("lef"));
     setup.cases = need("cases");
     const auto* variants = document["variant"].as_table();
     if (!variants || variants->empty()) throw std::runtime_error(path + ": needs a [variant] table");

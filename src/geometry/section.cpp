@@ -1,7 +1,7 @@
 // Cross-sections and case files
 #include "geometry/section.h"
 
-#include "characterise/setup.h"
+#include "config/toml_file.h"
 
 #include <toml++/toml.hpp>
 
@@ -74,7 +74,7 @@ double Section::truncation_distance() const {
 }
 
 Case read_case(const std::string& path) {
-    const toml::table document = characterise::read_toml(path);
+    const toml::table document = config::read_toml(path);
     allow_keys(document, {"name", "description", "variant", "truncation", "window_permittivity", "wire", "window"},
                path);
 

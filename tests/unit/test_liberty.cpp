@@ -1,6 +1,8 @@
 // Liberty reader and writer tests
 #include "timing/liberty.h"
 
+#include "scratch_dir.h"
+
 #include <gtest/gtest.h>
 #include <zlib.h>
 
@@ -18,25 +20,6 @@ namespace fs = std::filesystem;
 using namespace esker::timing;
 
 namespace {
-
-// Scratch folder removed when the test ends
-class ScratchDir {
-public:
-    ScratchDir() {
-        std::string pattern = (fs::temp_directory_path() / "esker_liberty_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("cannot make a scratch folder");
-        path_ = pattern;
-    }
-    ~ScratchDir() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    std::string file(const std::string& name) const { return (path_ / name).string(); }
-
-private:
-    fs::path path_;
-};
 
 void write_text(const std::string& path, const std::string& text) {
     std::ofstream file(path, std::ios::binary);
@@ -209,7 +192,7 @@ TEST(LibertyParser, ReadsEveryConstruct) {
 }
 
 TEST(LibertyParser, GarbledGroupNamesFileAndLine) {
-    ScratchDir scratch;
+    ScratchDir scratch("esker_liberty");
     const std::string path = scratch.file("garbled.lib");
     write_text(path,
                "library (garbled) {\n"
@@ -249,7 +232,7 @@ TEST(LibertyParser, EmptyTextFails) {
 }
 
 TEST(LibertyParser, MissingFileFails) {
-    ScratchDir scratch;
+    ScratchDir scratch("esker_liberty");
     const std::string path = scratch.file("nokit.lib");
     const std::string message = error_of([&] { parse_liberty_file(path); });
     EXPECT_TRUE(contains(message, path)) << message;
@@ -257,7 +240,7 @@ TEST(LibertyParser, MissingFileFails) {
 }
 
 TEST(LibertyParser, GzipReadsSameAsPlain) {
-    ScratchDir scratch;
+    ScratchDir scratch("esker_liberty");
     const std::string plain = scratch.file("sample.lib");
     const std::string packed = scratch.file("sample.lib.gz");
     write_text(plain, sample_text);
@@ -726,7 +709,7 @@ TEST(LibertyWriter, OutputIsStable) {
 }
 
 TEST(LibertyWriter, FileRoundTrip) {
-    ScratchDir scratch;
+    ScratchDir scratch("esker_liberty");
     const std::string path = scratch.file("esker_test.lib");
     const Library original = writer_library();
     write_library_file(original, path);
@@ -741,7 +724,7 @@ TEST(LibertyWriter, RejectsBadTable) {
 }
 
 TEST(LibertyWriter, UnwritablePathFails) {
-    ScratchDir scratch;
+    ScratchDir scratch("esker_liberty");
     EXPECT_THROW(write_library_file(writer_library(), scratch.file("nokit/missing/folder.lib")),
                  std::runtime_error);
 }

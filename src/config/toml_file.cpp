@@ -1,0 +1,30 @@
+// TOML files and kit paths
+#include "config/toml_file.h"
+
+#include <cstdlib>
+#include <sstream>
+#include <stdexcept>
+
+namespace esker::config {
+
+toml::table read_toml(const std::string& path) {
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        std::ostringstream message;
+        message << path << ": line " << error.source().begin.line << ": " << error.description();
+        throw std::runtime_error(message.str());
+    }
+}
+
+std::string expand_path(const std::string& text) {
+    const char* root = std::getenv("PDK_ROOT");
+    std::string pdk_root = root && *root ? root : "/opt/pdk";
+    std::string result = text;
+    for (std::size_t at = result.find("$PDK_ROOT"); at != std::string::npos;
+         at = result.find("$PDK_ROOT", at + pdk_root.size()))
+        result.replace(at, 9, pdk_root);
+    return result;
+}
+
+}  // namespace esker::config

@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. The interconnect models and stage delay are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the first driver pair, `inv_2` of both libraries, at the tt, ss and ff corners, and signs off the tt pair. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. It turns a wire of a study cross-section into an RC ladder and a moment-matched pi, writes both as SPEF, and signs off OpenSTA's timing of the pi against the ladder at all three corners. Effective capacitance and stage delay are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ On a fresh Debian machine with the sky130 kit in `$PDK_ROOT` (default `/opt/pdk`
 
 ## Sign-off
 
-The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. For the interconnect models it runs the project's stack and cross-section benches at each corner and holds their figures to the specification's limits. `make check` runs it whole on what was just built:
+The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. For the interconnect models it runs the project's stack, cross-section and SPEF benches at each corner and holds their figures to the specification's limits. The SPEF bench needs OpenSTA (`sta`) on the path. `make check` runs it whole on what was just built:
 
     signoff run signoff/hd.toml
     signoff run signoff/hdll.toml
@@ -35,7 +35,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make crosscheck` | pin capacitance, leakage and energy against a second simulation |
 | `make pending` | prints the open items |
 | `make cases` | writes the study cross-sections in `tests/cases/xsection/` and the disturbed windows in `tests/cases/disturbed/` from the technology LEF |
-| `make reports` | writes the stack, plate and cross-section reports (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) of every corner to `doc/results/` |
+| `make reports` | writes the stack, plate, cross-section (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) and sample-net reports of every corner to `doc/results/` |
 
 The characteriser can also be run by hand, for example:
 
@@ -47,7 +47,11 @@ and the field solvers, for example:
     build/cmake/esker-pi solve --corner tt tests/cases/xsection/met1_pair_s1x.toml
     build/cmake/esker-pi solve --method hybrid --corner tt tests/cases/disturbed/met1_pair_air.toml
 
-`doc/stack.rst` describes the stack and its plate bench, and `doc/field_solvers.rst` the case files, the three solvers and the cross-section bench.
+and a net, whose SPEF and subcircuit go into the folder named:
+
+    build/cmake/esker-pi net --corner tt --case tests/cases/xsection/met1_single_w1x.toml --wire wire --length 1000 --output build/nets/met1_1mm
+
+`doc/stack.rst` describes the stack and its plate bench, `doc/field_solvers.rst` the case files, the three solvers and the cross-section bench, and `doc/interconnect.rst` the ladders, the pi, SPEF and the spef bench.
 
 ## Layout
 
@@ -56,8 +60,9 @@ and the field solvers, for example:
 | `src/` | the C++ sources, one folder a stage |
 | `decks/` | SPICE deck templates |
 | `config/characterise.toml` | corners, libraries and the cells' functions |
-| `config/interconnect.toml` | tech file, technology LEF, case folders, the corners' extract variants, FEM, BEM and hybrid refinement and plate settings |
+| `config/interconnect.toml` | tech file, technology LEF, case folders, the corners' extract variants, FEM, BEM and hybrid refinement, plate settings and the spef bench's sample nets |
 | `benches/` | the commands that sign-off runs for the interconnect models |
+| `tcl/` | OpenSTA scripts |
 | `lib/` | generated Liberty, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs, deliberate test bugs |
