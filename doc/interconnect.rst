@@ -99,3 +99,18 @@ figure                           meaning                                        
 ================================ ============================================================================== ===========
 
 The rows ``spef_pi``, ``spef_pin_dominated`` and ``spef_readers`` of ``signoff/interconnect.toml`` hold the first three at every corner. The last figure measures OpenSTA's rise-only ``*R_NET``, and ``signoff/pending`` lists it as ``esker:spef:rnet_file_fall``. The fault ``pi_exchange`` (``tests/faults/pi_exchange.patch``) exchanges the pi's near and far capacitors, and sign-off must see ``spef_pi`` fail under it. The short net barely moves under that fault, so the resistive nets are the ones that catch it.
+
+Results
+-------
+
+The reports ``doc/results/nets_tt.md``, ``nets_ss.md`` and ``nets_ff.md`` were written by ``esker-pi bench spef --corner CORNER --report`` on revision 78b5ff1, the step that ``make reports`` runs. They list every net's R, C, N, moments, both pi models and Elmore delays, and OpenSTA's times from each file.
+
+======= ===================== ======================= ========================= =====================
+corner  ``rnet_bound_ratio``  ``pin_dominated_pct``   ``rnet_file_fall_ratio``  ``reader_messages``
+======= ===================== ======================= ========================= =====================
+tt      0.00017               0                       20                        0
+ss      0.00034               0                       20                        0
+ff      0.00007               0                       20                        0
+======= ===================== ======================= ========================= =====================
+
+The two files agree to within OpenSTA's printed resolution of 1 fs. ``report_dcalc`` shows why: on ``met1_1mm`` of hd at tt it prints the pi it reduced from the ``*D_NET`` as C2=0.01289 Rpi=0.45756 C1=0.06383 (pF and kohm) on both edges, the same five digits as the ``*R_NET``'s rising edge (12.8920 fF, 457.56 ohm, 63.8338 fF), and no pi for the ``*R_NET``'s falling edge. A ``pin_dominated_pct`` of 0 means that the driver's delay and slew agree to every digit OpenSTA prints. The falling edge from the file alone gives a wire delay of 0 ps, which is why its ratio is exactly 20 (the whole value over 5% of it).
