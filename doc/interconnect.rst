@@ -100,6 +100,27 @@ figure                           meaning                                        
 
 The rows ``spef_pi``, ``spef_pin_dominated`` and ``spef_readers`` of ``signoff/interconnect.toml`` hold the first three at every corner. The last figure measures OpenSTA's rise-only ``*R_NET``, and ``signoff/pending`` lists it as ``esker:spef:rnet_file_fall``. The fault ``pi_exchange`` (``tests/faults/pi_exchange.patch``) exchanges the pi's near and far capacitors, and sign-off must see ``spef_pi`` fail under it. The short net barely moves under that fault, so the resistive nets are the ones that catch it.
 
+Checks
+------
+
+Each figure that the bench or ``esker-pi net`` prints is checked at one point against a hand calculation or a second simulation by a unit test:
+
+================================== ==============================================================================================
+figure                             test
+================================== ==============================================================================================
+R per unit length                  ``WireResistance.MinimumMet1ByHand``: 0.125 ohm per square over 0.14 um on the kit's tech file
+ladder values                      ``Ladder.UniformSplitsEachSegmentIntoHalves``
+moments and Elmore delay           ``Moments.TwoSegmentLadderByHand``, ``Moments.ElmoreOfTwoSegmentLadderByHand``
+pi                                 ``Pi.UniformLineAgainstClosedForm``: C/6, 12R/25 and 5C/6 within 1e-5 at 1,024 segments
+far-end delay                      ``FarEndDelay.AgreesWithNgspice``: ngspice runs the written subcircuit, within 1%
+segment count                      ``Segments.StopsOnlyBelowTheTolerance``, ``Segments.BareLineJustEitherSideOfTheTolerance``
+driver resistance and ramp         ``TableDrive.StrongerEdgeByHandOffTheGrid``, off the grid in the last interval of both axes
+``*C2_R1_C1`` order                ``Spef.OpenStaReadsTheNearCapacitorFirst``
+SPEF read-back                     ``Spef.WritesAndReadsBack``; garbled and missing parts in ``Spef.*Fail``
+bound ratio and relative error     ``SpefBenchCompare.JustPastEachLimit``, by hand just past 5% and just past 2 ps
+OpenSTA's messages                 ``SpefBenchTimings.CountsWarningsAndErrors``
+================================== ==============================================================================================
+
 Results
 -------
 
@@ -113,4 +134,4 @@ ss      0.00034               0                       20                        
 ff      0.00007               0                       20                        0
 ======= ===================== ======================= ========================= =====================
 
-The two files agree to within OpenSTA's printed resolution of 1 fs. ``report_dcalc`` shows why: on ``met1_1mm`` of hd at tt it prints the pi it reduced from the ``*D_NET`` as C2=0.01289 Rpi=0.45756 C1=0.06383 (pF and kohm) on both edges, the same five digits as the ``*R_NET``'s rising edge (12.8920 fF, 457.56 ohm, 63.8338 fF), and no pi for the ``*R_NET``'s falling edge. A ``pin_dominated_pct`` of 0 means that the driver's delay and slew agree to every digit OpenSTA prints. The falling edge from the file alone gives a wire delay of 0 ps, which is why its ratio is exactly 20 (the whole value over 5% of it).
+The two files agree to within OpenSTA's printed resolution of 1 fs. ``report_dcalc`` shows why: on ``met1_1mm`` of hd at tt it prints the pi it reduced from the ``*D_NET`` as C2=0.01289 Rpi=0.45756 C1=0.06383 (pF and kohm) on both edges, the same five digits as the ``*R_NET``'s rising edge (12.8920 fF, 457.56 ohm, 63.8338 fF), and no pi for the ``*R_NET``'s falling edge. A ``pin_dominated_pct`` of 0 means that the driver's delay and slew agree to every digit OpenSTA prints. The falling edge from the file alone gives a wire delay of 0 ps, which is why its ratio is exactly 20 (the whole value over 5% of it). Under the ``pi_exchange`` fault, sign-off's fault run in the CI timing run of commit dd262f1 (``doc/results/ci_timing.md``) read a ``rnet_bound_ratio`` of 8.08 to 9.08 over the three corners.

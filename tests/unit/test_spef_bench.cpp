@@ -110,6 +110,7 @@ TEST(SpefBenchCompare, JustPastEachLimit) {
     EXPECT_GT(past[0].ratio, 1.0);
     EXPECT_LT(within[0].ratio, 1.0);
     EXPECT_NEAR(past[0].ratio, 1.004, 1e-9);
+    EXPECT_NEAR(past[0].relative, 0.0502, 1e-9);
 
     // 2.01 ps off 20 ps, and 1.99
     past = compare_timings(one_edge(0.02201), one_edge(0.02), {"rise"}, "net");
@@ -132,9 +133,11 @@ TEST(SpefBenchCompare, OnlyTheEdgesAskedForAndNoneMissing) {
 }
 
 TEST(SpefBenchCompare, WorstInEitherOrder) {
-    Comparison small{"small", 0.0, 0.0, 0.3};
-    Comparison large{"large", 0.0, 0.0, 1.7};
+    Comparison small{"small", 0.0, 0.0, 0.3, 0.02};
+    Comparison large{"large", 0.0, 0.0, 1.7, 0.01};
     EXPECT_EQ(worst_comparison({small, large}).where, "large");
     EXPECT_EQ(worst_comparison({large, small}).where, "large");
+    EXPECT_EQ(worst_comparison({small, large}, &Comparison::relative).where, "small");
+    EXPECT_EQ(worst_comparison({large, small}, &Comparison::relative).where, "small");
     expect_failure([] { worst_comparison({}); }, {"no comparison"});
 }
