@@ -45,21 +45,6 @@ std::string fill(const std::string& text, const Fields& fields, const std::strin
     return result;
 }
 
-std::string read_text(const std::string& path) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream) throw std::runtime_error("cannot read " + path);
-    std::ostringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream stream(path, std::ios::binary);
-    if (!stream) throw std::runtime_error("cannot write " + path);
-    stream << text;
-    if (!stream) throw std::runtime_error("write failed: " + path);
-}
-
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(),
                    [](unsigned char symbol) { return static_cast<char>(std::tolower(symbol)); });

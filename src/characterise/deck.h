@@ -1,6 +1,8 @@
 // SPICE deck templates
 #pragma once
 
+#include "config/text_file.h"
+
 #include <map>
 #include <string>
 
@@ -13,8 +15,8 @@ using Fields = std::map<std::string, std::string>;
 // template, so a renamed placeholder can't leave a deck half filled.
 std::string fill(const std::string& text, const Fields& fields, const std::string& template_name);
 
-std::string read_text(const std::string& path);
-void write_text(const std::string& path, const std::string& text);
+using config::read_text;
+using config::write_text;
 
 std::string lower(std::string text);
 

@@ -106,11 +106,14 @@ std::string named_corner(const InterconnectOptions& options) {
     return from_signoff && *from_signoff ? from_signoff : "";
 }
 
+std::string corner_or_tt(const InterconnectOptions& options) {
+    return named_corner(options).empty() ? "tt" : named_corner(options);
+}
+
 // a variant given wins, then the corner's, then tt's
 std::string chosen_variant(const InterconnectOptions& options, const field::InterconnectSetup& setup) {
     if (!options.variant.empty()) return options.variant;
-    const std::string corner = named_corner(options);
-    return setup.variant(corner.empty() ? "tt" : corner);
+    return setup.variant(corner_or_tt(options));
 }
 
 // the options as typed, for the first line of a written report
@@ -282,7 +285,7 @@ int run_bench_xsection(const InterconnectOptions& options, std::vector<std::stri
                        const std::string& pending) {
     field::InterconnectSetup setup;
     const stack::Stack stack = load_stack(options, setup);
-    const std::string corner = named_corner(options).empty() ? "tt" : named_corner(options);
+    const std::string corner = corner_or_tt(options);
     const bool every_case = cases.empty();
     if (every_case) {
         cases = field::case_files(setup.cases);
@@ -395,10 +398,6 @@ std::vector<interconnect::BenchLibrary> bench_libraries(const std::string& chara
         libraries.push_back({key, library.prefix, path});
     }
     return libraries;
-}
-
-std::string corner_or_tt(const InterconnectOptions& options) {
-    return named_corner(options).empty() ? "tt" : named_corner(options);
 }
 
 void print_net(const interconnect::NetRun& run) {

@@ -1,11 +1,12 @@
 // SPEF writer and reader
 #include "interconnect/spef.h"
 
+#include "config/text_file.h"
+
 #include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <iomanip>
 #include <locale>
 #include <map>
@@ -161,14 +162,7 @@ std::string write_spef(const Spef& spef) {
     return text.str();
 }
 
-void write_spef_file(const Spef& spef, const std::string& path) {
-    const std::string text = write_spef(spef);
-    std::ofstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error(path + ": cannot open for writing");
-    file << text;
-    file.close();
-    if (!file) throw std::runtime_error(path + ": write failed");
-}
+void write_spef_file(const Spef& spef, const std::string& path) { config::write_text(path, write_spef(spef)); }
 
 namespace {
 
@@ -497,13 +491,6 @@ Spef read_spef(const std::string& text, const std::string& source_name) {
     return Reader(text, source_name).read();
 }
 
-Spef read_spef_file(const std::string& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    if (file.bad()) throw std::runtime_error(path + ": read failed");
-    return read_spef(text.str(), path);
-}
+Spef read_spef_file(const std::string& path) { return read_spef(config::read_text(path), path); }
 
 }  // namespace esker::interconnect

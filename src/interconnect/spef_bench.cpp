@@ -1,15 +1,14 @@
 // The spef bench
 #include "interconnect/spef_bench.h"
 
+#include "config/text_file.h"
 #include "config/toml_file.h"
 #include "interconnect/spef.h"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iomanip>
 #include <map>
 #include <regex>
@@ -21,26 +20,15 @@ namespace fs = std::filesystem;
 
 namespace esker::interconnect {
 
+using config::read_text;
+using config::write_text;
+
 namespace {
 
 std::string need_text(const toml::table& table, const std::string& key, const std::string& where) {
     auto value = table[key].value<std::string>();
     if (!value || value->empty()) throw std::runtime_error(where + ": needs '" + key + "'");
     return *value;
-}
-
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("can't read " + path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    if (!file) throw std::runtime_error("can't write " + path.string());
 }
 
 std::string quote(const std::string& text) { return "'" + text + "'"; }
@@ -296,8 +284,8 @@ NetRun write_net(const stack::Stack& stack, const SpefBenchSetup& setup, const B
         reduced_net(run.net.rise.pi, run.net.rise.elmore, bench_net.name, driver_pin, driver, load_pin));
     write_spef_file(detailed, (fs::path(folder) / "dnet.spef").string());
     write_spef_file(reduced, (fs::path(folder) / "rnet.spef").string());
-    write_text(fs::path(folder) / "wire.sp", spice_subcircuit(run.net.wire, bench_net.name));
-    write_text(fs::path(folder) / "top.v", netlist(setup, library, bench_net.name));
+    write_text((fs::path(folder) / "wire.sp").string(), spice_subcircuit(run.net.wire, bench_net.name));
+    write_text((fs::path(folder) / "top.v").string(), netlist(setup, library, bench_net.name));
     return run;
 }
 

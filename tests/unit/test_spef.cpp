@@ -1,4 +1,5 @@
 // SPEF writer and reader tests
+#include "config/text_file.h"
 #include "interconnect/spef.h"
 #include "interconnect/net.h"
 #include "timing/liberty.h"
@@ -36,23 +37,12 @@ using esker::interconnect::reduced_net;
 using esker::interconnect::write_spef;
 using esker::interconnect::write_spef_file;
 
+using esker::config::read_text;
+using esker::config::write_text;
+
 namespace {
 
 const std::string inverter = "sky130_fd_sc_hd__inv_2";
-
-std::string read_text(const std::string& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream file(path, std::ios::binary);
-    file << text;
-    if (!file) throw std::runtime_error(path + ": cannot write");
-}
 
 // a 3-segment ladder of unequal values, and a pi on another net
 Spef sample() {
@@ -336,7 +326,7 @@ TEST(Spef, EmptyOrNetlessFilesFail) {
 
     ScratchDir scratch("esker_spef");
     const std::string absent = scratch.file("absent.spef");
-    expect_failure([&] { read_spef_file(absent); }, {absent, "cannot open"});
+    expect_failure([&] { read_spef_file(absent); }, {absent, "cannot read"});
 }
 
 namespace {
