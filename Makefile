@@ -7,7 +7,9 @@ JOBS ?= $(shell nproc)
 TIMED := scripts/timed
 
 LIBRARIES := hd hdll
-CELLS := inv_2
+CELLS_hd := inv_2 clkbuf_8 nand3_1 a21oi_2 xor2_1 ebufn_2
+# signoff extract refuses the kit's hdll a21oi_2 layout (signoff/pending)
+CELLS_hdll := inv_2 clkbuf_8 nand3_1 xor2_1 ebufn_2
 CORNERS := tt ss ff
 CONDITIONS_tt := tt_025C_1v80
 CONDITIONS_ss := ss_n40C_1v44
@@ -36,24 +38,28 @@ test: build
 
 # netlists that sign-off simulates, from the kit's layouts
 extract:
-	@$(TIMED) extract sh -c 'signoff extract signoff/hd.toml $(addprefix $(PREFIX_hd),$(CELLS)) && \
-		signoff extract signoff/hdll.toml $(addprefix $(PREFIX_hdll),$(CELLS))'
+	@$(TIMED) extract sh -c 'signoff extract signoff/hd.toml $(addprefix $(PREFIX_hd),$(CELLS_hd)) && \
+		signoff extract signoff/hdll.toml $(addprefix $(PREFIX_hdll),$(CELLS_hdll))'
 
-# tt sample on the committed grid, one library per core
+# tt sample on the committed grid, the two libraries side by side, the cores shared between them
+LIB_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) / 2 : 1 )))
+
 build/lib/esker_%__$(CONDITIONS_tt).lib: build extract FORCE
-	@$(TIMED) characterise-$*-tt $(ESKER) characterise --library $* --corner tt --cells $(CELLS) \
-		--grid-from lib/esker_$*__$(CONDITIONS_tt).lib --jobs 1 --output $@ \
+	@$(TIMED) characterise-$*-tt $(ESKER) characterise --library $* --corner tt --cells $(CELLS_$*) \
+		--grid-from lib/esker_$*__$(CONDITIONS_tt).lib --jobs $(LIB_JOBS) --output $@ \
 		--report build/lib/esker_$*__$(CONDITIONS_tt).md
 
 lib:
 	@$(MAKE) --no-print-directory -j 2 $(TT_LIBS)
 
 # grid growth at every corner; the libraries and their grid reports become the committed sample
+MODEL_JOBS ?= 1
 MODEL_LIBS := $(foreach corner,$(CORNERS),$(foreach library,$(LIBRARIES),build/models/esker_$(library)__$(CONDITIONS_$(corner)).lib))
 
 build/models/esker_%.lib: build extract FORCE
 	@$(TIMED) models-$* $(ESKER) characterise --library $(firstword $(subst __, ,$*)) \
-		--corner $(firstword $(subst _, ,$(lastword $(subst __, ,$*)))) --cells $(CELLS) --grow --jobs 1 \
+		--corner $(firstword $(subst _, ,$(lastword $(subst __, ,$*)))) \
+		--cells $(CELLS_$(firstword $(subst __, ,$*))) --grow --jobs $(MODEL_JOBS) \
 		--work build/char-models --output $@ --report $(@:.lib=.md)
 
 models:
@@ -65,9 +71,16 @@ models:
 study: build
 	@$(TIMED) corner-study scripts/corner_study
 
+# every cell is judged even when an earlier one misses; the hdll kit has no SPICE schematic to check leakage on
 crosscheck: build extract
-	@$(TIMED) crosscheck $(ESKER) crosscheck --library hd --corner tt --cell inv_2 \
-		--liberty lib/esker_hd__$(CONDITIONS_tt).lib --work build/crosscheck
+	@status=0; \
+	$(TIMED) crosscheck-inv_2 $(ESKER) crosscheck --library hd --corner tt --cell inv_2 \
+		--liberty lib/esker_hd__$(CONDITIONS_tt).lib --work build/crosscheck || status=1; \
+	$(TIMED) crosscheck-ebufn_2 $(ESKER) crosscheck --library hd --corner tt --cell ebufn_2 \
+		--liberty lib/esker_hd__$(CONDITIONS_tt).lib --work build/crosscheck/ebufn_2 || status=1; \
+	$(TIMED) crosscheck-hdll-ebufn_2 $(ESKER) crosscheck --library hdll --corner tt --cell ebufn_2 --no-leakage \
+		--liberty lib/esker_hdll__$(CONDITIONS_tt).lib --work build/crosscheck/hdll_ebufn_2 || status=1; \
+	exit $$status
 
 # every configuration is judged even when an earlier one fails
 signoff:

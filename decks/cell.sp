@@ -17,6 +17,8 @@ xdut {{ports}} {{cell}}
 * loads
 {{loads}}
 
+{{holds}}
+
 .control
 set noaskquit
 {{blocks}}

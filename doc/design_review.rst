@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - 5
      - The kit indexes ebufn_2's tables by total load including Z's own 2.754 fF, and OpenSTA adds Z's capacitance to the net. With the external load as the index, the lookup reads 140 ps or 88 ps where the stage is about 114 ps.
      - high
-     - The load index is the total net capacitance including the output pin's own. The deck attaches the index less the pin's capacitance, and an index that doesn't exceed it is an error.
-     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected). The OpenSTA total-load test and the stage bench points come with SPEF and ebufn_2.
+     - The load index is the total net capacitance including the output pin's own. The deck attaches the index less the pin's capacitance, and an index that doesn't exceed it is an error. Sign-off's arcs check attaches the whole index (row D5), so its ebufn_2 items stand on a 'tool:' row and ``esker-pi crosscheck`` times both ebufn_2 arcs itself.
+     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected); ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` (esker-pi's total load of an ebufn_2 net against the load OpenSTA reports for the driver, within 0.01 fF on each edge, and off by Z's own capacitance without it); the stage bench points on the shortest net come with that bench.
    * - 6
      - three_state_disable has no output crossing, since nothing moves Z once the driver is off, so the rule that a failed measure stops the cell would remove ebufn_2 at every corner.
      - high
-     - Disable arcs are not written and are listed as left out. A failed measure on a listed arc leaves that arc out; any other failure still stops the cell.
-     - ebufn_2 characterisation, not built: its deck at ss and a unit test that feeds a failed disable measure.
+     - Disable arcs are not written and are listed as left out. The enable block measures a crossing after the disabling edge, which must fail; if it succeeds, the cell stops. Any other failed measure still stops the cell.
+     - ``ThreeState.FailedDisableMeasureListsTheArcAndWritesTheCell``, ``ThreeState.OutputThatMovesAfterDisableStopsTheCell``, ``ThreeState.FailedMeasureElsewhereLeavesTheCellOut``; ``make models`` writes ebufn_2 at ss and ff in both libraries.
    * - 7
      - Every cell at three corners with midpoints in CI is about 17,000 transients, past an hour on 2 cores with grid growth.
      - high
@@ -175,13 +175,13 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - V5
      - The two-edge transient can't give ebufn_2's enable arcs: TE_B rising first is a disable with no crossing, and when TE_B falls Z is already at its rail.
      - medium
-     - A block of its own that holds Z at the other rail until TE_B falls, with the disable arcs listed as left out and Z's capacitance taken with TE_B high.
-     - ebufn_2 characterisation, not built (pending rows of ebufn_2).
+     - Built: the deck holds Z at the other rail through a conductance of 1 S that falls to zero over 1 ps at the start of the TE_B ramp. Z's capacitance is taken with TE_B high in a deck of its own, the disable arcs are listed as left out.
+     - ``ThreeState.EnableBlockHoldsTheOutputAtTheOtherRail``, ``Arcs.ThreeStateBufferHasEnableAndDisableArcs``.
    * - V6
      - Growth is all or nothing: a split that would pass 14 indices is not made at all, and a miss on one arc leaves out the whole cell.
      - low
-     - None yet: neither bears on inv_2, which has one arc and grows to at most 10 by 12. Split up to the cap, and leave out the arc rather than the cell, when the multi-arc cells are built.
-     - ``doc/characterisation.rst``, section Grid growth, names both limits.
+     - Built: each arc has a grid of its own, and when the misses ask for more splits than the 14 indices allow, the worst intervals are split first. An arc that still misses takes its cell out with it (row E1), where the issue asked for the arc alone.
+     - ``Growth.SplitsTheWorstIntervalsWithinTheIndexCount``, ``ThreeState.ArcThatMissesTakesItsCellOut``.
    * - V7
      - ``make models`` and ``make lib`` shared run folders, and each empties its round folder first, so running both at once deleted the other's runs.
      - low
@@ -402,3 +402,68 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - As row P4.
      - As row P4.
+   * - D1
+     - ebufn_2's Z measures 4.70 fF at tt with TE_B high (hd; 5.00 fF in hdll), against the 2.754 fF of the kit's Liberty, because the inner transistors of the output stack join their internal nodes to Z. The kit's first load index, 3.2537 fF, lies below it, so a grid taken from the kit left ebufn_2 out at every corner.
+     - high
+     - A kit grid of an output with its own capacitance is moved by the measured capacitance less the kit's, so the attached loads are the kit's own (0.5 fF first).
+     - ``ThreeState.FailedDisableMeasureListsTheArcAndWritesTheCell`` (first index 3.2537 less 2.754 plus the measured 5 fF); ``esker-pi crosscheck`` by an AC run over the swing and both states of A (row E5).
+   * - D2
+     - ``signoff extract`` refuses the kit's hdll a21oi_2: the hdll kit ships its schematics only as CDL, which writes the A1 and A2 nfets as one m=2 stack with a shared middle node, where the layout has two stacks (5 nfets against 3, 11 nets against 10). The hd kit's SPICE netlist draws the two stacks, so hd extracts.
+     - high
+     - None in the project: a schematic written for a kit cell would not be the kit's. hdll a21oi_2 is left out of the hdll library, and ``signoff/pending`` holds it with a reason that starts with 'tool:'.
+     - ``make extract`` extracts five hdll cells; the pending row ``hdll:liberty:sky130_fd_sc_hdll__a21oi_2/tt/present``.
+   * - D3
+     - At ss the leakage solves did not agree: hdll xor2_1 with both inputs high settled at 30 nW at gmin 1e-21 (a weakly held node in a crowbar state) against 13 fW at 1e-24, and hdll nand3_1 read -4.0e-17 W against 0 W, because ngspice gives the supply's branch current in steps of 8.7e-19 A. Either stopped the cell, and the ss libraries lost inv_2, nand3_1 and xor2_1.
+     - high
+     - The leakage solves use abstol 1e-20 and up to 1,000 iterations, and two gmins agree within 2% or 1e-16 W. The gmin current that row V2 guards against (4.28 fW at gmin 1e-15 against 0.11 fW) still fails.
+     - ``Leakage.TwoGminsMustAgree`` (the floor just met and just missed in both orders, and the row V2 pair still rejected); ``make models`` at ss.
+   * - D4
+     - A split lands on midpoints that the round before already ran, so a grown grid needed no new simulation, and the growth loop took that as nothing left to do: every arc that missed on its first round was left out with its first-round error.
+     - high
+     - Growth goes on whenever a grid grew, whether or not it needs new runs.
+     - ``ThreeState.ArcThatMissesTakesItsCellOut`` (the enable arc grows from 7 to 13 and then 14 indices in two rounds).
+   * - D5
+     - Sign-off's arcs check attaches the whole load index to ebufn_2's Z, ignoring the pin's own capacitance, so it reads every ebufn_2 point about 5 fF heavier. hdll A->Z rise at slew 10 ps and index 11.53 fF: the table gives 154.4 ps, sign-off's ngspice 201.7 ps with 11.53 fF attached, and the table at 16.53 fF (the same 11.53 fF attached plus Z's 5.0 fF) gives 201.2 ps. Its energy item counts Z's own C·V² as the cell's.
+     - high
+     - Measured here at one point, as row 5 asks. The ebufn_2 items of the arcs check stand on 'tool:' rows of ``signoff/pending``, and ``esker-pi crosscheck`` times both ebufn_2 arcs on both edges at a grid point and between grid points, with the index less Z's capacitance attached, within 5% or 2 ps.
+     - ``make crosscheck`` on hd and hdll ebufn_2 at tt; the 'tool:' rows ``hd:arcs:sky130_fd_sc_hd__ebufn_2/*`` and ``hdll:arcs:sky130_fd_sc_hdll__ebufn_2/*``.
+   * - D6
+     - Sign-off's leakage item on hd nand3_1 with every input low reads 1.372e-14 W at gmin 1e-15 against the 1.010e-14 W written, 1.36 times and past its factor of 1.35. The characteriser's deck gives 1.358e-14 W at 1e-15, 1.004e-14 W at 1e-18 and 1.009817e-14 W at 1e-21 and 1e-24, so a third of sign-off's figure is gmin current. ``esker-pi crosscheck`` can't stand in: against the kit's schematic netlist nand3_1 leaks 1.3 to 5.5 times more in every state with an input low, which is the other netlist's junctions, not an error of either solve.
+     - medium
+     - The item stands on a 'tool:' row, and the characteriser's two-gmin solve stands in. ``make crosscheck`` stays on inv_2 and ebufn_2, whose states agree with the schematic within 9%.
+     - ``Leakage.TwoGminsMustAgree``; the 'tool:' row ``hd:arcs:sky130_fd_sc_hd__nand3_1/tt/leakage/!A&!B&!C``.
+   * - D7
+     - Sign-off's rebuilt check found three ebufn_2 internal-power entries of each tt library 1.1 to 86% off the committed ones (hd -0.0006728 against -0.0006079 pJ). Growth had run the points at the exact grid values, the kit's shifted by Z's capacitance and the midpoints of splits, and the rebuild ran them as the Liberty prints them with seven digits. The step and stop times follow the load, so energies near zero, which are small differences of the supply energy and the C·V², moved by 0.06 fJ.
+     - medium
+     - Every grid value and midpoint is taken as the writer prints it before it is run, so a rebuild simulates the very points that growth did.
+     - ``LibertyWriter.WrittenValueIsWhatTheReaderGetsBack``; sign-off's rebuilt check in ``make check`` (a scratch growth and rebuild of hd ebufn_2 agreed in all 898 numbers within 1%).
+   * - E1
+     - A cell written without one of its arcs loses every path through that input in OpenSTA, with no warning: a two-input AND with an arc from A only reports no path from B, and its worst path is the 0.19 ns one through A where B arrives at 5 ns. So the issue's rule that a miss leaves out the arc and not the cell would let xor2_1 without its negative-unate A arc time optimistically.
+     - high
+     - An arc that misses after growth is listed with its worst miss, and its cell is left out with it. Only the disable arcs, which have no crossing, are left out of a written cell.
+     - ``ThreeState.ArcThatMissesTakesItsCellOut``.
+   * - E2
+     - Row D2 first gave the split nfet stacks as the reason hdll a21oi_2 fails to extract, which the hd cell, with the same stacks in its layout, disproves. A Magic run found A1 unlabelled as a port in the hdll GDS, but labelling it leaves the same counts.
+     - medium
+     - The reason is now the CDL schematic's shared middle node, confirmed by netgen: the layout with A1 labelled matches a schematic with the two stacks drawn apart and does not match the kit's CDL.
+     - Row D2; ``doc/characterisation.rst``.
+   * - E3
+     - ebufn_2's energy counted Z's own capacitance twice: OpenSTA adds the driver pin's capacitance to the net's switching power, and the rising edges were taken less the attached load's C·V² only. At hd tt, slew 0.01 ns, 0.5 fF attached, OpenSTA would read 48.3 fJ a cycle where the supply gives 33.05 fJ.
+     - medium
+     - A rising output's energy is taken less the C·V² of the whole index, Z's own capacitance included. The crosscheck's energy comparison does the same.
+     - ``ThreeState.FailedDisableMeasureListsTheArcAndWritesTheCell`` (rise less fall power is the index's C·V², not the attached load's); ``make crosscheck`` energy on hd ebufn_2.
+   * - E4
+     - CI neither reads nor re-simulates the ss and ff libraries, a tt miss can leave cells out to pass the median, and a rebuild on the committed grid can't bring back a cell that the committed library lacks.
+     - medium
+     - None beyond what stands: sign-off's liberty check fails on any configured cell missing from a signed library unless ``signoff/pending`` lists it, the ss and ff libraries are bench inputs with their medians on the list (row V4 holds their reading), and the kit median is reported over every cell written.
+     - Sign-off's liberty items in ``make check``; ``doc/results/corners.md``.
+   * - E5
+     - The issue asks for Z's capacitance with the driver off against a second simulation. An AC run at one bias reads anywhere from 2.15 to 7.83 fF, so a single-point check could miss by 23% or pass by chance.
+     - medium
+     - ``esker-pi crosscheck`` averages an AC run over the swing and over both states of A with TE_B high.
+     - ``make crosscheck`` on hd ebufn_2 (4.910 fF by AC against the 4.696 fF charge measure, +4.6%, in a scratch run of the trial library).
+   * - E6
+     - The committed grid grows past the kit's (inv_2 10 by 12, a21oi_2 B1 9 by 13 in a scratch run), and transients of a21oi_2 and clkbuf_8 cost 0.40 to 0.45 s, so the tt rebuild could take 10 to 12.5 minutes of the 12 budgeted.
+     - medium
+     - Measured rather than capped: ``.ci/run`` on 2 cores prints each cell's transients and ngspice time.
+     - ``doc/results/ci_timing.md``.

@@ -54,6 +54,15 @@ OpenSTA and the *R_NET
 
 OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising output transition only (``SpefReader::rspfDrvrBegin`` saves it with ``RiseFall::rise()``). On the falling output edge it finds no pi, and times the driver at the receivers' pin capacitance alone. You can see it with ``report_dcalc -from [get_pins driver/A] -to [get_pins driver/Y]`` after ``read_spef`` of an ``*R_NET`` file: the rising output edge prints a ``Pi model C2=... Rpi=... C1=...`` line, and the falling one prints none. This explains the earlier scratch run in which one edge showed no pi model and a 31 ps delay. The cause is in the reader, not in the file, and SPEF has room for one pi per driver, so the writer is unchanged. To time the falling output edge from a reduced net, you give OpenSTA the falling edge's pi and Elmore delay with ``sta::set_pi_model`` and ``sta::set_elmore``, which set both transitions. They take the Liberty's units (pF, kohm and ns here), not the SPEF's.
 
+Total load
+----------
+
+The total load of a net on one edge of the driver output is the wire's capacitance (the ``*D_NET`` total), every receiver's pin capacitance of that edge and the driver output's own capacitance of that edge. The driver's value is taken by the same rule as a receiver's, and it is zero when the Liberty pin has none, as for inv_2 Y. A three-state output such as ebufn_2 Z has one, measured with the driver off (2.754 fF in the kit), and OpenSTA adds it to the driver's load just as it adds the receivers'. You can read OpenSTA's figure as the ``Cap`` of the driver pin in ``report_checks -fields {cap}`` with ``-rise_through`` or ``-fall_through`` on that pin, and ``report_net`` prints the same two sums as a range.
+
+Design review row 5 requires esker-pi's total load of an ebufn_2 net to equal OpenSTA's within 0.01 fF for the same SPEF and Liberty. ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` writes a 12.5 fF ``*D_NET`` from ebufn_2 Z to inv_2 A and holds both edges to that limit. Its cells come from ``tests/cases/ebufn_total_load.lib``, a small Liberty written by hand in which Z and A have unequal rise and fall capacitance. The test also leaves Z's capacitance out and asserts that the sum then misses OpenSTA's by Z's own value (2.861 fF rising, 2.647 fF falling), so the comparison is known to fail where it should.
+
+Note that OpenSTA takes an ``*R_NET``'s pi as the whole load and adds no pin capacitance to it, the driver's included. The ``*R_NET`` that esker-pi writes is reduced without the driver's own capacitance, so behind ebufn_2 its rising edge is short of the ``*D_NET`` by Z's rise capacitance (17.412 fF against 20.273 fF in the test's library). The writer is unchanged for now. Every sample net of the spef bench is driven by inv_2, whose output has no capacitance, so the bench is not affected.
+
 Commands
 --------
 
@@ -63,7 +72,7 @@ Commands
        --wire wire --length 1000 --output build/nets/met1_1mm
    build/cmake/esker-pi bench spef --corner tt --report doc/results/nets_tt.md
 
-``esker-pi net`` solves the case by the BEM, prints R and C per unit length, N, the moments, both edges' pi and the Elmore delay, and writes ``dnet.spef``, ``rnet.spef``, the subcircuit ``wire.sp`` and the netlist ``top.v`` into the folder. It takes the driving and receiving cells from the ``[spef]`` table of ``config/interconnect.toml``.
+``esker-pi net`` solves the case by the BEM, prints R and C per unit length, N, the moments, both edges' pi, the Elmore delay and the total load of each edge, and writes ``dnet.spef``, ``rnet.spef``, the subcircuit ``wire.sp`` and the netlist ``top.v`` into the folder. It takes the driving and receiving cells from the ``[spef]`` table of ``config/interconnect.toml``.
 
 The spef bench
 --------------
@@ -119,6 +128,7 @@ driver resistance and ramp         ``TableDrive.StrongerEdgeByHandOffTheGrid``, 
 SPEF read-back                     ``Spef.WritesAndReadsBack``; garbled and missing parts in ``Spef.*Fail``
 bound ratio and relative error     ``SpefBenchCompare.JustPastEachLimit``, by hand just past 5% and just past 2 ps
 OpenSTA's messages                 ``SpefBenchTimings.CountsWarningsAndErrors``
+total load                         ``TotalLoad.DriverOutputCountsWhenItHasCapacitance``, ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet``
 ================================== ==============================================================================================
 
 Results

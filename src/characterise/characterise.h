@@ -5,6 +5,7 @@
 #include "characterise/setup.h"
 #include "timing/liberty.h"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,7 @@ struct Options {
     std::size_t most_indices = 14;   // most indices in one axis
     int jobs = 2;
     std::string work = "build/char";
+    std::string simulator = "ngspice";
 };
 
 struct Grid {
@@ -42,15 +44,25 @@ struct MidpointError {
     double bound_ratio() const;  // error over that bound
 };
 
+// One timing arc: written, or left out with the reason
+struct ArcOutcome {
+    std::string name;  // A->Y negative_unate, TE_B->Z three_state_enable
+    bool written = false;
+    std::string reason;
+    Grid grid;
+    int rounds = 0;
+    std::vector<MidpointError> worst;  // one per table, grow mode only
+};
+
 struct CellOutcome {
     std::string name;  // full kit name
     bool written = false;
     bool error = false;  // a failed run, not a listed miss
     std::string reason;  // why it was left out
-    Grid grid;
-    int rounds = 0;
+    std::vector<ArcOutcome> arcs;
+    std::map<std::string, double> output_capacitance;  // three-state outputs, pF
     std::size_t transients = 0;
-    std::vector<MidpointError> worst;  // one per table, grow mode only
+    double ngspice_seconds = 0.0;  // wall time of its decks, summed
 };
 
 struct Outcome {
@@ -63,8 +75,8 @@ constexpr double leakage_gmin = 1e-21;
 constexpr double leakage_check_gmin = 1e-24;
 
 // Leakage from the operating points at two gmins; throws naming `what` when
-// they differ by more than 2% of the larger, since gmin current is then part
-// of the figure
+// they differ by more than 2% of the larger and by more than 1e-16 W, since
+// gmin current is then part of the figure
 double converged_leakage(double value, double check, const std::string& what);
 
 // Index of the midpoint furthest past its bound; the first wins a tie.
@@ -81,6 +93,16 @@ double attached_load(double index_pf, double pin_capacitance_pf);
 
 // Points added to an axis: the midpoint of every interval marked true
 std::vector<double> split_intervals(const std::vector<double>& axis, const std::vector<bool>& marked);
+
+// Intervals to split, given each interval's worst midpoint as a multiple of
+// the arc bound: those past the bound, at most room of them, furthest first
+// (the earlier interval wins a tie)
+std::vector<bool> choose_splits(const std::vector<double>& bound_ratios, std::size_t room);
+
+// Output pin capacitance from the charge a source on the pin drew over each
+// edge of a full swing with the driver off, averaged over edges and states;
+// throws naming what when a charge is not positive
+double output_capacitance(const std::vector<double>& charges, double vdd, const std::string& what);
 
 Outcome characterise(const Options& options);
 

@@ -177,11 +177,16 @@ std::vector<std::string> Function::variables() const {
 }
 
 std::string Arc::timing_sense() const {
+    if (type != "combinational") return acts_on_rise ? "positive_unate" : "negative_unate";
     bool positive = false;
     bool negative = false;
     for (const auto& state : states) (state.output_follows ? positive : negative) = true;
     if (positive && negative) return "non_unate";
     return positive ? "positive_unate" : "negative_unate";
+}
+
+std::string Arc::name() const {
+    return input + "->" + output + " " + (type == "combinational" ? timing_sense() : type);
 }
 
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs) {
@@ -197,11 +202,14 @@ std::vector<Assignment> all_states(const std::vector<std::string>& inputs) {
 }
 
 std::vector<Arc> sensitised_arcs(const Function& function, const std::vector<std::string>& inputs,
-                                 const std::string& output) {
-    for (const auto& name : function.variables())
-        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
-            throw std::runtime_error("function of " + output + " names " + name +
-                                     ", which is not an input");
+                                 const std::string& output, const std::string& three_state) {
+    std::vector<Function> conditions{function};
+    if (!three_state.empty()) conditions.emplace_back(three_state);
+    for (const auto& condition : conditions)
+        for (const auto& name : condition.variables())
+            if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+                throw std::runtime_error("function of " + output + " names " + name + ", which is not an input");
+    auto off = [&](const Assignment& state) { return !three_state.empty() && conditions[1].evaluate(state); };
 
     std::vector<Arc> arcs;
     for (const auto& input : inputs) {
@@ -209,18 +217,38 @@ std::vector<Arc> sensitised_arcs(const Function& function, const std::vector<std
         for (const auto& name : inputs)
             if (name != input) others.push_back(name);
 
-        // keep side states where the output differs between the input's levels
-        Arc arc{input, output, {}};
+        // combinational: the output on at both levels and different between them, one arc per sense
+        Arc positive{input, output, "combinational", {}, false};
+        Arc negative = positive;
+        Arc enable{input, output, "three_state_enable", {}, false};
+        Arc disable{input, output, "three_state_disable", {}, false};
         for (auto side : all_states(others)) {
             Assignment low = side;
             Assignment high = side;
             low[input] = false;
             high[input] = true;
-            bool output_low = function.evaluate(low);
-            bool output_high = function.evaluate(high);
-            if (output_low != output_high) arc.states.push_back({side, output_high});
+            bool off_low = off(low);
+            bool off_high = off(high);
+            if (!off_low && !off_high) {
+                bool output_low = function.evaluate(low);
+                bool output_high = function.evaluate(high);
+                if (output_low != output_high) (output_high ? positive : negative).states.push_back({side, output_high});
+                continue;
+            }
+
+            // enable and disable: the output leaves the other rail for its value when on
+            if (off_low == off_high) continue;
+            bool on_level = off_low;
+            Assignment on = on_level ? high : low;
+            bool value = function.evaluate(on);
+            bool input_rises_to_enable = on_level;
+            enable.acts_on_rise = input_rises_to_enable;
+            disable.acts_on_rise = !input_rises_to_enable;
+            enable.states.push_back({side, value == input_rises_to_enable});
+            disable.states.push_back({side, value != input_rises_to_enable});
         }
-        if (!arc.states.empty()) arcs.push_back(arc);
+        for (Arc* arc : {&positive, &negative, &enable, &disable})
+            if (!arc->states.empty()) arcs.push_back(*arc);
     }
     return arcs;
 }

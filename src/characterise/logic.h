@@ -27,23 +27,34 @@ private:
 };
 
 // One way of switching an output through one input: the other inputs held at
-// side, the input rising first and falling back
+// side. output_follows is true when the output moves the way the input does.
 struct SideState {
     Assignment side;
-    bool output_follows = true;  // output rises when the input rises
+    bool output_follows = true;
 };
 
+// A combinational arc holds one timing sense, so an input that can move the
+// output either way (xor) gives two arcs. A three-state enable arc is timed
+// from the input's enabling edge, with the output leaving the other rail; its
+// disable twin has no output crossing and is only listed.
 struct Arc {
     std::string input;
     std::string output;
+    std::string type = "combinational";  // three_state_enable, three_state_disable
     std::vector<SideState> states;
-    std::string timing_sense() const;  // positive_unate, negative_unate, non_unate
+    bool acts_on_rise = false;            // enable and disable arcs: the input edge that acts
+    std::string timing_sense() const;     // positive_unate, negative_unate, non_unate
+    std::string name() const;             // A->Y negative_unate, TE_B->Z three_state_enable
 };
 
-// Every input that can switch the output, with every side state that lets it
+// Every input that can switch the output, with every side state that lets it.
+// With a three_state condition (true when the output is off), combinational
+// arcs keep only side states in which the output is on, and every input of the
+// condition gives an enable and a disable arc.
 std::vector<Arc> sensitised_arcs(const Function& function,
                                  const std::vector<std::string>& inputs,
-                                 const std::string& output);
+                                 const std::string& output,
+                                 const std::string& three_state = "");
 
 // Every assignment of the inputs, the first input as the most significant bit
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs);

@@ -34,6 +34,13 @@ bool parse_number(const std::string& token, double& value) {
 std::map<std::string, double> require_measures(const std::string& log_text,
                                                const std::vector<std::string>& names,
                                                const std::string& deck) {
+    return read_measures(log_text, names, {}, deck).values;
+}
+
+Measures read_measures(const std::string& log_text, const std::vector<std::string>& names,
+                       const std::set<std::string>& may_fail, const std::string& deck) {
+    std::set<std::string> allowed;
+    for (const auto& name : may_fail) allowed.insert(lower(name));
     std::set<std::string> wanted;
     for (const auto& name : names) wanted.insert(lower(name));
 
@@ -67,10 +74,14 @@ std::map<std::string, double> require_measures(const std::string& log_text,
         tokens[name] = token;
     }
 
-    std::map<std::string, double> values;
+    Measures result;
     for (const auto& name : names) {
         std::string key = lower(name);
         if (failed.count(key) || (tokens.count(key) && lower(tokens[key]) == "failed")) {
+            if (allowed.count(key)) {
+                result.failed.insert(key);
+                continue;
+            }
             throw std::runtime_error(deck + ": measure " + key + " failed");
         }
         auto found = tokens.find(key);
@@ -82,9 +93,9 @@ std::map<std::string, double> require_measures(const std::string& log_text,
             throw std::runtime_error(deck + ": measure " + key + " has no number: \"" +
                                      found->second + "\"");
         }
-        values[key] = value;
+        result.values[key] = value;
     }
-    return values;
+    return result;
 }
 
 }  // namespace esker::characterise

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,16 @@ namespace esker::characterise {
 std::map<std::string, double> require_measures(const std::string& log_text,
                                                const std::vector<std::string>& names,
                                                const std::string& deck);
+
+// As require_measures, except that a name in may_fail which ngspice reports as
+// failed is returned in failed instead of throwing. Such a name that is
+// missing altogether still throws.
+struct Measures {
+    std::map<std::string, double> values;
+    std::set<std::string> failed;
+};
+Measures read_measures(const std::string& log_text, const std::vector<std::string>& names,
+                       const std::set<std::string>& may_fail, const std::string& deck);
 
 // Reads a whole number token such as 1.2e-10 or 4.5E-15; false if any of the
 // token is left over or the value is not finite

@@ -121,6 +121,21 @@ Setup read_setup(const std::string& path) {
             if (!text) throw std::runtime_error(where + ": output " + std::string(pin.str()) + " has no function");
             cell.outputs.emplace_back(std::string(pin.str()), *text);
         }
+
+        // three-state outputs and the condition that turns each off
+        if (const toml::node* node = table->get("three_state")) {
+            const toml::table* states = node->as_table();
+            if (!states) throw std::runtime_error(where + ": three_state is not a table");
+            for (const auto& [pin, condition] : *states) {
+                auto text = condition.value<std::string>();
+                std::string name(pin.str());
+                if (!text) throw std::runtime_error(where + ": three_state of " + name + " is not a condition");
+                bool known = std::any_of(cell.outputs.begin(), cell.outputs.end(),
+                                         [&](const auto& output) { return output.first == name; });
+                if (!known) throw std::runtime_error(where + ": three_state names " + name + ", which is not an output");
+                cell.three_state[name] = *text;
+            }
+        }
         setup.cells[cell.name] = cell;
     }
     return setup;

@@ -28,6 +28,7 @@ struct CellSetup {
     std::string name;  // inv_2
     std::vector<std::string> inputs;
     std::vector<std::pair<std::string, std::string>> outputs;  // pin, function
+    std::map<std::string, std::string> three_state;            // output -> Liberty three_state, true when off
 };
 
 struct Setup {

@@ -426,6 +426,18 @@ int run_net(const InterconnectOptions& options, const std::string& characterise_
     const auto cells = timing::read_library_file(library->liberty);
     const auto run = interconnect::write_net(stack, bench, *library, cells, bench_net, wires.at(bench_net.name), output);
     print_net(run);
+
+    // print the total load on each edge of the driver output
+    const interconnect::CellPin driver{library->prefix + bench.driver, bench.driver_output};
+    const interconnect::CellPin receiver{library->prefix + bench.receiver, bench.receiver_input};
+    const double wire = run.net.wire.total_capacitance();
+    for (const std::string edge : {"rise", "fall"})
+        std::cout << "total load " << edge << " "
+                  << interconnect::total_load(cells, driver, {receiver}, wire, edge) * 1e15 << " fF (wire "
+                  << wire * 1e15 << " fF, receiver " << receiver.cell << " " << receiver.pin << " "
+                  << interconnect::pin_capacitance(cells, receiver.cell, receiver.pin, edge) * 1e15 << " fF, "
+                  << "driver " << driver.cell << " " << driver.pin << " "
+                  << interconnect::output_capacitance(cells, driver, edge) * 1e15 << " fF)" << std::endl;
     std::cout << "wrote dnet.spef, rnet.spef, wire.sp and top.v in " << output << std::endl;
     return 0;
 }
@@ -510,7 +522,8 @@ int main(int argc, char** argv) {
     // crosscheck
     characterise::CrosscheckOptions crosscheck_options;
     auto* crosscheck_command = app.add_subcommand(
-        "crosscheck", "compare a written library's pin capacitance, leakage and energy with second ngspice runs");
+        "crosscheck",
+        "compare a written library's pin capacitance, leakage, energy and three-state arc timing with second ngspice runs");
     crosscheck_command->add_option("--setup", crosscheck_options.setup, "set-up file")->check(CLI::ExistingFile);
     crosscheck_command->add_option("--decks", crosscheck_options.decks, "deck template folder")
         ->check(CLI::ExistingDirectory);
@@ -521,6 +534,8 @@ int main(int argc, char** argv) {
         ->required()
         ->check(CLI::ExistingFile);
     crosscheck_command->add_option("--work", crosscheck_options.work, "run folders and report");
+    bool no_leakage = false;
+    crosscheck_command->add_flag("--no-leakage", no_leakage, "leave leakage out, for a library with no schematic netlist");
 
     // interconnect: stack, solve, bench
     InterconnectOptions interconnect;
@@ -588,7 +603,10 @@ int main(int argc, char** argv) {
 
     try {
         if (*characterise_command) return run_characterise(options, output, report);
-        if (*crosscheck_command) return run_crosscheck(crosscheck_options);
+        if (*crosscheck_command) {
+            crosscheck_options.leakage = !no_leakage;
+            return run_crosscheck(crosscheck_options);
+        }
         if (*stack_command) return run_stack(interconnect, interconnect_report);
         if (*solve_command) return run_solve(interconnect, method, solve_steps, solve_cases);
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <optional>
 #include <stdexcept>
 
 namespace esker::interconnect {
@@ -26,17 +27,38 @@ const timing::Cell& need_cell(const timing::Library& library, const std::string&
     return *found;
 }
 
+const timing::Pin& need_pin(const timing::Library& library, const std::string& cell, const std::string& pin) {
+    const timing::Pin* found = need_cell(library, cell).pin(pin);
+    if (!found) throw std::runtime_error(cell + " has no pin " + pin);
+    return *found;
+}
+
+// the edge's own value, else the pin's capacitance, in pF
+std::optional<double> edge_capacitance(const timing::Pin& pin, const std::string& edge) {
+    if (edge != "rise" && edge != "fall") throw std::runtime_error("pin capacitance edge must be rise or fall");
+    const auto& own = edge == "rise" ? pin.rise_capacitance : pin.fall_capacitance;
+    return own ? own : pin.capacitance;
+}
+
 }  // namespace
 
 double pin_capacitance(const timing::Library& library, const std::string& cell, const std::string& pin,
                        const std::string& edge) {
-    const timing::Pin* found = need_cell(library, cell).pin(pin);
-    if (!found) throw std::runtime_error(cell + " has no pin " + pin);
-    if (edge != "rise" && edge != "fall") throw std::runtime_error("pin capacitance edge must be rise or fall");
-    const auto& own = edge == "rise" ? found->rise_capacitance : found->fall_capacitance;
-    if (own) return *own * pf;
-    if (!found->capacitance) throw std::runtime_error(cell + " pin " + pin + " has no capacitance");
-    return *found->capacitance * pf;
+    const std::optional<double> found = edge_capacitance(need_pin(library, cell, pin), edge);
+    if (!found) throw std::runtime_error(cell + " pin " + pin + " has no capacitance");
+    return *found * pf;
+}
+
+double output_capacitance(const timing::Library& library, const CellPin& driver, const std::string& edge) {
+    return edge_capacitance(need_pin(library, driver.cell, driver.pin), edge).value_or(0.0) * pf;
+}
+
+double total_load(const timing::Library& library, const CellPin& driver, const std::vector<CellPin>& receivers,
+                  double wire_capacitance, const std::string& edge) {
+    if (!(wire_capacitance >= 0.0)) throw std::runtime_error("wire capacitance must not be negative");
+    double load = wire_capacitance + output_capacitance(library, driver, edge);
+    for (const CellPin& receiver : receivers) load += pin_capacitance(library, receiver.cell, receiver.pin, edge);
+    return load;
 }
 
 Drive table_drive(const timing::Library& library, const std::string& cell, const std::string& output_pin,

@@ -6,6 +6,7 @@
 #include "timing/liberty.h"
 
 #include <string>
+#include <vector>
 
 namespace esker::interconnect {
 
@@ -30,6 +31,23 @@ Drive table_drive(const timing::Library& library, const std::string& cell, const
 // throws when the cell, the pin or both values are missing
 double pin_capacitance(const timing::Library& library, const std::string& cell, const std::string& pin,
                        const std::string& edge);
+
+// a pin of a library cell, as sky130_fd_sc_hd__inv_2 A
+struct CellPin {
+    std::string cell;
+    std::string pin;
+};
+
+// The driver output's own capacitance on one edge, F, by the same rule as pin_capacitance,
+// but zero when the pin has none (inv_2 Y). A three-state output such as ebufn_2 Z has one,
+// and OpenSTA adds it to the driver's load.
+double output_capacitance(const timing::Library& library, const CellPin& driver, const std::string& edge);
+
+// Total load of a net on one edge of the driver output, F, as OpenSTA sums it for a *D_NET:
+// the wire's capacitance (the *D_NET total), every receiver's pin capacitance and the
+// driver output's own
+double total_load(const timing::Library& library, const CellPin& driver, const std::vector<CellPin>& receivers,
+                  double wire_capacitance, const std::string& edge);
 
 // a wire of given length on one cross-section, neighbours grounded
 struct NetSpec {

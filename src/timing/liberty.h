@@ -125,6 +125,10 @@ Library read_library(const Group& library, const std::string& source_name);
 Library read_library_file(const std::string& path);
 
 std::string write_library(const Library& library);
+
+// A number as the writer prints it and a reader gets it back, so a run on
+// written indices can simulate exactly the points that a rebuild will
+double written_value(double value);
 void write_library_file(const Library& library, const std::string& path);
 
 // Table use under the library's conventions. A real slew is the time between

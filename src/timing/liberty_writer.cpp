@@ -365,4 +365,8 @@ void write_library_file(const Library& library, const std::string& path) {
         throw std::runtime_error(path + ": write failed");
 }
 
+double written_value(double value) {
+    return std::stod(format_number(value));
+}
+
 }  // namespace esker::timing

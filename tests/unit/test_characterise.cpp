@@ -1,7 +1,10 @@
 // Characterisation rules
 #include "characterise/characterise.h"
+#include "characterise/deck.h"
 #include "characterise/setup.h"
 
+#include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <gtest/gtest.h>
 
@@ -37,6 +40,32 @@ TEST(Growth, SplitsMarkedIntervalsAtTheirMidpoints) {
     EXPECT_THROW(split_intervals(axis, {true}), std::runtime_error);
 }
 
+TEST(Growth, SplitsTheWorstIntervalsWithinTheIndexCount) {
+    // three intervals miss, but the axis has room for two more points
+    std::vector<double> ratios{1.4, 0.6, 3.0, 2.2};
+    EXPECT_EQ(choose_splits(ratios, 2), (std::vector<bool>{false, false, true, true}));
+    EXPECT_EQ(choose_splits(ratios, 5), (std::vector<bool>{true, false, true, true}));
+    EXPECT_EQ(choose_splits(ratios, 0), (std::vector<bool>{false, false, false, false}));
+
+    // unequal values in both orders, and a tie going to the earlier interval
+    EXPECT_EQ(choose_splits({1.2, 1.3}, 1), (std::vector<bool>{false, true}));
+    EXPECT_EQ(choose_splits({1.3, 1.2}, 1), (std::vector<bool>{true, false}));
+    EXPECT_EQ(choose_splits({1.5, 1.5}, 1), (std::vector<bool>{true, false}));
+
+    // just within the bound is never split
+    EXPECT_EQ(choose_splits({1.0, 1.0001}, 2), (std::vector<bool>{false, true}));
+}
+
+TEST(OutputCapacitance, ChargeOverTheSwing) {
+    // 7.87 fC over 1.8 V on both edges of one state, 9.44 and 8.62 fC in the other
+    EXPECT_NEAR(output_capacitance({7.87e-15, 7.87e-15, 9.44e-15, 8.62e-15}, 1.8, "Z"), 33.8e-15 / 4 / 1.8, 1e-21);
+    EXPECT_THROW(output_capacitance({7.87e-15, -7.87e-15}, 1.8, "Z"), std::runtime_error);
+    EXPECT_THROW(output_capacitance({7.87e-15, 0.0}, 1.8, "Z"), std::runtime_error);
+    EXPECT_THROW(output_capacitance({}, 1.8, "Z"), std::runtime_error);
+    EXPECT_THROW(output_capacitance({7.87e-15}, 0.0, "Z"), std::runtime_error);
+    EXPECT_THROW(output_capacitance({std::nan("")}, 1.8, "Z"), std::runtime_error);
+}
+
 TEST(Midpoint, ErrorAgainstTheBound) {
     MidpointError within{"A->Y cell_rise", 0.055, 0.105, 0.4270, 0.4284};
     EXPECT_TRUE(within.within_bound());
@@ -57,15 +86,22 @@ TEST(Midpoint, WorstIsFurthestPastItsBoundInEitherOrder) {
 }
 
 TEST(Leakage, TwoGminsMustAgree) {
-    // hd inv_2 at ss with A low: 1.212e-16 W at 1e-18 against 1.112e-16 W at 1e-21
-    EXPECT_THROW(converged_leakage(1.21153e-16, 1.11161e-16, "ss"), std::runtime_error);
-    EXPECT_THROW(converged_leakage(1.11161e-16, 1.21153e-16, "ss"), std::runtime_error);
+    // hd inv_2 at ss with A low: 4.279e-15 W at gmin 1e-15 against 1.112e-16 W at 1e-21
+    EXPECT_THROW(converged_leakage(4.279e-15, 1.11161e-16, "ss"), std::runtime_error);
+    EXPECT_THROW(converged_leakage(1.11161e-16, 4.279e-15, "ss"), std::runtime_error);
     EXPECT_DOUBLE_EQ(converged_leakage(4.08442e-13, 4.08442e-13, "tt"), 4.08442e-13);
+
     // 2% of the larger value is the limit
     EXPECT_NO_THROW(converged_leakage(1.0e-12, 0.981e-12, "edge"));
     EXPECT_THROW(converged_leakage(1.0e-12, 0.979e-12, "edge"), std::runtime_error);
     EXPECT_THROW(converged_leakage(0.979e-12, 1.0e-12, "edge"), std::runtime_error);
     EXPECT_DOUBLE_EQ(converged_leakage(0.0, 0.0, "zero"), 0.0);
+
+    // below 5e-15 W the floor of 1e-16 W governs: hdll nand3_1 at ss read -4.0e-17 and -0 W
+    EXPECT_DOUBLE_EQ(converged_leakage(-3.9968e-17, -0.0, "floor"), -3.9968e-17);
+    EXPECT_NO_THROW(converged_leakage(3.0e-16, 2.01e-16, "floor"));
+    EXPECT_THROW(converged_leakage(3.0e-16, 1.99e-16, "floor"), std::runtime_error);
+    EXPECT_THROW(converged_leakage(1.99e-16, 3.0e-16, "floor"), std::runtime_error);
 }
 
 TEST(Setup, ProjectSetupReads) {
@@ -73,6 +109,8 @@ TEST(Setup, ProjectSetupReads) {
     EXPECT_DOUBLE_EQ(setup.corner("ss").vdd, 1.44);
     EXPECT_EQ(setup.library("hdll").prefix, "sky130_fd_sc_hdll__");
     EXPECT_EQ(setup.cell("inv_2").outputs.at(0).first, "Y");
+    EXPECT_TRUE(setup.cell("inv_2").three_state.empty());
+    EXPECT_EQ(setup.cell("ebufn_2").three_state.at("Z"), "(TE_B)");
     EXPECT_THROW(setup.library("nokit"), std::runtime_error);
 }
 
@@ -116,4 +154,194 @@ TEST(Rebuild, CellAbsentFromTheCommittedLibraryStaysOut) {
     EXPECT_NE(outcome.cells[0].reason.find("not in tests/cases/nand2_liberty_gaps.lib"), std::string::npos);
     EXPECT_EQ(outcome.cells[0].transients, 0u);
     EXPECT_TRUE(outcome.library.cells.empty());
+}
+
+namespace {
+
+// Characterises the three-state buffer with the fake simulator, which answers
+// every measure; FAKE_FAIL and FAKE_XD_CROSSES steer what it fails
+Outcome fake_three_state_run(const std::string& fail, bool crosses, const std::string& folder,
+                             const std::string& slow_blocks = "", bool grow = false) {
+    auto previous = std::filesystem::current_path();
+    std::filesystem::current_path(ESKER_SOURCE_DIR);
+    setenv("FAKE_FAIL", fail.c_str(), 1);
+    setenv("FAKE_SLOW_BLOCKS", slow_blocks.c_str(), 1);
+    if (crosses)
+        setenv("FAKE_XD_CROSSES", "1", 1);
+    else
+        unsetenv("FAKE_XD_CROSSES");
+    Options options;
+    options.setup = "tests/cases/setup_ebufn.toml";
+    options.library = "hd";
+    options.corner = "tt";
+    options.cells = {"ebufn_2"};
+    options.jobs = 2;
+    options.grow = grow;
+    options.simulator = std::string(ESKER_SOURCE_DIR) + "/tests/cases/fake_ngspice";
+    options.work = (std::filesystem::temp_directory_path() / folder).string();
+    Outcome outcome;
+    try {
+        outcome = characterise(options);
+    } catch (...) {
+        std::filesystem::current_path(previous);
+        throw;
+    }
+    std::filesystem::current_path(previous);
+    unsetenv("FAKE_FAIL");
+    unsetenv("FAKE_XD_CROSSES");
+    unsetenv("FAKE_SLOW_BLOCKS");
+    return outcome;
+}
+
+const ArcOutcome* find_arc(const CellOutcome& cell, const std::string& name) {
+    for (const auto& arc : cell.arcs)
+        if (arc.name == name) return &arc;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST(ThreeState, FailedDisableMeasureListsTheArcAndWritesTheCell) {
+    Outcome outcome = fake_three_state_run("", false, "esker_three_state_listed");
+    ASSERT_EQ(outcome.cells.size(), 1u);
+    const CellOutcome& cell = outcome.cells[0];
+    ASSERT_TRUE(cell.written) << cell.reason;
+
+    const ArcOutcome* disable = find_arc(cell, "TE_B->Z three_state_disable");
+    ASSERT_NE(disable, nullptr);
+    EXPECT_FALSE(disable->written);
+    EXPECT_NE(disable->reason.find("no crossing"), std::string::npos);
+    ASSERT_NE(find_arc(cell, "TE_B->Z three_state_enable"), nullptr);
+    EXPECT_TRUE(find_arc(cell, "TE_B->Z three_state_enable")->written);
+    EXPECT_TRUE(find_arc(cell, "A->Z positive_unate")->written);
+
+    // Z is three-state, with the capacitance the fake's 9 fC over 1.8 V gives
+    ASSERT_EQ(outcome.library.cells.size(), 1u);
+    const auto* pin = outcome.library.cells[0].pin("Z");
+    ASSERT_NE(pin, nullptr);
+    EXPECT_EQ(pin->three_state, "(TE_B)");
+    ASSERT_TRUE(pin->capacitance);
+    EXPECT_NEAR(*pin->capacitance, 0.005, 1e-12);
+    ASSERT_EQ(pin->timing.size(), 2u);
+    EXPECT_EQ(pin->timing[0].timing_type, "combinational");
+    EXPECT_EQ(pin->timing[1].timing_type, "three_state_enable");
+    EXPECT_EQ(pin->timing[1].timing_sense, "negative_unate");
+
+    // the kit's first index, 3.2537 fF with its own Z of 2.754 fF, moved onto the measured 5 fF
+    EXPECT_NEAR(pin->timing[0].tables.at("cell_rise").index2.front(), 0.0032537 - 0.002754 + 0.005, 1e-12);
+
+    // Both edges draw the fake's same energy over the same window, so rise less fall
+    // is the C*V^2 of the whole index, Z's own 5 fF included, as OpenSTA counts the net
+    for (const auto& power : pin->internal_power) {
+        if (power.related_pin != "A") continue;
+        double index = power.rise_power->index2.front();
+        double rise = power.rise_power->values(0, 0);
+        double fall = power.fall_power->values(0, 0);
+        EXPECT_NEAR(rise - fall, -index * 1.8 * 1.8, 1e-9);
+        EXPECT_GT(std::abs(rise - fall) - (index - 0.005) * 1.8 * 1.8, 0.01);
+    }
+
+    // one internal power group per side state of the enable, by its when
+    std::vector<std::string> whens;
+    for (const auto& power : pin->internal_power)
+        if (power.related_pin == "TE_B") whens.push_back(power.when);
+    EXPECT_EQ(whens, (std::vector<std::string>{"!A", "A"}));
+}
+
+TEST(ThreeState, FailedMeasureElsewhereLeavesTheCellOut) {
+    Outcome outcome = fake_three_state_run("p00000_d1", false, "esker_three_state_failed");
+    ASSERT_EQ(outcome.cells.size(), 1u);
+    EXPECT_FALSE(outcome.cells[0].written);
+    EXPECT_TRUE(outcome.cells[0].error);
+    EXPECT_NE(outcome.cells[0].reason.find("p00000_d1 failed"), std::string::npos) << outcome.cells[0].reason;
+    EXPECT_TRUE(outcome.library.cells.empty());
+
+    // an enabling-edge measure is no different
+    Outcome enable = fake_three_state_run("p00049_de", false, "esker_three_state_enable_failed");
+    EXPECT_FALSE(enable.cells[0].written);
+    EXPECT_NE(enable.cells[0].reason.find("p00049_de failed"), std::string::npos) << enable.cells[0].reason;
+
+    // and nor is the output capacitance run
+    Outcome capacitance = fake_three_state_run("cz0_qf", false, "esker_three_state_capacitance_failed");
+    EXPECT_FALSE(capacitance.cells[0].written);
+    EXPECT_NE(capacitance.cells[0].reason.find("cz0_qf failed"), std::string::npos) << capacitance.cells[0].reason;
+}
+
+TEST(ThreeState, ArcThatMissesTakesItsCellOut) {
+    // every enable midpoint reads twice the table, so that arc grows and still misses
+    Outcome outcome = fake_three_state_run("", false, "esker_three_state_grown", "enables", true);
+    ASSERT_EQ(outcome.cells.size(), 1u);
+    const CellOutcome& cell = outcome.cells[0];
+    EXPECT_FALSE(cell.written);
+    EXPECT_FALSE(cell.error);
+    EXPECT_NE(cell.reason.find("TE_B->Z three_state_enable is left out"), std::string::npos) << cell.reason;
+    EXPECT_TRUE(outcome.library.cells.empty());
+
+    const ArcOutcome* enable = find_arc(cell, "TE_B->Z three_state_enable");
+    ASSERT_NE(enable, nullptr);
+    EXPECT_NE(enable->reason.find("misses"), std::string::npos) << enable->reason;
+    // 7 indices grow to 13, then one more split fills the axis at 14
+    EXPECT_EQ(enable->rounds, 2);
+    EXPECT_EQ(enable->grid.slews.size(), 14u);
+    EXPECT_EQ(enable->grid.loads.size(), 14u);
+
+    // A's own arc met the bound on the kit's grid
+    const ArcOutcome* combinational = find_arc(cell, "A->Z positive_unate");
+    ASSERT_NE(combinational, nullptr);
+    EXPECT_TRUE(combinational->reason.empty()) << combinational->reason;
+    EXPECT_EQ(combinational->grid.slews.size(), 7u);
+}
+
+TEST(ThreeState, OutputThatMovesAfterDisableStopsTheCell) {
+    Outcome outcome = fake_three_state_run("", true, "esker_three_state_crosses");
+    ASSERT_EQ(outcome.cells.size(), 1u);
+    EXPECT_FALSE(outcome.cells[0].written);
+    EXPECT_TRUE(outcome.cells[0].error);
+    EXPECT_NE(outcome.cells[0].reason.find("after the driver was turned off"), std::string::npos)
+        << outcome.cells[0].reason;
+}
+
+TEST(ThreeState, EnableBlockHoldsTheOutputAtTheOtherRail) {
+    fake_three_state_run("", false, "esker_three_state_deck");
+    std::string deck = read_text(
+        (std::filesystem::temp_directory_path() / "esker_three_state_deck/hd/tt/ebufn_2/round0/deck.sp").string());
+
+    // the hold: a conductance from Z to a rail that falls to zero at t0
+    EXPECT_NE(deck.find("bhold_z out_z hold_z i=v(hold_z_on)*(v(out_z)-v(hold_z))"), std::string::npos);
+    EXPECT_NE(deck.find("vhold_z_on hold_z_on 0 pwl(0 {z_on} {t0} {z_on} {t0+1p} 0)"), std::string::npos);
+
+    // an enable with A high: TE_B from high to low, Z held low first and timed rising
+    std::size_t block = deck.find("* TE_B enables Z");
+    ASSERT_NE(block, std::string::npos);
+    std::size_t rising = deck.find("side A\n", block);
+    ASSERT_NE(rising, std::string::npos);
+    std::string text = deck.substr(rising, deck.find("destroy all", rising) - rising);
+    EXPECT_NE(text.find("alterparam te_b_lo=1.8\nalterparam te_b_hi=0"), std::string::npos) << text;
+    EXPECT_NE(text.find("alterparam a_lo=1.8\nalterparam a_hi=1.8"), std::string::npos) << text;
+    EXPECT_NE(text.find("alterparam z_rail=0\nalterparam z_on=1"), std::string::npos) << text;
+    EXPECT_NE(text.find("val=0.9 fall=1 targ v(out_z) val=0.9 rise=1"), std::string::npos) << text;
+    EXPECT_NE(text.find("_xd trig v(in_te_b) val=0.9 rise=1"), std::string::npos) << text;
+    EXPECT_NE(text.find("alterparam z_on=0"), std::string::npos) << text;
+
+    // A's own arc keeps the driver on
+    std::size_t combinational = deck.find("* A to Z");
+    ASSERT_NE(combinational, std::string::npos);
+    std::string arc = deck.substr(combinational, deck.find("reset", combinational) - combinational);
+    EXPECT_NE(arc.find("alterparam te_b_lo=0\nalterparam te_b_hi=0"), std::string::npos) << arc;
+    EXPECT_NE(arc.find("alterparam z_rail=0\nalterparam z_on=0"), std::string::npos) << arc;
+
+    // the output capacitance deck: TE_B high, Z swung by its own source, no load on it
+    std::string outputs = read_text(
+        (std::filesystem::temp_directory_path() / "esker_three_state_deck/hd/tt/ebufn_2/round_outputs/deck.sp")
+            .string());
+    EXPECT_NE(outputs.find("vout out_z 0 pwl("), std::string::npos);
+    EXPECT_EQ(outputs.find("cload"), std::string::npos);
+    EXPECT_NE(outputs.find("alterparam a_level=0\nalterparam te_b_level=1.8"), std::string::npos);
+    EXPECT_NE(outputs.find("alterparam a_level=1.8\nalterparam te_b_level=1.8"), std::string::npos);
+    EXPECT_EQ(outputs.find("te_b_level=0\n"), std::string::npos);
+}
+
+TEST(Setup, ThreeStateOnAPinThatIsNoOutputFails) {
+    EXPECT_THROW(read_setup(std::string(ESKER_SOURCE_DIR) + "/tests/cases/setup_three_state_unknown.toml"),
+                 std::runtime_error);
 }

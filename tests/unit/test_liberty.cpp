@@ -819,3 +819,12 @@ TEST(LibertyKit, HdllTransitionComesBackAsRealSlew) {
 TEST(LibertyKit, MissingKitFileFails) {
     EXPECT_THROW(read_kit(pdk_root() + "/nokit/libs.ref/nokit.lib"), std::runtime_error);
 }
+
+TEST(LibertyWriter, WrittenValueIsWhatTheReaderGetsBack) {
+    // seven significant digits, as every table index and value is printed
+    EXPECT_DOUBLE_EQ(written_value(0.0051953312345), 0.005195331);
+    EXPECT_DOUBLE_EQ(written_value(1.5), 1.5);
+    EXPECT_DOUBLE_EQ(written_value(0.0), 0.0);
+    EXPECT_DOUBLE_EQ(written_value(written_value(0.02305058)), written_value(0.02305058));
+    EXPECT_THROW(written_value(std::nan("")), std::runtime_error);
+}

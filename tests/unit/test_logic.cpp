@@ -62,11 +62,43 @@ TEST(Arcs, A21oiHasThreeSideStatesOnB1) {
     EXPECT_EQ(arcs[0].states.size(), 1u);
 }
 
-TEST(Arcs, XorIsNonUnate) {
+TEST(Arcs, XorGivesBothSensesOfEachInput) {
     auto arcs = sensitised_arcs(Function("(A^B)"), {"A", "B"}, "X");
-    ASSERT_EQ(arcs.size(), 2u);
-    EXPECT_EQ(arcs[0].timing_sense(), "non_unate");
-    EXPECT_EQ(arcs[0].states.size(), 2u);
+    ASSERT_EQ(arcs.size(), 4u);
+    EXPECT_EQ(arcs[0].input, "A");
+    EXPECT_EQ(arcs[0].timing_sense(), "positive_unate");
+    ASSERT_EQ(arcs[0].states.size(), 1u);
+    EXPECT_FALSE(arcs[0].states[0].side.at("B"));
+    EXPECT_EQ(arcs[1].timing_sense(), "negative_unate");
+    EXPECT_TRUE(arcs[1].states[0].side.at("B"));
+    EXPECT_EQ(arcs[3].input, "B");
+    EXPECT_EQ(arcs[3].timing_sense(), "negative_unate");
+}
+
+TEST(Arcs, ThreeStateBufferHasEnableAndDisableArcs) {
+    auto arcs = sensitised_arcs(Function("(A)"), {"A", "TE_B"}, "Z", "(TE_B)");
+    ASSERT_EQ(arcs.size(), 3u);
+
+    // A only with the driver on
+    EXPECT_EQ(arcs[0].name(), "A->Z positive_unate");
+    EXPECT_EQ(arcs[0].timing_sense(), "positive_unate");
+    ASSERT_EQ(arcs[0].states.size(), 1u);
+    EXPECT_FALSE(arcs[0].states[0].side.at("TE_B"));
+
+    // TE_B falling enables, with Z leaving the other rail for A
+    EXPECT_EQ(arcs[1].name(), "TE_B->Z three_state_enable");
+    EXPECT_EQ(arcs[1].timing_sense(), "negative_unate");
+    EXPECT_FALSE(arcs[1].acts_on_rise);
+    ASSERT_EQ(arcs[1].states.size(), 2u);
+    EXPECT_FALSE(arcs[1].states[0].side.at("A"));
+    EXPECT_TRUE(arcs[1].states[0].output_follows);   // Z falls as TE_B falls
+    EXPECT_FALSE(arcs[1].states[1].output_follows);  // Z rises as TE_B falls
+
+    EXPECT_EQ(arcs[2].name(), "TE_B->Z three_state_disable");
+    EXPECT_EQ(arcs[2].timing_sense(), "positive_unate");
+    EXPECT_TRUE(arcs[2].acts_on_rise);
+
+    EXPECT_THROW(sensitised_arcs(Function("(A)"), {"A", "TE_B"}, "Z", "(EN)"), std::runtime_error);
 }
 
 TEST(Arcs, WhenText) {
