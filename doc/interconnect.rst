@@ -57,7 +57,7 @@ OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising output transition only (
 Total load
 ----------
 
-The total load of a net on one edge of the driver output is the wire's capacitance (the ``*D_NET`` total), every receiver's pin capacitance of that edge and the driver output's own capacitance of that edge. The driver's value is taken by the same rule as a receiver's, and it is zero when the Liberty pin has none, as for inv_2 Y. A three-state output such as ebufn_2 Z has one, measured with the driver off (2.754 fF in the kit), and OpenSTA adds it to the driver's load just as it adds the receivers'. You can read OpenSTA's figure as the ``Cap`` of the driver pin in ``report_checks -fields {cap}`` with ``-rise_through`` or ``-fall_through`` on that pin, and ``report_net`` prints the same two sums as a range.
+The total load of a net on one edge of the driver output is the wire's capacitance (the ``*D_NET`` total), every receiver's pin capacitance of that edge and the driver output's own capacitance of that edge. The driver's value is taken by the same rule as a receiver's, and it is zero when the Liberty pin has none, as for inv_2 Y. A three-state output such as ebufn_2 Z has one, measured with the driver off (4.696 fF in the hd tt library, where the kit's Liberty gives 2.754 fF), and OpenSTA adds it to the driver's load just as it adds the receivers'. You can read OpenSTA's figure as the ``Cap`` of the driver pin in ``report_checks -fields {cap}`` with ``-rise_through`` or ``-fall_through`` on that pin, and ``report_net`` prints the same two sums as a range.
 
 Design review row 5 requires esker-pi's total load of an ebufn_2 net to equal OpenSTA's within 0.01 fF for the same SPEF and Liberty. ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` writes a 12.5 fF ``*D_NET`` from ebufn_2 Z to inv_2 A and holds both edges to that limit. Its cells come from ``tests/cases/ebufn_total_load.lib``, a small Liberty written by hand in which Z and A have unequal rise and fall capacitance. The test also leaves Z's capacitance out and asserts that the sum then misses OpenSTA's by Z's own value (2.861 fF rising, 2.647 fF falling), so the comparison is known to fail where it should.
 

@@ -66,7 +66,7 @@ Fields ebufn_fields() {
     return {{"title", "sky130_fd_sc_hd__ebufn_2 three-state output capacitance at tt"},
             {"models", "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"},
             {"process", "tt"},
-            {"netlist", "/work/build/extracted/sky130_fd_sc_hd__ebufn_2.spice"},
+            {"netlist", "build/extracted/sky130_fd_sc_hd__ebufn_2.spice"},
             {"temperature", "25"},
             {"vdd", "1.8"},
             {"ports", "in_a in_te_b vgnd vgnd vpwr vpwr out_z"},
