@@ -461,9 +461,9 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The issue asks for Z's capacitance with the driver off against a second simulation. An AC run at one bias reads anywhere from 2.15 to 7.83 fF, so a single-point check could miss by 23% or pass by chance.
      - medium
      - ``esker-pi crosscheck`` averages an AC run over the swing and over both states of A with TE_B high.
-     - ``make crosscheck`` on hd ebufn_2 (4.910 fF by AC against the 4.696 fF charge measure, +4.6%, in a scratch run of the trial library).
+     - ``make crosscheck`` on hd and hdll ebufn_2 (in the CI run of 3fbd60c, 4.910 fF by AC against the 4.696 fF written in hd, +4.56%, and 5.237 against 5.000 fF in hdll, +4.74%).
    * - E6
      - The committed grid grows past the kit's (inv_2 10 by 12, a21oi_2 B1 9 by 13 in a scratch run), and transients of a21oi_2 and clkbuf_8 cost 0.40 to 0.45 s, so the tt rebuild could take 10 to 12.5 minutes of the 12 budgeted.
      - medium
-     - Measured rather than capped: ``.ci/run`` on 2 cores prints each cell's transients and ngspice time.
+     - Measured rather than capped: ``.ci/run`` on 2 cores prints each cell's transients and ngspice time. The CI run of 3fbd60c rebuilt the 11 cells, 1,808 transients, in 199 s with the two libraries side by side.
      - ``doc/results/ci_timing.md``.
