@@ -673,17 +673,6 @@ timing::Cell build_cell(const Context& context, const CellWork& cell) {
     return result;
 }
 
-// The grid of an arc in a written library: its own timing group
-const timing::TimingArc* matching_group(const timing::Cell& cell, const Arc& arc) {
-    const timing::Pin* pin = cell.pin(arc.output);
-    if (!pin) return nullptr;
-    for (const auto& timing : pin->timing) {
-        std::string type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
-        if (timing.related_pin == arc.input && type == arc.type && timing.timing_sense == arc.timing_sense())
-            return &timing;
-    }
-    return nullptr;
-}
 
 Grid grid_of(const timing::TimingArc& timing, const std::string& source) {
     for (const auto& [name, table] : timing.tables)
@@ -973,6 +962,17 @@ std::size_t room_on(const std::vector<double>& axis, std::size_t most) {
 
 }  // namespace
 
+const timing::TimingArc* timing_group(const timing::Cell& cell, const Arc& arc) {
+    const timing::Pin* pin = cell.pin(arc.output);
+    if (!pin) return nullptr;
+    for (const auto& timing : pin->timing) {
+        std::string type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
+        if (timing.related_pin == arc.input && type == arc.type && timing.timing_sense == arc.timing_sense())
+            return &timing;
+    }
+    return nullptr;
+}
+
 double MidpointError::error_ps() const {
     return std::abs(table_value - simulated) * 1000.0;
 }
@@ -1119,7 +1119,7 @@ Outcome characterise(const Options& options) {
         }
         for (auto& work : cell.arcs) {
             if (cell.failed) break;
-            const timing::TimingArc* group = committed ? matching_group(*committed, work.arc) : nullptr;
+            const timing::TimingArc* group = committed ? timing_group(*committed, work.arc) : nullptr;
             if (group) {
                 work.grid = grid_of(*group, options.grid_from);
             } else if (previous && !options.grow) {

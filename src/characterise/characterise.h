@@ -104,6 +104,9 @@ std::vector<bool> choose_splits(const std::vector<double>& bound_ratios, std::si
 // throws naming what when a charge is not positive
 double output_capacitance(const std::vector<double>& charges, double vdd, const std::string& what);
 
+// The timing group written for an arc: same pins, type and sense; null when there is none
+const timing::TimingArc* timing_group(const timing::Cell& cell, const Arc& arc);
+
 Outcome characterise(const Options& options);
 
 std::string growth_report(const Outcome& outcome, const Options& options);

@@ -373,14 +373,9 @@ std::string arc_key(const Arc& arc) {
 
 // The timing group the characteriser wrote for an arc: same pin, type and sense
 const timing::TimingArc& written_timing(const timing::Cell& cell, const Arc& arc) {
-    const timing::Pin* pin = cell.pin(arc.output);
-    if (!pin) throw std::runtime_error(cell.name + " has no pin " + arc.output);
-    for (const auto& timing : pin->timing) {
-        std::string type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
-        if (timing.related_pin == arc.input && type == arc.type && timing.timing_sense == arc.timing_sense())
-            return timing;
-    }
-    throw std::runtime_error(cell.name + " has no timing group for " + arc.name());
+    const timing::TimingArc* timing = timing_group(cell, arc);
+    if (!timing) throw std::runtime_error(cell.name + " has no timing group for " + arc.name());
+    return *timing;
 }
 
 const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name) {

@@ -1,4 +1,5 @@
 // Total load tests
+#include "characterise/measure.h"
 #include "config/text_file.h"
 #include "interconnect/ladder.h"
 #include "interconnect/net.h"
@@ -45,14 +46,8 @@ std::vector<std::string> words_of(const std::string& line) {
 }
 
 double number(const std::string& text, const std::string& where) {
-    std::size_t used = 0;
     double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
+    if (!characterise::parse_number(text, value))
         throw std::runtime_error(where + ": cannot parse '" + text + "' as a number");
     return value;
 }
