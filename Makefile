@@ -23,7 +23,7 @@ TT_LIBS := $(foreach library,$(LIBRARIES),build/lib/esker_$(library)__$(CONDITIO
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports
+.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports documents
 
 all: build
 
@@ -108,6 +108,12 @@ reports: build
 		$(TIMED) nets-$$corner sh -c "$(ESKER) bench spef --corner $$corner \
 			--report doc/results/nets_$$corner.md > /dev/null" || exit 1; \
 	done
+
+# the reference documents' examples beside the project's solves, six refinement steps of each solver
+documents: build
+	@export ESKER_REVISION=$$(git describe --always --dirty); \
+	$(TIMED) documents $(ESKER) documents --examples tests/cases/documents/examples.toml --steps 6 \
+		--report doc/results/documents.md
 
 pending:
 	@echo "== signoff/pending"

@@ -295,8 +295,8 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - H5
      - A zero-thickness strip has no inside, so the direct formulation has no normal to take on it.
      - low
-     - The hybrid rejects a conductor of zero thickness with the case's name. The centred stripline stays a test of FEM and BEM.
-     - ``Hybrid.RejectsWhatItCannotSolve``, ``DoubleLayer.RejectsBadInput``.
+     - The hybrid takes a zero-thickness strip only inside one window, where the window's FEM holds it as a line of Dirichlet nodes and the direct formulation never sees it, and rejects one outside every window with the case's name. (As first built it rejected every zero-thickness conductor and the centred stripline was a test of FEM and BEM only; the documents' report, whose first row the stripline is, asked for all three solvers.)
+     - ``Hybrid.CentredStripline`` (0.26% from the closed form at its fourth step), ``Hybrid.RejectsWhatItCannotSolve``, ``DoubleLayer.RejectsBadInput``; the stripline row of ``doc/results/documents.md``.
    * - H6
      - The check of a window's horizontal edge near an interface exempted the parts where any other window had an edge at the same height, so two windows side by side with their tops within 1 nm of an interface passed as if each lay across the other's edge. Found by reading the window checks after the review.
      - low

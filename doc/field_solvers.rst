@@ -46,6 +46,8 @@ key                       meaning
 ``[[wire]]``              ``net``, ``layer`` (a Magic layer), ``x`` of the left edge and ``width``
 ``[[window]]``            a hybrid window: ``x0``, ``x1``, ``z0``, ``z1`` in um and an optional ``permittivity`` (1 to 15)
 ``window_permittivity``   optional permittivity of the default windows, for a case that names no window
+``[[slab]]``              the case's own stack: ``bottom``, ``top`` and ``permittivity`` (1 to 15) of each slab, bottom to top
+``ceiling``               optional height of a grounded top plane, in um, for a case with its own stack
 ========================= ==========================================================================
 
 A wire's vertical extent is its plane's. Wires with one net name form one conductor, and two of them may abut. Two wires of one plane that overlap, two nets that touch on one plane, an unknown layer and a width that is not positive are errors that name the file and the wire. A corner or ``--variant`` on the command line wins over the case's own ``variant``, which serves only when ``esker-pi solve`` is given neither.
@@ -58,6 +60,8 @@ A window without a permittivity holds the stack's own slabs and matters to the h
 - any part of a window's top or bottom edge that does not lie on a conductor face, and is not shared with a touching window, must lie at least 1 nm from every slab interface, the substrate and a ceiling, so that the boundary never runs along a permittivity jump (thesis Section 4.2).
 
 Windows that touch, even at a corner, are solved as one FEM region. A case that names both ``[[window]]`` and ``window_permittivity`` is an error.
+
+A case whose cross-section is not the kit's, such as a document's example, carries its own stack in ``[[slab]]`` tables, and its wires give ``bottom`` and ``top`` in um in place of ``layer`` (``bottom`` equal to ``top`` is a zero-thickness strip). The ground plane is z = 0, so the first slab starts there and each one starts where the one below ends. Only the top slab may leave ``top`` out, for an open half-space; under a ``ceiling`` it ends at the ceiling. The reader fails with the file and line for a slab that leaves a gap or overlaps the one below, a top slab that ends with no ceiling above it, a wire that reaches the ground plane, the ceiling or beyond (outside every slab), a wire that names a layer, and a case with no ``[[window]]``, since the default windows follow the kit's planes and spacings. A case with its own stack has no ``variant`` and no ``window_permittivity``. Wires of two nets that meet, and two wires of one net that overlap, fail the build with the file and line of the wire. ``esker-pi solve`` takes such a case as it takes a kit case and builds its Green's function from the case's slabs and ceiling. ``tests/cases/documents/centred_stripline.toml`` is one.
 
 The study cases in ``tests/cases/xsection/`` are written by ``scripts/study_cases.py`` (``make cases``) from the minimum width and spacing of each routing layer in the kit's technology LEF, ``sky130_fd_sc_hd__nom.tlef``. ``ctest`` runs the generator with ``--check`` and fails when a committed case differs from what it writes. For li and met1 to met5 there are 53 cases:
 
@@ -160,13 +164,13 @@ Hybrid elements
 
 ``esker-pi solve --method hybrid CASE`` solves the inside of the case's windows by FEM and everything outside them by boundary elements on the layered Green's function, and joins the two by the transformer of Appendix A of the thesis (Sections 4.5 to 4.8). The windows are the case's own or its default ones (see Case files), and touching windows form one region.
 
-Each region gets its own grid: the region's bounding box, cut at every window edge, conductor edge and slab interface inside it and graded as the FEM grid is. Only the cells inside one of the region's windows and outside the conductors carry triangles, in the window's permittivity or the stack's. A node on a conductor face is that conductor's Dirichlet node, also where an outside conductor touches the window's edge. The region's network H (the element networks of Appendix A) is reduced by Schur complement to its boundary nodes and the conductors it touches. The inner nodes are factored once with ``SimplicialLDLT`` and solved for 64 right-hand sides at a time, so the factor is read once per block.
+Each region gets its own grid: the region's bounding box, cut at every window edge, conductor edge and slab interface inside it and graded as the FEM grid is. Only the cells inside one of the region's windows and outside the conductors carry triangles, in the window's permittivity or the stack's. A node on a conductor face is that conductor's Dirichlet node, also where an outside conductor touches the window's edge. A zero-thickness strip must lie inside one window, where it is a line of Dirichlet nodes with triangles above and below it; outside the windows the direct formulation's free term needs a closed conductor face, so a strip there stops the solve. The region's network H (the element networks of Appendix A) is reduced by Schur complement to its boundary nodes and the conductors it touches. The inner nodes are factored once with ``SimplicialLDLT`` and solved for 64 right-hand sides at a time, so the factor is read once per block.
 
 Outside, panels are laid on the conductor faces as for the BEM, less the parts whose dielectric side lies in a window (a face on a window's edge that looks out of the window keeps its panels), and one panel on every grid edge of a region's boundary that borders the outside region. An edge shared by two windows of one region gets none. Each panel carries a constant potential and a constant flux, and every normal points out of the outside region, into a conductor or a window. The outside region is described by the direct boundary formulation of the thesis (Sections 2.1.2 and 2.3.1, and equation 4.4 of Section 4.4). In Galerkin form, with P the BEM's elastance and Gn the mean over panel i of ε ∂G/∂n' integrated over panel j, the panel charges are q = P⁻¹ (D + Gn) φ, and the outside network is C_out = sym(P⁻¹ (D + Gn)). D is diagonal and holds the free term of each panel. It is 1/2 on a panel inside a slab, as in the thesis. On a conductor face that lies on a slab interface the layered G's double layer jumps by ε_in / (ε_in + ε_out), with ε_in on the conductor's side, so the free term there is ε_out / (ε_in + ε_out). Every horizontal conductor face of the kit's stack lies on an interface, and with 1/2 there a met1 wire outside a dielectric-only window came out 1.27% below the BEM (design review row H1). The image terms of Gn are integrated in closed form over axis-aligned panels (the inner integral is the angle the source panel subtends), and the remainder's slopes at the elastance's Gauss points.
 
 The transformer T has a column for each window panel with 1/2 in the rows of its two end nodes. A panel's charge is spread in halves to its end nodes (δ = T σ) and its potential is the mean of theirs (Φ = Tᵀ φ). A panel that ends on a conductor node hands that half to the conductor. With B the map from conductor potentials and boundary node potentials to panel potentials (the conductor incidence on conductor panels, Tᵀ on window panels), the joined network is Bᵀ C_out B plus the reduced H. Its boundary block is factored by Cholesky and eliminated by Schur complement (Section 4.7), which leaves Cs. The window's dielectric is counted once, in H, because C_out holds only the field outside the windows.
 
-The refinement halves every window cell and every panel per step, and three steps are solved (``[hybrid]`` in ``config/interconnect.toml``). The hybrid starts one halving coarser than FEM and BEM, at 8 cells across the smallest feature (``divisions``), because its dense outside block makes its finest step the costliest of the three solvers. A case without a window, a conductor of zero thickness, a window that fails its checks and a Cs that is not finite stop the solve with the case's name. An outside elastance or a joined boundary block that is not positive definite is solved by LU all the same and flagged, as the BEM's elastance is, and every step's Cs is held to the checks of Section 2.4.2 as the other solvers' are. The bench counts both in ``unphysical_steps``, so a bad Green's function fails the rows and does not stop the bench.
+The refinement halves every window cell and every panel per step, and three steps are solved (``[hybrid]`` in ``config/interconnect.toml``). The hybrid starts one halving coarser than FEM and BEM, at 8 cells across the smallest feature (``divisions``), because its dense outside block makes its finest step the costliest of the three solvers. A case without a window, a zero-thickness conductor outside every window, a window that fails its checks and a Cs that is not finite stop the solve with the case's name. An outside elastance or a joined boundary block that is not positive definite is solved by LU all the same and flagged, as the BEM's elastance is, and every step's Cs is held to the checks of Section 2.4.2 as the other solvers' are. The bench counts both in ``unphysical_steps``, so a bad Green's function fails the rows and does not stop the bench.
 
 The joined block's smallest eigenvalue over its largest halves with every step, because the largest stays near the stiffest element network while the smallest falls with the number of boundary nodes. For the minimum met1 pair of ``Hybrid.Met1PairEqualGrounds`` (16 cells across the smallest feature at step 0) the ratio is 1.10e-2, 4.65e-3 and 2.11e-3 over the three steps, above the 1e-3 of the third review. The smallest eigenvalue times the number of boundary nodes holds at 534, 530 and 529 aF/um, so no mode loses its stiffness, where joining H - H0 had left one with almost none (row 16).
 
@@ -181,7 +185,8 @@ unit test                                     what it holds
 ``Hybrid.NamedOwnPermittivityChangesNothing`` a window that names the level slab's own permittivity gives the same Cs as one that names none
 ``Hybrid.DisturbedWindowAgainstFem``          a met1 wire in a window of permittivity 1 lies below the undisturbed one and within 2% of FEM
 ``Hybrid.TransformerColumnsSumToOne``         every column of T sums to one, on hand-made edges and on a solved region, and an end beyond the node count fails
-``Hybrid.RejectsWhatItCannotSolve``           no window, a zero-thickness conductor, a window edge on the met1 bottom interface and two refinement steps fail
+``Hybrid.RejectsWhatItCannotSolve``           no window, a zero-thickness conductor outside every window, a window edge on the met1 bottom interface and two refinement steps fail
+``Hybrid.CentredStripline``                   the zero-thickness centred stripline in one window against the conformal-map value, error falling at every step and below 0.5% at the fourth (0.26% in the run of this test)
 ``Window.DefaultWindowsForMet1Groups``        default windows for one, two and three minimum met1 wires: one window each, z = 1.2061 to 1.8711 um, no dielectric edge within 1 nm of an interface
 ``Window.DefaultWindowOnEveryPlane``          one minimum wire on each of li and met1 to met5, every default window edge at least 135 nm from the nearest interface, met5's top one spacing above the plane
 ``Window.EdgeNearInterface``                  a window edge 0 and 0.9 nm from the met1 bottom interface (z = 1.3761 um) fails and one 1.1 nm from it passes, for a bottom and a top edge
@@ -223,3 +228,23 @@ The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source'
 The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. A third of the charge is lost at every window edge, and in sign-off's fault runs on revision 7eb63c1 the bench read a spread of 508% at tt, 641% at ss and 555% at ff, each between the hybrid and another solver, with 6 unphysical steps at each corner. Its build took 48 s and each corner's bench 314 to 325 s in that run. In the CI timing run of ``doc/results/ci_timing.md`` the four faults took 957 s on 2 cores, over the plan's 10 minutes, because each spread fault runs the whole bench at three corners; ``signoff/pending`` lists it as ``esker:budget:faults``.
 
 In the ``make reports`` run of revision 7eb63c1 the largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three). The largest hybrid change is 0.46% at tt (li_three), 0.68% at ss (met1_three) and 0.42% at ff (met5_three). The largest spread of the three solvers is 0.27% at tt (li_three), 0.50% at ss (met1_three) and 0.26% at ff (met5_three), each between the hybrid and the BEM. In the disturbed windows FEM and the hybrid lie within 0.11% of each other at every corner, and a window of permittivity 1 lowers a minimum met1 wire from 72.06 to 42.69 aF/um at tt by the hybrid. At the finest steps a case takes 152 to 1,504 panels and 0.03 to 3.9 s by BEM, 48,441 to 250,601 nodes by FEM, and 184 to 1,440 window panels by the hybrid. The cross-section bench took 318 to 331 s a corner on one core in that run, while sign-off ran on other cores of the machine.
+
+The documents' examples
+-----------------------
+
+You run ``make documents`` to write ``doc/results/documents.md``. It calls ``esker-pi documents``, which reads ``tests/cases/documents/examples.toml``, solves every example that names a case with FEM, BEM and the hybrid at six refinement steps each, and writes the report. Its examples are every numbered example of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits", Section 6.2 (Examples 1 to 6), and of "2D capacitance extraction with direct boundary methods", Sections 5.1 to 5.3, with the reference values as the text copy prints them, the unit as printed and the value in aF/um (1 pF/m = 1e-12 F/m = 1e18 aF / 1e6 um = 1 aF/um). An example names a case file only where the text copy gives its geometry in full. None does: the thesis's text gives the permittivities, and for Example 1 a square conductor and a parallel-plate estimate in four 0.5 um parts, but every dimension is drawn in Figures 6.1 and 6.4 to 6.8, and Section 5 of "2D capacitance extraction with direct boundary methods" says that "the relative permittivities and geometry details are presented in the figures" (Figs. 4 and 5). The text copies have no figures, so the report lists each of these examples with its values and the reason it is not solved, and solves nothing for it; no dimension is guessed. Where the text copy's tables are garbled, the examples file says how each value was read, and the rows that can't be read are left out and named.
+
+The first row is the zero-thickness centred stripline of ``tests/cases/documents/centred_stripline.toml``, a strip 1 um wide midway between planes 2 um apart in relative permittivity 3.9, against its conformal-map value C = 4 ε0 ε K(k') / K(k), k = sech(π w / 2b), k' = tanh(π w / 2b), 129.527 aF/um. The report gives each solver's finest value, its change over the last refinement and its difference from the closed form. No figure of the report is gated; the closed form is gated by the unit tests ``Fem.CentredStripline``, ``Bem.CentredStripline`` and ``Hybrid.CentredStripline``.
+
+================================================== ==============================================================================================================================================================================================================================================================
+unit test                                          what it holds
+================================================== ==============================================================================================================================================================================================================================================================
+``Section.OwnStackReadsAndBuilds``                 the stripline case's slab, ceiling and zero-thickness wire as written; the kit's build refuses it, and its own build refuses a kit case
+``Section.OwnStackGapFails``, ``ClosedTopFails``   a slab missing between z = 1 and 1.5, and a top slab closed with no ceiling, fail with file and line
+``Section.OwnStackWireAboveCeilingFails``          a wire above the ceiling, and (``WireBelowGroundFails``) one below the ground plane, fail with file and line
+``Section.OwnStackGarbledFails``                   a garbled slab table fails with file and line, as do a wire that names a layer, a case with no window and two nets that meet
+``Documents.PicofaradPerMetreByHand``              the reference 107.5 pF/m of "2D capacitance extraction with direct boundary methods", Section 5.1, is 107.5 aF/um by hand, fF/um is a factor of 1000, an unknown unit fails
+``Documents.StriplineClosedFormByHand``            the closed form against elliptic integrals worked by hand, and a strip off the middle, a thick one and one with no ceiling fail
+``Documents.RunAndReport``                         a small examples file run at three steps: each solver within 1% of the closed form, and the report carries the solved rows, the printed spellings and the reason for the example it does not solve
+``Documents.GarbledFails`` and nine more           a garbled file, an example with both or neither of case and reason, a missing case file, a value that is not a number, an unknown unit, a solved value with no entry, an example without its section, a missing file, and an entry naming a net the case lacks
+================================================== ==============================================================================================================================================================================================================================================================

@@ -3,6 +3,7 @@
 #include "characterise/crosscheck.h"
 #include "characterise/deck.h"
 #include "characterise/setup.h"
+#include "field/documents.h"
 #include "field/fem.h"
 #include "field/study.h"
 #include "geometry/window.h"
@@ -229,14 +230,19 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
     std::size_t problems = 0;
     for (const auto& path : cases) {
         const auto study = geometry::read_case(path);
-
-        // a corner or variant given wins over the case's own variant
-        const stack::Stack stack =
-            named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
-        std::cout << "== " << study.name << " (" << field::variant_name(stack) << "): " << study.description
-                  << std::endl;
-        geometry::Section section = geometry::build_section(study, stack);
-        geometry::place_windows(section, study, stack, spacings);
+        geometry::Section section;
+        std::optional<stack::Stack> stack;   // the kit's, for a case without a stack of its own
+        if (study.own_stack()) {
+            std::cout << "== " << study.name << " (own stack): " << study.description << std::endl;
+            section = geometry::build_section(study);
+        } else {
+            // a corner or variant given wins over the case's own variant
+            stack = named || study.variant == chosen.variant ? chosen : stack::read_stack(setup.tech, study.variant);
+            std::cout << "== " << study.name << " (" << field::variant_name(*stack) << "): " << study.description
+                      << std::endl;
+            section = geometry::build_section(study, *stack);
+            geometry::place_windows(section, study, *stack, spacings);
+        }
 
         // the layered G holds the stack's own dielectric, so a disturbed window leaves BEM out
         field::Methods chosen_methods = methods;
@@ -245,7 +251,8 @@ int run_solve(const InterconnectOptions& options, const std::string& method, int
             std::cout << "BEM left out: the case's windows have a permittivity of their own" << std::endl;
         }
         std::optional<field::LayeredGreen> green;
-        if (chosen_methods.bem || chosen_methods.hybrid) green.emplace(field::stack_green(stack, {section}));
+        if (chosen_methods.bem || chosen_methods.hybrid)
+            green.emplace(stack ? field::stack_green(*stack, {section}) : field::section_green(section));
         const auto result = field::solve_case(study, section, setup, chosen_methods, green ? &*green : nullptr);
         if (result.fem) print_fem(*result.fem);
         if (result.bem) print_bem(*result.bem);
@@ -484,6 +491,31 @@ int run_bench_spef(const InterconnectOptions& options, const std::string& charac
     return 0;
 }
 
+
+int run_documents(const InterconnectOptions& options, const std::string& examples_path, int steps,
+                  const std::string& report) {
+    field::InterconnectSetup setup = field::read_interconnect_setup(options.setup);
+    if (steps < 0 || (steps > 0 && steps < 3)) throw std::runtime_error("--steps must be at least 3");
+    if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
+    const auto examples = field::read_examples(examples_path);
+    const auto runs = field::run_examples(examples, examples_path, setup);
+    std::size_t problems = 0;
+    for (const auto& run : runs) {
+        std::cout << run.example.name << ": " << (run.result ? "solved" : "not solved, " + run.example.not_solved)
+                  << std::endl;
+        if (!run.result) continue;
+        if (run.closed_form) std::cout << "  closed form " << *run.closed_form << " aF/um" << std::endl;
+        std::cout << "  FEM " << field::format(run.result->fem->steps.back().capacitance) << "  BEM "
+                  << field::format(run.result->bem->steps.back().capacitance) << "  hybrid "
+                  << field::format(run.result->hybrid->steps.back().capacitance);
+        for (const auto& problem : run.result->problems) std::cerr << run.example.name << ": " << problem << std::endl;
+        problems += run.result->problems.size();
+    }
+    std::string command = "esker-pi documents" + typed(options) + " --examples " + examples_path;
+    if (steps > 0) command += " --steps " + std::to_string(steps);
+    write_report(report, command + (report.empty() ? "" : " --report " + report), field::documents_report(runs, setup));
+    return problems ? 1 : 0;
+}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -599,6 +631,16 @@ int main(int argc, char** argv) {
     net_command->add_option("--name", bench_net.name, "net name in the files (default net)");
     net_command->add_option("--output", net_output, "folder to write the files to")->required();
 
+    std::string examples_path = "tests/cases/documents/examples.toml";
+    int document_steps = 0;
+    auto* documents_command = app.add_subcommand(
+        "documents", "solve the reference documents' examples whose geometry the text gives, and report them beside the documents' values");
+    documents_command->add_option("--setup", interconnect.setup, "interconnect set-up (solver steps and gradings)")
+        ->check(CLI::ExistingFile);
+    documents_command->add_option("--examples", examples_path, "the examples file")->check(CLI::ExistingFile);
+    documents_command->add_option("--steps", document_steps, "refinement steps of every solver, at least 3");
+    documents_command->add_option("--report", interconnect_report, "file to write the report to");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -612,6 +654,7 @@ int main(int argc, char** argv) {
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);
         if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report, pending);
         if (*bench_spef) return run_bench_spef(interconnect, characterise_setup, spef_work, interconnect_report);
+        if (*documents_command) return run_documents(interconnect, examples_path, document_steps, interconnect_report);
         if (*net_command) return run_net(interconnect, characterise_setup, net_library, bench_net, net_output);
         if (*lookup_command)
             return run_lookup(lookup_path, lookup_cell, lookup_related, lookup_table, lookup_slew, lookup_load);

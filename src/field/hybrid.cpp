@@ -198,11 +198,20 @@ HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen
     const auto start = std::chrono::steady_clock::now();
     if (section.windows.empty()) throw std::runtime_error(section.name + ": the hybrid needs at least one window");
     geometry::check_windows(section);
+    // a zero-thickness strip is held by the FEM of the window around it; outside the windows
+    // the direct formulation's free term needs a closed conductor face
     for (const auto& conductor : section.conductors)
-        for (const auto& rect : conductor.rects)
-            if (!(rect.z1 - rect.z0 > snap))
-                throw std::runtime_error(section.name + ": the hybrid needs conductors of positive thickness, not " +
-                                         conductor.name);
+        for (const auto& rect : conductor.rects) {
+            if (rect.z1 - rect.z0 > snap) continue;
+            const bool held = std::any_of(section.windows.begin(), section.windows.end(), [&](const geometry::Window& window) {
+                const geometry::Rect& box = window.box;
+                return box.x0 - snap <= rect.x0 && rect.x1 <= box.x1 + snap && box.z0 + snap < rect.z0 &&
+                       rect.z1 < box.z1 - snap;
+            });
+            if (!held)
+                throw std::runtime_error(section.name + ": the hybrid needs the zero-thickness conductor " +
+                                         conductor.name + " inside one window");
+        }
     const std::vector<geometry::Region> regions = geometry::window_regions(section);
     const std::size_t conductors = section.conductors.size();
 

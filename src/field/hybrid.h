@@ -55,7 +55,8 @@ struct HybridSolution {
 
 // FEM inside the section's windows, BEM of the layered G outside them on the direct
 // formulation C_out = sym(P^-1 (D + Gn)), D the free terms, joined by T and reduced to the
-// conductors by Schur complement (Section 4.7). The section must hold at least one checked window.
+// conductors by Schur complement (Section 4.7). The section must hold at least one checked window,
+// and a zero-thickness conductor must lie inside one window, whose FEM holds it.
 HybridSolution solve_hybrid(const geometry::Section& section, const LayeredGreen& green,
                             const geometry::GridOptions& options);
 

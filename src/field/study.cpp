@@ -207,6 +207,10 @@ LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::
     return LayeredGreen(geometry::layers_of(stack), std::nullopt, options);
 }
 
+LayeredGreen section_green(const geometry::Section& section) {
+    return LayeredGreen(section.layers, section.ceiling, green_options(section));
+}
+
 std::vector<std::string> case_files(const std::string& folder) {
     if (!fs::is_directory(folder)) throw std::runtime_error("no case folder " + folder);
     std::vector<std::string> files;

@@ -84,6 +84,9 @@ std::optional<Difference> widest_spread(const std::vector<std::pair<std::string,
 // Green's function of the stack whose tables cover every section given
 LayeredGreen stack_green(const stack::Stack& stack, const std::vector<geometry::Section>& sections);
 
+// Green's function of a case's own stack and ceiling, its tables covering the section
+LayeredGreen section_green(const geometry::Section& section);
+
 // case files of a folder, sorted by name; throws when there are none
 std::vector<std::string> case_files(const std::string& folder);
 

@@ -9,6 +9,7 @@
 
 #include "expect_failure.h"
 #include "kit_files.h"
+#include "stripline.h"
 
 #include <gtest/gtest.h>
 
@@ -296,13 +297,34 @@ TEST(Hybrid, RejectsWhatItCannotSolve) {
     bare.windows.clear();
     expect_failure([&] { solve_hybrid(bare, green, GridOptions{}); }, {"at least one window"});
 
+    // a zero-thickness strip outside every window: the direct formulation needs a closed face
     Section strip = section;
-    strip.conductors[0].rects[0].z1 = strip.conductors[0].rects[0].z0;
-    expect_failure([&] { solve_hybrid(strip, green, GridOptions{}); }, {"positive thickness"});
+    auto& flat = strip.conductors[0].rects[0];
+    flat.z1 = flat.z0;
+    const double shift = strip.windows[0].box.x1 - flat.x0 + 0.5;
+    flat.x0 += shift;
+    flat.x1 += shift;
+    expect_failure([&] { solve_hybrid(strip, green, GridOptions{}); }, {"zero-thickness conductor left", "inside one window"});
 
     Section on_interface = section;
     on_interface.windows[0].box.z0 = nominal().plane("met1").bottom;
     expect_failure([&] { solve_hybrid(on_interface, green, GridOptions{}); }, {"window 1"});
 
     expect_failure([&] { refine_hybrid(section, green, 2, GridOptions{}); }, {"at least three steps"});
+}
+
+// The zero-thickness centred stripline inside one window, held by the window's FEM, against
+// its closed form
+TEST(Hybrid, CentredStripline) {
+    Section section = centred_stripline();
+    section.windows = {{{-stripline_width, stripline_width, 0.25 * stripline_spacing, 0.75 * stripline_spacing}, {}}};
+    const LayeredGreen green = green_for(section);
+    const HybridRefinement refinement = refine_hybrid(section, green, 4, GridOptions{});
+    std::vector<double> values;
+    std::vector<std::string> notes;
+    for (const HybridSolution& solution : refinement.steps) {
+        values.push_back(solution.capacitance.matrix(0, 0));
+        notes.push_back(std::to_string(solution.unknowns()) + " unknowns, " + std::to_string(solution.seconds) + " s");
+    }
+    EXPECT_LT(expect_converging(values, notes), 5e-3);
 }

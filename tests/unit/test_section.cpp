@@ -233,3 +233,86 @@ TEST(Section, WindowPermittivityWithWindowFails) {
     const std::string path = window_case("window_permittivity_and_window");
     expect_failure([&] { read_case(path); }, {path, "window_permittivity", "[[window]]"});
 }
+
+// Cases that carry their own stack
+
+namespace {
+
+std::string document_case(const std::string& name) {
+    return std::string(ESKER_SOURCE_DIR) + "/tests/cases/documents/" + name + ".toml";
+}
+
+}  // namespace
+
+TEST(Section, OwnStackReadsAndBuilds) {
+    const Case study = read_case(document_case("centred_stripline"));
+    ASSERT_TRUE(study.own_stack());
+    ASSERT_EQ(study.slabs.size(), 1u);
+    EXPECT_DOUBLE_EQ(study.slabs[0].bottom, 0.0);
+    EXPECT_TRUE(std::isinf(study.slabs[0].top));
+    EXPECT_DOUBLE_EQ(study.slabs[0].permittivity, 3.9);
+    ASSERT_TRUE(study.ceiling.has_value());
+    EXPECT_DOUBLE_EQ(*study.ceiling, 2.0);
+    ASSERT_EQ(study.wires.size(), 1u);
+    EXPECT_EQ(study.wires[0].layer, "");
+    EXPECT_EQ(study.wires[0].line, 13);
+
+    const Section section = esker::geometry::build_section(study);
+    ASSERT_EQ(section.conductors.size(), 1u);
+    const auto& strip = section.conductors[0].rects.at(0);
+    std::cout << "  strip x " << strip.x0 << " to " << strip.x1 << ", z " << strip.z0 << " to " << strip.z1 << '\n';
+    EXPECT_DOUBLE_EQ(strip.x0, -0.5);
+    EXPECT_DOUBLE_EQ(strip.x1, 0.5);
+    EXPECT_DOUBLE_EQ(strip.z0, 1.0);
+    EXPECT_DOUBLE_EQ(strip.z1, 1.0);
+    EXPECT_EQ(section.ceiling, study.ceiling);
+    ASSERT_EQ(section.windows.size(), 1u);
+
+    // the kit's stack does not place it, nor does its own build take a kit case
+    expect_failure([&] { build_section(study, nominal_stack()); }, {"centred_stripline", "its own stack"});
+    const Case kit = read_case(case_path("met1_pair"));
+    expect_failure([&] { esker::geometry::build_section(kit); }, {"met1_pair", "no stack of its own"});
+}
+
+TEST(Section, OwnStackOfTwoSlabs) {
+    const Case study = read_case(case_path("own_stack_two_slabs"));
+    ASSERT_EQ(study.slabs.size(), 2u);
+    EXPECT_DOUBLE_EQ(study.slabs[0].top, 1.0);
+    EXPECT_DOUBLE_EQ(study.slabs[1].bottom, 1.0);
+    // the ceiling bounds the top slab, as the solvers take it
+    EXPECT_TRUE(std::isinf(study.slabs[1].top));
+    const Section section = esker::geometry::build_section(study);
+    ASSERT_EQ(section.conductors.size(), 2u);
+    EXPECT_DOUBLE_EQ(section.permittivity_at(0.5), 4.0);
+    EXPECT_DOUBLE_EQ(section.permittivity_at(2.5), 1.0);
+}
+
+TEST(Section, OwnStackGarbledFails) { expect_read_failure("own_stack_garbled", {"line 8"}); }
+
+TEST(Section, OwnStackGapFails) {
+    expect_read_failure("own_stack_gap", {"line 10", "slab 2", "lacks a slab", "z = 1 to z = 1.5"});
+}
+
+TEST(Section, OwnStackClosedTopFails) {
+    expect_read_failure("own_stack_closed_top", {"line 5", "slab 1", "lacks a slab", "z = 2 and up"});
+}
+
+TEST(Section, OwnStackWireAboveCeilingFails) {
+    expect_read_failure("own_stack_outside", {"line 17", "wire 2", "outside every slab", "ceiling"});
+}
+
+TEST(Section, OwnStackWireBelowGroundFails) {
+    expect_read_failure("own_stack_below", {"line 9", "wire 1", "outside every slab", "ground plane"});
+}
+
+TEST(Section, OwnStackWithoutWindowFails) { expect_read_failure("own_stack_no_window", {"[[window]]"}); }
+
+TEST(Section, OwnStackWireWithLayerFails) {
+    expect_read_failure("own_stack_layer", {"line 9", "wire 1", "unknown key 'layer'"});
+}
+
+TEST(Section, OwnStackShortFails) {
+    const std::string path = case_path("own_stack_short");
+    const Case study = read_case(path);
+    expect_failure([&] { esker::geometry::build_section(study); }, {path, "line 16", "wire 2", "meets a wire of net a"});
+}

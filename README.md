@@ -36,6 +36,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make pending` | prints the open items |
 | `make cases` | writes the study cross-sections in `tests/cases/xsection/` and the disturbed windows in `tests/cases/disturbed/` from the technology LEF |
 | `make reports` | writes the stack, plate, cross-section (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) and sample-net reports of every corner to `doc/results/` |
+| `make documents` | lists the reference documents' examples with their values beside the project's solves, the closed-form centred stripline first, in `doc/results/documents.md` (no figure of it is gated) |
 
 The characteriser can also be run by hand, for example:
 
@@ -46,12 +47,13 @@ and the field solvers, for example:
     build/cmake/esker-pi stack --corner ss
     build/cmake/esker-pi solve --corner tt tests/cases/xsection/met1_pair_s1x.toml
     build/cmake/esker-pi solve --method hybrid --corner tt tests/cases/disturbed/met1_pair_air.toml
+    build/cmake/esker-pi solve tests/cases/documents/centred_stripline.toml
 
 and a net, whose SPEF and subcircuit go into the folder named:
 
     build/cmake/esker-pi net --corner tt --case tests/cases/xsection/met1_single_w1x.toml --wire wire --length 1000 --output build/nets/met1_1mm
 
-`doc/stack.rst` describes the stack and its plate bench, `doc/field_solvers.rst` the case files, the three solvers and the cross-section bench, and `doc/interconnect.rst` the ladders, the pi, SPEF and the spef bench.
+`doc/stack.rst` describes the stack and its plate bench, `doc/field_solvers.rst` the case files (the kit's stack or a case's own), the three solvers, the cross-section bench and the documents' examples, and `doc/interconnect.rst` the ladders, the pi, SPEF and the spef bench.
 
 ## Layout
 
