@@ -1,6 +1,7 @@
 // TOML files and kit paths
 #include "config/toml_file.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <sstream>
 #include <stdexcept>
@@ -14,6 +15,18 @@ toml::table read_toml(const std::string& path) {
         std::ostringstream message;
         message << path << ": line " << error.source().begin.line << ": " << error.description();
         throw std::runtime_error(message.str());
+    }
+}
+
+std::string line_of(const std::string& path, const toml::node& node) {
+    return path + ": line " + std::to_string(node.source().begin.line);
+}
+
+void allow_keys(const toml::table& table, const std::vector<std::string>& keys, const std::string& where) {
+    for (const auto& [key, node] : table) {
+        (void)node;
+        if (std::find(keys.begin(), keys.end(), std::string(key.str())) == keys.end())
+            throw std::runtime_error(where + ": unknown key '" + std::string(key.str()) + "'");
     }
 }
 

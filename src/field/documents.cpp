@@ -27,17 +27,7 @@ constexpr double snap = 1e-9;
     throw std::runtime_error(where + ": " + message);
 }
 
-std::string at(const std::string& path, const toml::node& node) {
-    return path + ": line " + std::to_string(node.source().begin.line);
-}
 
-void allow_keys(const toml::table& table, const std::vector<std::string>& keys, const std::string& where) {
-    for (const auto& [key, node] : table) {
-        (void)node;
-        if (std::find(keys.begin(), keys.end(), std::string(key.str())) == keys.end())
-            fail(where, "unknown key '" + std::string(key.str()) + "'");
-    }
-}
 
 std::string text(const toml::table& table, const std::string& key, const std::string& where, bool required) {
     const toml::node* node = table.get(key);
@@ -118,7 +108,7 @@ double matrix_entry(const Capacitance& capacitance, const std::string& entry) {
 
 std::vector<Example> read_examples(const std::string& path) {
     const toml::table document = config::read_toml(path);
-    allow_keys(document, {"example"}, path);
+    config::allow_keys(document, {"example"}, path);
     const auto* array = document["example"].as_array();
     if (!array || array->empty()) fail(path, "needs at least one [[example]]");
     const fs::path folder = fs::path(path).parent_path();
@@ -126,9 +116,9 @@ std::vector<Example> read_examples(const std::string& path) {
     std::vector<Example> examples;
     for (std::size_t index = 0; index < array->size(); ++index) {
         const auto* table = array->get(index)->as_table();
-        const std::string where = at(path, *array->get(index)) + ": example " + std::to_string(index + 1);
+        const std::string where = config::line_of(path, *array->get(index)) + ": example " + std::to_string(index + 1);
         if (!table) fail(where, "is not a table");
-        allow_keys(*table,
+        config::allow_keys(*table,
                    {"name", "document", "section", "figure", "case", "closed_form", "entry", "not_solved", "note", "value"},
                    where);
         Example example;
@@ -160,12 +150,12 @@ std::vector<Example> read_examples(const std::string& path) {
 
         if (const toml::node* values = table->get("value")) {
             const auto* list = values->as_array();
-            if (!list) fail(at(path, *values), "'value' must be an array of [[example.value]] tables");
+            if (!list) fail(config::line_of(path, *values), "'value' must be an array of [[example.value]] tables");
             for (std::size_t number = 0; number < list->size(); ++number) {
                 const auto* item = list->get(number)->as_table();
-                const std::string place = at(path, *list->get(number)) + ": value " + std::to_string(number + 1);
+                const std::string place = config::line_of(path, *list->get(number)) + ": value " + std::to_string(number + 1);
                 if (!item) fail(place, "is not a table");
-                allow_keys(*item, {"quantity", "condition", "method", "value", "printed", "unit", "entry"}, place);
+                config::allow_keys(*item, {"quantity", "condition", "method", "value", "printed", "unit", "entry"}, place);
                 PrintedValue value;
                 value.line = list->get(number)->source().begin.line;
                 value.quantity = text(*item, "quantity", place, true);
@@ -280,7 +270,9 @@ std::string documents_report(const std::vector<ExampleRun>& runs, const Intercon
     out << "## Summary\n\n| example | where | solved |\n|---|---|---|\n";
     for (const auto& run : runs)
         out << "| " << run.example.name << " | " << place_of(run.example) << " | "
-            << (run.result ? "yes, " + run.example.case_file : "no: geometry " + (run.example.figure.empty() ? std::string("not given") : "only in " + run.example.figure))
+            << (run.result ? "yes, " + run.example.case_file
+                           : "no: geometry " + (run.example.figure.empty() ? std::string("not given")
+                                                                            : "only in " + run.example.figure))
             << " |\n";
 
     for (const auto& run : runs) {

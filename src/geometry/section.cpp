@@ -33,17 +33,21 @@ std::string text(const toml::table& table, const std::string& key, const std::st
     return *value;
 }
 
-void allow_keys(const toml::table& table, const std::vector<std::string>& keys, const std::string& where) {
-    for (const auto& [key, node] : table) {
-        (void)node;
-        if (std::find(keys.begin(), keys.end(), std::string(key.str())) == keys.end())
-            fail(where, "unknown key '" + std::string(key.str()) + "'");
-    }
-}
 
 // "path: line N: wire K" of a case's wire
 std::string wire_place(const Case& study, std::size_t index) {
     return study.path + ": line " + std::to_string(study.wires[index].line) + ": wire " + std::to_string(index + 1);
+}
+
+// a wire's rectangle into its net's conductor, the conductor made on its first wire
+void add_rect(Section& section, const std::string& net, const Rect& rect) {
+    auto found = std::find_if(section.conductors.begin(), section.conductors.end(),
+                              [&](const Conductor& conductor) { return conductor.name == net; });
+    if (found == section.conductors.end()) {
+        section.conductors.push_back({net, {}});
+        found = section.conductors.end() - 1;
+    }
+    found->rects.push_back(rect);
 }
 
 }  // namespace
@@ -82,10 +86,6 @@ double Section::truncation_distance() const {
 
 namespace {
 
-// "path: line N" of a node as the TOML reader saw it
-std::string at(const std::string& path, const toml::node& node) {
-    return path + ": line " + std::to_string(node.source().begin.line);
-}
 
 std::string z_text(double z) {
     std::ostringstream text;
@@ -104,15 +104,16 @@ void read_own_stack(const toml::table& document, const std::string& path, Case& 
     const auto* slabs = document["slab"].as_array();
     if (!slabs || slabs->empty()) fail(path, "'slab' must be an array of [[slab]] tables");
     if (document.contains("ceiling")) {
-        study.ceiling = number(document, "ceiling", at(path, *document.get("ceiling")));
-        if (!(*study.ceiling > 0.0)) fail(at(path, *document.get("ceiling")), "ceiling must lie above the ground plane");
+        const std::string where = config::line_of(path, *document.get("ceiling"));
+        study.ceiling = number(document, "ceiling", where);
+        if (!(*study.ceiling > 0.0)) fail(where, "ceiling must lie above the ground plane");
     }
     double reach = 0.0;
     for (std::size_t index = 0; index < slabs->size(); ++index) {
         const auto* table = slabs->get(index)->as_table();
-        const std::string where = at(path, *slabs->get(index)) + ": slab " + std::to_string(index + 1);
+        const std::string where = config::line_of(path, *slabs->get(index)) + ": slab " + std::to_string(index + 1);
         if (!table) fail(where, "is not a table");
-        allow_keys(*table, {"bottom", "top", "permittivity"}, where);
+        config::allow_keys(*table, {"bottom", "top", "permittivity"}, where);
         Layer slab;
         slab.bottom = number(*table, "bottom", where);
         slab.permittivity = permittivity(*table, "permittivity", where);
@@ -153,7 +154,7 @@ void read_own_stack(const toml::table& document, const std::string& path, Case& 
 
 Case read_case(const std::string& path) {
     const toml::table document = config::read_toml(path);
-    allow_keys(document,
+    config::allow_keys(document,
                {"name", "description", "variant", "truncation", "window_permittivity", "wire", "window", "slab", "ceiling"},
                path);
 
@@ -171,12 +172,13 @@ Case read_case(const std::string& path) {
     // the case's own stack
     if (document.contains("slab")) {
         read_own_stack(document, path, study);
-        if (document.contains("variant")) fail(at(path, *document.get("variant")), "a case with its own stack has no kit variant");
+        if (document.contains("variant"))
+            fail(config::line_of(path, *document.get("variant")), "a case with its own stack has no kit variant");
         if (document.contains("window_permittivity"))
-            fail(at(path, *document.get("window_permittivity")),
+            fail(config::line_of(path, *document.get("window_permittivity")),
                  "a case with its own stack names its windows; default windows follow the kit's planes");
     } else if (document.contains("ceiling")) {
-        fail(at(path, *document.get("ceiling")), "a ceiling belongs to a case with its own [[slab]] stack");
+        fail(config::line_of(path, *document.get("ceiling")), "a ceiling belongs to a case with its own [[slab]] stack");
     }
 
     // wires
@@ -184,7 +186,7 @@ Case read_case(const std::string& path) {
     if (!wires || wires->empty()) fail(path, "needs at least one [[wire]]");
     for (std::size_t index = 0; index < wires->size(); ++index) {
         const auto* table = wires->get(index)->as_table();
-        const std::string where = at(path, *wires->get(index)) + ": wire " + std::to_string(index + 1);
+        const std::string where = config::line_of(path, *wires->get(index)) + ": wire " + std::to_string(index + 1);
         if (!table) fail(where, "is not a table");
         Wire wire;
         wire.line = wires->get(index)->source().begin.line;
@@ -192,7 +194,7 @@ Case read_case(const std::string& path) {
         wire.x = number(*table, "x", where);
         wire.width = number(*table, "width", where);
         if (study.own_stack()) {
-            allow_keys(*table, {"net", "x", "width", "bottom", "top"}, where + " (a case with its own stack)");
+            config::allow_keys(*table, {"net", "x", "width", "bottom", "top"}, where + " (a case with its own stack)");
             wire.bottom = number(*table, "bottom", where);
             wire.top = number(*table, "top", where);
             if (wire.top < wire.bottom) fail(where, "top lies below bottom");
@@ -200,7 +202,7 @@ Case read_case(const std::string& path) {
             if (study.ceiling && !(wire.top < *study.ceiling))
                 fail(where, "lies outside every slab: its top is on or above the ceiling at " + z_text(*study.ceiling));
         } else {
-            allow_keys(*table, {"net", "layer", "x", "width"}, where);
+            config::allow_keys(*table, {"net", "layer", "x", "width"}, where);
             wire.layer = text(*table, "layer", where);
         }
         study.wires.push_back(wire);
@@ -210,9 +212,9 @@ Case read_case(const std::string& path) {
     if (const auto* windows = document["window"].as_array()) {
         for (std::size_t index = 0; index < windows->size(); ++index) {
             const auto* table = windows->get(index)->as_table();
-            const std::string where = at(path, *windows->get(index)) + ": window " + std::to_string(index + 1);
+            const std::string where = config::line_of(path, *windows->get(index)) + ": window " + std::to_string(index + 1);
             if (!table) fail(where, "is not a table");
-            allow_keys(*table, {"x0", "x1", "z0", "z1", "permittivity"}, where);
+            config::allow_keys(*table, {"x0", "x1", "z0", "z1", "permittivity"}, where);
             Window window;
             window.box = {number(*table, "x0", where), number(*table, "x1", where), number(*table, "z0", where),
                           number(*table, "z1", where)};
@@ -272,13 +274,7 @@ Section build_section(const Case& study, const stack::Stack& stack) {
         }
         by_plane[plane->name].emplace_back(rect, wire.net);
 
-        auto found = std::find_if(section.conductors.begin(), section.conductors.end(),
-                                  [&](const Conductor& conductor) { return conductor.name == wire.net; });
-        if (found == section.conductors.end()) {
-            section.conductors.push_back({wire.net, {}});
-            found = section.conductors.end() - 1;
-        }
-        found->rects.push_back(rect);
+        add_rect(section, wire.net, rect);
     }
     return section;
 }
@@ -308,13 +304,7 @@ Section build_section(const Case& study) {
             if (overlap) fail(where, "overlaps another wire of net " + net);
         }
         placed.emplace_back(rect, wire.net);
-        auto found = std::find_if(section.conductors.begin(), section.conductors.end(),
-                                  [&](const Conductor& conductor) { return conductor.name == wire.net; });
-        if (found == section.conductors.end()) {
-            section.conductors.push_back({wire.net, {}});
-            found = section.conductors.end() - 1;
-        }
-        found->rects.push_back(rect);
+        add_rect(section, wire.net, rect);
     }
     check_windows(section);
     return section;
