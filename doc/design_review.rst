@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -467,3 +467,63 @@ The plan was reviewed before design work by three reviewers who were given only 
      - medium
      - Measured rather than capped: ``.ci/run`` on 2 cores prints each cell's transients and ngspice time. The CI run of 3fbd60c rebuilt the 11 cells, 1,808 transients, in 199 s with the two libraries side by side.
      - ``doc/results/ci_timing.md``.
+   * - G1
+     - A zero-thickness strip on a slab interface, as in a microstrip and in the second document's examples, had no rule and no test.
+     - high
+     - A strip in the plane of an interface is accepted. The centred stripline on the interface of 3.9 below and 1 above has the closed form 2 ε0 (3.9 + 1) K(k') / K(k) = 81.370 aF/um, because the one-dielectric field has no normal component off the strip in its plane, and it is the second row of the documents' report.
+     - ``Documents.StriplineOnInterfaceClosedFormByHand``, ``Documents.RunAndReport`` (each solver within 1% at three steps); the interface row of ``doc/results/documents.md``.
+   * - G2
+     - A closed form that passed k where the elliptic integral takes m = k² would read 128.519 aF/um, 0.78% low, inside the 1% that the three-step solvers are held to.
+     - medium
+     - None needed in the solvers' bound. The closed form itself is held within 1e-5 of the value worked by hand from K(k') = 1.798966 and K(k) = 1.918344.
+     - ``Documents.StriplineClosedFormByHand``.
+   * - G3
+     - The 1 nm rule refuses a window whose edge rests on the ground plane or on an interface, where the thesis's Example 6 puts its inside region against the interface (Section 6.2.6).
+     - low
+     - No change: the rule keeps the window's boundary off a permittivity jump (thesis Section 4.2). Example 6 gives its geometry only in a figure and is not solved, so no case needs it.
+     - ``Window.EdgeNearInterface``.
+   * - G4
+     - A zero-thickness strip on a window's edge has triangles on one side only, and one across two touching windows lies in neither.
+     - medium
+     - The hybrid takes a strip only inside one window's box, strictly between its top and bottom edges, and stops with the case's name otherwise.
+     - ``Hybrid.RejectsWhatItCannotSolve`` (a strip outside every window and one on a window's top edge).
+   * - G5
+     - Two zero-thickness strips of one net along one line, or a strip on a face of a wire of its own net, would lay the same charge twice.
+     - medium
+     - The build refuses any two wires of one net whose areas overlap or that share a length of a zero-thickness strip, with file and line. Strips that meet end to end form one conductor.
+     - ``Section.OwnStackCollinearStripsFail``, ``OwnStackStripOnFaceFails``, ``OwnStackAbuttingStripsBuild``.
+   * - G6
+     - A thick wire across a slab interface had no stated rule.
+     - medium
+     - It is accepted. The BEM cuts its side faces at the interface, as for the kit's stack.
+     - ``Documents.OwnStackSolves`` (the three solvers within the 2% spread limit, 0.67% in the run of the test).
+   * - G7
+     - The reader's checks for a top slab ending short of the ceiling, a slab past the ceiling, overlapping slabs, a slab whose top lies below its bottom and a ceiling in a kit case had no tests.
+     - medium
+     - One case file each, failing with file and line.
+     - ``Section.OwnStackTopShortOfCeilingFails``, ``OwnStackSlabPastCeilingFails``, ``OwnStackOverlappingSlabsFail``, ``OwnStackUpsideDownSlabFails``, ``KitCaseWithCeilingFails``.
+   * - G8
+     - Refusing an own-stack case without a window when it is read also stopped FEM and BEM, which need none.
+     - low
+     - Such a case reads and builds, and the hybrid stops with the case's name.
+     - ``Section.OwnStackWithoutWindowBuilds``, ``Documents.OwnStackSolves``.
+   * - G9
+     - The second document's text copy drops minus signs (its equations 11, 25 and 29), so its reference coupling 53.7 pF/m is likely -53.7, and its 2 by 2 matrix is over the middle and right conductors, the left one being grounded. Its outer walls are Neumann boundaries, which a case file can't state.
+     - low
+     - The value is listed as printed, and the example's note says all three. The example is not solved.
+     - ``doc/results/documents.md``, Section 5.1 row.
+   * - G10
+     - Readings of the thesis's tables that the text supports were missing: the delta column of Table 6.1 is relative to 26.019, not the printed 26.028; N_n = 2 (n_x + n_y) resolves the rows of Table 6.4; the delta columns of Table 6.8 stand two rows above their values; the FEM row of Table 6.5 at k_2 = 4 is not confirmed by the text's ratio (1.343 against 1.37).
+     - low
+     - Each is stated in its example's note. The second document's Table 1 matrices stay unread.
+     - ``tests/cases/documents/examples.toml``; ``doc/results/documents.md``.
+   * - G11
+     - The plan wrote the conversion as "1e-12 F/m = 1e18 aF / 1e6 um", which equals 1e12 aF/um, and a by-hand test at a factor of 1 can't see a missing conversion.
+     - low
+     - The conversion is written as 1 F/m = 1e18 aF / 1e6 um = 1e12 aF/um, and F/m is converted and tested.
+     - ``Documents.PicofaradPerMetreByHand``.
+   * - G12
+     - The report said every value was as printed, where rows of Tables 6.6 and 6.8 are read into other conditions, and its summary gave Example 1 as having its geometry only in a figure, where the text gives the conductor's height.
+     - low
+     - The report says the values are as read and points to each example's note, states ε0, and gives each example's own short reason in the summary.
+     - ``Documents.RunAndReport`` checks the summary reason.

@@ -61,7 +61,7 @@ A window without a permittivity holds the stack's own slabs and matters to the h
 
 Windows that touch, even at a corner, are solved as one FEM region. A case that names both ``[[window]]`` and ``window_permittivity`` is an error.
 
-A case whose cross-section is not the kit's, such as a document's example, carries its own stack in ``[[slab]]`` tables, and its wires give ``bottom`` and ``top`` in um in place of ``layer`` (``bottom`` equal to ``top`` is a zero-thickness strip). The ground plane is z = 0, so the first slab starts there and each one starts where the one below ends. Only the top slab may leave ``top`` out, for an open half-space; under a ``ceiling`` it ends at the ceiling. The reader fails with the file and line for a slab that leaves a gap or overlaps the one below, a top slab that ends with no ceiling above it, a wire that reaches the ground plane, the ceiling or beyond (outside every slab), a wire that names a layer, and a case with no ``[[window]]``, since the default windows follow the kit's planes and spacings. A case with its own stack has no ``variant`` and no ``window_permittivity``. Wires of two nets that meet, and two wires of one net that overlap, fail the build with the file and line of the wire. ``esker-pi solve`` takes such a case as it takes a kit case and builds its Green's function from the case's slabs and ceiling. ``tests/cases/documents/centred_stripline.toml`` is one.
+A case whose cross-section is not the kit's, such as a document's example, carries its own stack in ``[[slab]]`` tables, and its wires give ``bottom`` and ``top`` in um in place of ``layer`` (``bottom`` equal to ``top`` is a zero-thickness strip). The ground plane is z = 0, so the first slab starts there and each one starts where the one below ends. Only the top slab may leave ``top`` out, for an open half-space; under a ``ceiling`` it ends at the ceiling. The reader fails with the file and line for a slab that leaves a gap or overlaps the one below, a slab whose top is not above its bottom, a top slab that ends with no ceiling above it or short of the ceiling, a slab that reaches the ceiling with slabs above it, a wire that reaches the ground plane, the ceiling or beyond (outside every slab), a wire that names a layer, and a ceiling in a case on the kit's stack. A case with its own stack has no ``variant`` and no ``window_permittivity``, and it gets no default windows, because they follow the kit's planes and spacings, so the hybrid needs its own ``[[window]]`` and stops without one. A strip may lie in the plane of a slab interface, and a thick wire may cross one. Wires of two nets that meet, and two wires of one net that overlap in area or share a length of a zero-thickness strip, fail the build with the file and line of the wire. Strips of one net that meet end to end form one conductor. ``esker-pi solve`` takes such a case as it takes a kit case and builds its Green's function from the case's slabs and ceiling. ``tests/cases/documents/centred_stripline.toml`` is one.
 
 The study cases in ``tests/cases/xsection/`` are written by ``scripts/study_cases.py`` (``make cases``) from the minimum width and spacing of each routing layer in the kit's technology LEF, ``sky130_fd_sc_hd__nom.tlef``. ``ctest`` runs the generator with ``--check`` and fails when a committed case differs from what it writes. For li and met1 to met5 there are 53 cases:
 
@@ -232,19 +232,21 @@ In the ``make reports`` run of revision 7eb63c1 the largest FEM refinement figur
 The documents' examples
 -----------------------
 
-You run ``make documents`` to write ``doc/results/documents.md``. It calls ``esker-pi documents``, which reads ``tests/cases/documents/examples.toml``, solves every example that names a case with FEM, BEM and the hybrid at six refinement steps each, and writes the report. Its examples are every numbered example of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits", Section 6.2 (Examples 1 to 6), and of "2D capacitance extraction with direct boundary methods", Sections 5.1 to 5.3, with the reference values as the text copy prints them, the unit as printed and the value in aF/um (1 pF/m = 1e-12 F/m = 1e18 aF / 1e6 um = 1 aF/um). An example names a case file only where the text copy gives its geometry in full. None does: the thesis's text gives the permittivities, and for Example 1 a square conductor and a parallel-plate estimate in four 0.5 um parts, but every dimension is drawn in Figures 6.1 and 6.4 to 6.8, and Section 5 of "2D capacitance extraction with direct boundary methods" says that "the relative permittivities and geometry details are presented in the figures" (Figs. 4 and 5). The text copies have no figures, so the report lists each of these examples with its values and the reason it is not solved, and solves nothing for it; no dimension is guessed. Where the text copy's tables are garbled, the examples file says how each value was read, and the rows that can't be read are left out and named.
+You run ``make documents`` to write ``doc/results/documents.md``. It calls ``esker-pi documents``, which reads ``tests/cases/documents/examples.toml``, solves every example that names a case with FEM, BEM and the hybrid at six refinement steps each, and writes the report. Its examples are every numbered example of "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits", Section 6.2 (Examples 1 to 6), and of "2D capacitance extraction with direct boundary methods", Sections 5.1 to 5.3, with the reference values as the text copy prints them, the unit as printed and the value in aF/um (1 F/m = 1e18 aF / 1e6 um = 1e12 aF/um, so 1 pF/m = 1 aF/um). An example names a case file only where the text copy gives its geometry in full. None does: the thesis's text gives the permittivities, and for Example 1 a square conductor and a parallel-plate estimate in four 0.5 um parts, but every dimension is drawn in Figures 6.1 and 6.4 to 6.8, and Section 5 of "2D capacitance extraction with direct boundary methods" says that "the relative permittivities and geometry details are presented in the figures" (Figs. 4 and 5). The text copies have no figures, so the report lists each of these examples with its values and the reason it is not solved, and solves nothing for it; no dimension is guessed. Where the text copy's tables are garbled, the examples file says how each value was read, and the rows that can't be read are left out and named, so the report gives its values as read rather than as printed.
 
-The first row is the zero-thickness centred stripline of ``tests/cases/documents/centred_stripline.toml``, a strip 1 um wide midway between planes 2 um apart in relative permittivity 3.9, against its conformal-map value C = 4 ε0 ε K(k') / K(k), k = sech(π w / 2b), k' = tanh(π w / 2b), 129.527 aF/um. The report gives each solver's finest value, its change over the last refinement and its difference from the closed form. No figure of the report is gated; the closed form is gated by the unit tests ``Fem.CentredStripline``, ``Bem.CentredStripline`` and ``Hybrid.CentredStripline``.
+The first row is the zero-thickness centred stripline of ``tests/cases/documents/centred_stripline.toml``, a strip 1 um wide midway between planes 2 um apart in relative permittivity 3.9, against its conformal-map value C = 4 ε0 ε K(k') / K(k), k = sech(π w / 2b), k' = tanh(π w / 2b), 129.527 aF/um with ε0 = 8.854 aF/um. The second is the same strip on the interface of 3.9 below and 1 above (``centred_stripline_interface.toml``). The one-dielectric field has no normal component off the strip in its plane, so it also solves this case, each half keeping its own permittivity, and C = 2 ε0 (3.9 + 1) K(k') / K(k) = 81.370 aF/um. The report gives each solver's finest value, its change over the last refinement and its difference from the closed form. No figure of the report is gated; the closed form is gated by the unit tests ``Fem.CentredStripline``, ``Bem.CentredStripline`` and ``Hybrid.CentredStripline``.
 
 ================================================== ==============================================================================================================================================================================================================================================================
 unit test                                          what it holds
 ================================================== ==============================================================================================================================================================================================================================================================
 ``Section.OwnStackReadsAndBuilds``                 the stripline case's slab, ceiling and zero-thickness wire as written; the kit's build refuses it, and its own build refuses a kit case
-``Section.OwnStackGapFails``, ``ClosedTopFails``   a slab missing between z = 1 and 1.5, and a top slab closed with no ceiling, fail with file and line
+``Section.OwnStackGapFails``, ``ClosedTopFails``   a slab missing between z = 1 and 1.5, and a top slab closed with no ceiling, fail with file and line, as do a top slab short of the ceiling, a slab past it, overlapping slabs, a slab upside down and a ceiling in a kit case
 ``Section.OwnStackWireAboveCeilingFails``          a wire above the ceiling, and (``WireBelowGroundFails``) one below the ground plane, fail with file and line
-``Section.OwnStackGarbledFails``                   a garbled slab table fails with file and line, as do a wire that names a layer, a case with no window and two nets that meet
-``Documents.PicofaradPerMetreByHand``              the reference 107.5 pF/m of "2D capacitance extraction with direct boundary methods", Section 5.1, is 107.5 aF/um by hand, fF/um is a factor of 1000, an unknown unit fails
-``Documents.StriplineClosedFormByHand``            the closed form against elliptic integrals worked by hand, and a strip off the middle, a thick one and one with no ceiling fail
-``Documents.RunAndReport``                         a small examples file run at three steps: each solver within 1% of the closed form, and the report carries the solved rows, the printed spellings and the reason for the example it does not solve
+``Section.OwnStackGarbledFails``                   a garbled slab table fails with file and line, as do a wire that names a layer, two nets that meet, two strips of one net along one line and a strip on its own net's face
+``Section.OwnStackWithoutWindowBuilds``            a case with no window reads and builds; ``Documents.OwnStackSolves`` solves it by FEM, and the hybrid stops on it
+``Documents.OwnStackSolves``                       a wire across an interface and a strip above it, the three solvers within the 2% spread limit
+``Documents.PicofaradPerMetreByHand``              the reference 107.5 pF/m of "2D capacitance extraction with direct boundary methods", Section 5.1, is 107.5 aF/um by hand, fF/um and F/m are factors of 1e3 and 1e12, an unknown unit fails
+``Documents.StriplineClosedFormByHand``            the closed form within 1e-5 of elliptic integrals worked by hand, and a strip off the middle, a thick one and one with no ceiling fail; ``StriplineOnInterfaceClosedFormByHand`` likewise on the interface
+``Documents.RunAndReport``                         a small examples file run at three steps: each solver within 1% of both closed forms, and the report carries the solved rows, the printed spellings, the summary reason and the reason for the example it does not solve
 ``Documents.GarbledFails`` and nine more           a garbled file, an example with both or neither of case and reason, a missing case file, a value that is not a number, an unknown unit, a solved value with no entry, an example without its section, a missing file, and an entry naming a net the case lacks
 ================================================== ==============================================================================================================================================================================================================================================================

@@ -67,16 +67,16 @@ std::optional<double> whole_number(const std::string& text) {
 }  // namespace
 
 double to_af_per_um(double value, const std::string& unit) {
-    // 1 pF/m = 1e-12 F/m; 1 F = 1e18 aF and 1 m = 1e6 um, so 1e-12 * 1e18 / 1e6 = 1 aF/um
+    // 1 F/m = 1e18 aF / 1e6 um = 1e12 aF/um, so 1 pF/m = 1e-12 F/m = 1 aF/um
     if (unit == "pF/m" || unit == "aF/um") return value;
     if (unit == "fF/um") return 1e3 * value;
-    throw std::runtime_error("unit '" + unit + "' is not known; pF/m, aF/um and fF/um are");
+    if (unit == "F/m") return 1e12 * value;
+    throw std::runtime_error("unit '" + unit + "' is not known; pF/m, F/m, aF/um and fF/um are");
 }
 
 double centred_stripline_capacitance(const geometry::Section& section) {
     const std::string name = section.name + ": ";
     if (!section.ceiling) throw std::runtime_error(name + "a centred stripline needs a ceiling");
-    if (section.layers.size() != 1) throw std::runtime_error(name + "a centred stripline lies in one dielectric");
     if (section.conductors.size() != 1 || section.conductors[0].rects.size() != 1)
         throw std::runtime_error(name + "a centred stripline has one strip");
     const geometry::Rect& strip = section.conductors[0].rects[0];
@@ -85,8 +85,22 @@ double centred_stripline_capacitance(const geometry::Section& section) {
     if (std::abs(strip.z0 - 0.5 * spacing) > snap * spacing)
         throw std::runtime_error(name + "the strip is not midway between the ground plane and the ceiling");
     if (!(width > 0.0)) throw std::runtime_error(name + "the strip has no width");
+
+    // one dielectric, or two that meet in the strip's plane
+    double below = 0.0, above = 0.0;
+    if (section.layers.size() == 1) {
+        below = above = section.layers[0].permittivity;
+    } else if (section.layers.size() == 2 && std::abs(section.layers[1].bottom - strip.z0) <= snap * spacing) {
+        below = section.layers[0].permittivity;
+        above = section.layers[1].permittivity;
+    } else {
+        throw std::runtime_error(name + "a centred stripline lies in one dielectric, or in two that meet at the strip");
+    }
+
+    // the symmetric field has no normal component off the strip in its plane, so each half
+    // keeps its own dielectric
     const double argument = M_PI * width / (2.0 * spacing);
-    return 4.0 * stack::epsilon0 * section.layers[0].permittivity * std::comp_ellint_1(std::tanh(argument)) /
+    return 2.0 * stack::epsilon0 * (below + above) * std::comp_ellint_1(std::tanh(argument)) /
            std::comp_ellint_1(1.0 / std::cosh(argument));
 }
 
@@ -119,7 +133,8 @@ std::vector<Example> read_examples(const std::string& path) {
         const std::string where = config::line_of(path, *array->get(index)) + ": example " + std::to_string(index + 1);
         if (!table) fail(where, "is not a table");
         config::allow_keys(*table,
-                   {"name", "document", "section", "figure", "case", "closed_form", "entry", "not_solved", "note", "value"},
+                   {"name", "document", "section", "figure", "case", "closed_form", "entry", "not_solved", "summary", "note",
+                    "value"},
                    where);
         Example example;
         example.line = array->get(index)->source().begin.line;
@@ -131,6 +146,8 @@ std::vector<Example> read_examples(const std::string& path) {
         example.closed_form = text(*table, "closed_form", where, false);
         example.entry = text(*table, "entry", where, false);
         example.not_solved = text(*table, "not_solved", where, false);
+        example.summary = text(*table, "summary", where, false);
+        if (!example.summary.empty() && example.not_solved.empty()) fail(where, "'summary' belongs to an example not solved");
         example.note = text(*table, "note", where, false);
 
         if (example.case_file.empty() == example.not_solved.empty())
@@ -245,6 +262,11 @@ std::string converted_text(const PrintedValue& value) {
                  std::max(0, decimals - static_cast<int>(std::lround(std::log10(factor)))));
 }
 
+std::string summary_reason(const Example& example) {
+    if (!example.summary.empty()) return example.summary;
+    return example.figure.empty() ? "geometry not given" : "geometry only in " + example.figure;
+}
+
 std::string place_of(const Example& example) {
     if (example.document.empty()) return "closed form";
     return "\"" + example.document + "\", Section " + example.section;
@@ -257,10 +279,11 @@ std::string documents_report(const std::vector<ExampleRun>& runs, const Intercon
     out << "# The documents' examples beside the project's solves\n\n"
         << "Every example of \"Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits\", Section 6.2 "
            "(Examples 1 to 6), and of \"2D capacitance extraction with direct boundary methods\", Sections 5.1 to 5.3, "
-           "with the values as the text copy prints them and in aF/um (1 pF/m = 1 aF/um). An example is solved only "
+           "with the values as read from the text copy, in the unit it prints and in aF/um (1 pF/m = 1 aF/um). A value "
+           "is as printed unless its example's note says how a garbled table was read. An example is solved only "
            "where the text copy gives its geometry in full; no dimension is guessed. No figure of this report is "
-           "gated. The first row is the zero-thickness centred stripline, whose reference is its closed form from a "
-           "conformal map.\n\n"
+           "gated. The first rows are the zero-thickness centred stripline in one dielectric and on the interface of "
+           "two, whose reference is the closed form of a conformal map with eps0 = 8.854 aF/um.\n\n"
         << "Each solved case ran FEM, BEM and the hybrid over " << setup.steps << ", " << setup.bem_steps << " and "
         << setup.hybrid_steps << " refinement steps (gradings " << setup.grading << ", " << setup.bem_grading << " and "
         << setup.hybrid_grading << ", hybrid window cells " << setup.hybrid_divisions
@@ -270,10 +293,7 @@ std::string documents_report(const std::vector<ExampleRun>& runs, const Intercon
     out << "## Summary\n\n| example | where | solved |\n|---|---|---|\n";
     for (const auto& run : runs)
         out << "| " << run.example.name << " | " << place_of(run.example) << " | "
-            << (run.result ? "yes, " + run.example.case_file
-                           : "no: geometry " + (run.example.figure.empty() ? std::string("not given")
-                                                                            : "only in " + run.example.figure))
-            << " |\n";
+            << (run.result ? "yes, " + run.example.case_file : "no: " + summary_reason(run.example)) << " |\n";
 
     for (const auto& run : runs) {
         const Example& example = run.example;

@@ -34,6 +34,7 @@ struct Example {
     std::string closed_form;  // "centred stripline" for the row whose reference is the closed form
     std::string entry;        // the matrix entry the closed form stands beside
     std::string not_solved;   // why nothing is solved for it
+    std::string summary;      // the reason in a few words, for the summary table
     std::string note;         // how the values were read from the text copy
     std::vector<PrintedValue> values;
     long line = 0;
@@ -47,12 +48,13 @@ struct Example {
 std::vector<Example> read_examples(const std::string& path);
 
 // A capacitance per unit length converted to aF/um; throws for a unit it does not know.
-// 1 pF/m = 1e-12 F/m = 1e6 aF / 1e6 um = 1 aF/um.
+// 1 F/m = 1e18 aF / 1e6 um = 1e12 aF/um, so 1 pF/m = 1 aF/um.
 double to_af_per_um(double value, const std::string& unit);
 
-// C = 4 eps0 eps K(k') / K(k), k = sech(pi w / 2b), k' = tanh(pi w / 2b), of a zero-thickness
-// strip of width w midway between the ground plane and a ceiling at b, in one dielectric
-// (a conformal map). Throws for any other section.
+// C = 2 eps0 (eps_below + eps_above) K(k') / K(k), k = sech(pi w / 2b), k' = tanh(pi w / 2b),
+// of a zero-thickness strip of width w midway between the ground plane and a ceiling at b, in
+// one dielectric or in two that meet in the strip's plane (a conformal map). Throws for any
+// other section.
 double centred_stripline_capacitance(const geometry::Section& section);
 
 // the entry a printed value or closed form names, from a matrix; throws for an unknown net or form

@@ -224,8 +224,6 @@ Case read_case(const std::string& path) {
             study.windows.push_back(window);
         }
     }
-    if (study.own_stack() && study.windows.empty())
-        fail(path, "a case with its own stack names its hybrid windows with [[window]]; default windows follow the kit's planes");
 
     // permittivity of the default windows
     if (document.contains("window_permittivity")) {

@@ -81,8 +81,8 @@ struct Case {
 // Reads a case file (TOML); throws naming the file and line for a missing or malformed key.
 // A case with its own stack ([[slab]] and an optional ceiling) must give its slabs from the
 // ground plane up without a gap or overlap, end open or at the ceiling, hold every wire
-// strictly inside the slabs (off the ground plane and the ceiling) and name its hybrid windows;
-// its wires give bottom and top instead of a layer.
+// strictly inside the slabs (off the ground plane and the ceiling), and give its wires bottom
+// and top instead of a layer. It gets no default windows, so the hybrid needs its own.
 Case read_case(const std::string& path);
 
 // Places the wires on the kit's stack; throws for a case with its own stack, an unknown

@@ -48,6 +48,7 @@ TEST(Documents, PicofaradPerMetreByHand) {
     // a factor of 1000 either way would be fF/um or F/km
     EXPECT_DOUBLE_EQ(to_af_per_um(0.1075, "fF/um"), 107.5);
     EXPECT_DOUBLE_EQ(to_af_per_um(107.5, "aF/um"), 107.5);
+    EXPECT_NEAR(to_af_per_um(107.5e-12, "F/m"), 107.5, 1e-9);
     expect_failure([] { to_af_per_um(1.0, "pF/in"); }, {"unit 'pF/in'"});
     expect_failure([] { to_af_per_um(1.0, ""); }, {"unit ''"});
 }
@@ -73,6 +74,21 @@ TEST(Documents, StriplineClosedFormByHand) {
     expect_failure([&] { centred_stripline_capacitance(open); }, {"needs a ceiling"});
 }
 
+// On the interface of 3.9 below and 1 above, each half of the one-dielectric field keeps its
+// own permittivity: C = (3.9 + 1) / (2 * 3.9) of the one-dielectric value
+TEST(Documents, StriplineOnInterfaceClosedFormByHand) {
+    const double by_hand = (3.9 + 1.0) / (2.0 * 3.9) * 4.0 * 8.854 * 3.9 * 1.798966 / 1.918344;
+    Section section = centred_stripline();
+    section.layers = {{0.0, 1.0, 3.9}, {1.0, esker::stack::unbounded, 1.0}};
+    const double closed = centred_stripline_capacitance(section);
+    std::cout << "  closed form " << closed << " aF/um, by hand " << by_hand << '\n';
+    EXPECT_NEAR(closed, by_hand, 1e-5 * by_hand);
+
+    Section elsewhere = section;
+    elsewhere.layers = {{0.0, 0.8, 3.9}, {0.8, esker::stack::unbounded, 1.0}};
+    expect_failure([&] { centred_stripline_capacitance(elsewhere); }, {"meet at the strip"});
+}
+
 TEST(Documents, MatrixEntries) {
     Capacitance capacitance;
     capacitance.names = {"a", "b"};
@@ -93,8 +109,9 @@ TEST(Documents, MatrixEntries) {
 TEST(Documents, CommittedExamplesRead) {
     const std::string path = std::string(ESKER_SOURCE_DIR) + "/tests/cases/documents/examples.toml";
     const std::vector<Example> examples = read_examples(path);
-    ASSERT_EQ(examples.size(), 10u);
+    ASSERT_EQ(examples.size(), 11u);
     EXPECT_EQ(examples[0].closed_form, "centred stripline");
+    EXPECT_EQ(examples[1].closed_form, "centred stripline");
     std::size_t values = 0;
     for (const auto& example : examples) {
         std::cout << "  " << example.name << ": " << example.values.size() << " values\n";
@@ -128,21 +145,48 @@ TEST(Documents, RunAndReport) {
     const auto examples = read_examples(path);
     InterconnectSetup setup;   // three steps of each solver
     const auto runs = run_examples(examples, path, setup);
-    ASSERT_EQ(runs.size(), 3u);
-    ASSERT_TRUE(runs[0].closed_form.has_value());
-    const double closed = *runs[0].closed_form;
-    for (const auto* finest : {&runs[0].result->fem->steps.back().capacitance, &runs[0].result->bem->steps.back().capacitance,
-                               &runs[0].result->hybrid->steps.back().capacitance}) {
-        const double value = matrix_entry(*finest, "ground strip");
-        std::cout << "  " << value << " aF/um against " << closed << '\n';
-        EXPECT_LT(std::abs(value - closed) / closed, 1e-2);
+    ASSERT_EQ(runs.size(), 4u);
+    for (const std::size_t row : {0u, 1u}) {
+        ASSERT_TRUE(runs[row].closed_form.has_value());
+        const double closed = *runs[row].closed_form;
+        const auto& result = *runs[row].result;
+        for (const auto* finest : {&result.fem->steps.back().capacitance, &result.bem->steps.back().capacitance,
+                                   &result.hybrid->steps.back().capacitance}) {
+            const double value = matrix_entry(*finest, "ground strip");
+            std::cout << "  " << runs[row].example.name << ": " << value << " aF/um against " << closed << '\n';
+            EXPECT_LT(std::abs(value - closed) / closed, 1e-2);
+        }
     }
-    EXPECT_FALSE(runs[2].result.has_value());
+    EXPECT_FALSE(runs[3].result.has_value());
 
     const std::string report = documents_report(runs, setup);
     for (const std::string part : {"| ground strip | 129.527 | FEM |", "| ground strip | 129.527 | BEM |",
-                                   "| ground strip | 129.527 | hybrid |", "| ground strip | 129.500 | BEM |",
-                                   "| 0.1295 | fF/um | 129.5 |", "| 107:5 | pF/m | 107.5 |",
-                                   "Not solved: its geometry is only in a figure.", "no: geometry only in Fig. 1"})
+                                   "| ground strip | 129.527 | hybrid |", "| ground strip | 81.370 | hybrid |",
+                                   "| ground strip | 129.500 | BEM |", "| 0.1295 | fF/um | 129.5 |",
+                                   "| 107:5 | pF/m | 107.5 |", "Not solved: its geometry is only in a figure.",
+                                   "| not solved | \"a test document\", Section 1.2 | no: a test summary |"})
         EXPECT_NE(report.find(part), std::string::npos) << "report lacks '" << part << "'";
+}
+
+// A wire across a slab interface and a strip in a window above it, by all three solvers; a
+// case with no window solves by FEM and the hybrid refuses it
+TEST(Documents, OwnStackSolves) {
+    const std::string folder = std::string(ESKER_SOURCE_DIR) + "/tests/cases/section/";
+    InterconnectSetup setup;
+    const auto study = esker::geometry::read_case(folder + "own_stack_two_slabs.toml");
+    const Section section = esker::geometry::build_section(study);
+    const auto green = esker::field::section_green(section);
+    const auto result = esker::field::solve_case(study, section, setup, {true, true, true}, &green);
+    ASSERT_TRUE(result.spread.has_value());
+    std::cout << "  spread " << 100.0 * result.spread->relative << " % at " << result.spread->where << '\n';
+    EXPECT_LT(result.spread->relative, esker::field::spread_limit);
+    EXPECT_TRUE(result.problems.empty());
+
+    const auto bare = esker::geometry::read_case(folder + "own_stack_no_window.toml");
+    const Section open = esker::geometry::build_section(bare);
+    const auto open_green = esker::field::section_green(open);
+    const auto fem = esker::field::solve_case(bare, open, setup, {true, false, false}, nullptr);
+    EXPECT_TRUE(fem.fem.has_value());
+    expect_failure([&] { esker::field::solve_case(bare, open, setup, {false, false, true}, &open_green); },
+                   {"own_stack_no_window", "at least one window"});
 }

@@ -306,6 +306,12 @@ TEST(Hybrid, RejectsWhatItCannotSolve) {
     flat.x1 += shift;
     expect_failure([&] { solve_hybrid(strip, green, GridOptions{}); }, {"zero-thickness conductor left", "inside one window"});
 
+    // one on the window's top edge has triangles on one side only
+    Section on_edge = section;
+    auto& edge = on_edge.conductors[0].rects[0];
+    edge.z0 = edge.z1 = on_edge.windows[0].box.z1;
+    expect_failure([&] { solve_hybrid(on_edge, green, GridOptions{}); }, {"zero-thickness conductor left", "inside one window"});
+
     Section on_interface = section;
     on_interface.windows[0].box.z0 = nominal().plane("met1").bottom;
     expect_failure([&] { solve_hybrid(on_interface, green, GridOptions{}); }, {"window 1"});

@@ -305,7 +305,50 @@ TEST(Section, OwnStackWireBelowGroundFails) {
     expect_read_failure("own_stack_below", {"line 9", "wire 1", "outside every slab", "ground plane"});
 }
 
-TEST(Section, OwnStackWithoutWindowFails) { expect_read_failure("own_stack_no_window", {"[[window]]"}); }
+TEST(Section, OwnStackWithoutWindowBuilds) {
+    const Case study = read_case(case_path("own_stack_no_window"));
+    const Section section = esker::geometry::build_section(study);
+    EXPECT_TRUE(section.windows.empty());
+    EXPECT_EQ(section.conductors.size(), 1u);
+}
+
+TEST(Section, OwnStackTopShortOfCeilingFails) {
+    expect_read_failure("own_stack_short_of_ceiling", {"line 6", "slab 1", "not at the ceiling"});
+}
+
+TEST(Section, OwnStackSlabPastCeilingFails) {
+    expect_read_failure("own_stack_ceiling_in_slab", {"line 6", "slab 1", "reaches the ceiling"});
+}
+
+TEST(Section, OwnStackOverlappingSlabsFail) {
+    expect_read_failure("own_stack_overlapping_slabs", {"line 10", "slab 2", "inside the slab below"});
+}
+
+TEST(Section, OwnStackUpsideDownSlabFails) {
+    expect_read_failure("own_stack_upside_down", {"line 5", "slab 1", "top must lie above bottom"});
+}
+
+TEST(Section, KitCaseWithCeilingFails) {
+    expect_read_failure("kit_case_with_ceiling", {"line 4", "ceiling belongs to a case with its own"});
+}
+
+TEST(Section, OwnStackCollinearStripsFail) {
+    const std::string path = case_path("own_stack_collinear_strips");
+    const Case study = read_case(path);
+    expect_failure([&] { esker::geometry::build_section(study); }, {path, "line 17", "wire 2", "overlaps"});
+}
+
+TEST(Section, OwnStackStripOnFaceFails) {
+    const std::string path = case_path("own_stack_strip_on_face");
+    const Case study = read_case(path);
+    expect_failure([&] { esker::geometry::build_section(study); }, {path, "line 16", "wire 2", "overlaps"});
+}
+
+TEST(Section, OwnStackAbuttingStripsBuild) {
+    const Section section = esker::geometry::build_section(read_case(case_path("own_stack_abutting_strips")));
+    ASSERT_EQ(section.conductors.size(), 1u);
+    EXPECT_EQ(section.conductors[0].rects.size(), 2u);
+}
 
 TEST(Section, OwnStackWireWithLayerFails) {
     expect_read_failure("own_stack_layer", {"line 9", "wire 1", "unknown key 'layer'"});

@@ -1,6 +1,6 @@
-# The examples of the two reference documents, read from their text copies, and the
-# closed-form centred stripline as the first row. `esker-pi documents` solves each example
-# that names a case and writes doc/results/documents.md.
+# The examples of the two reference documents, read from their text copies, after the
+# closed-form centred stripline in one dielectric and on an interface. `esker-pi documents`
+# solves each example that names a case and writes doc/results/documents.md.
 #
 # An example names a case file beside this one only where the text copy gives its geometry
 # in full; otherwise `not_solved` says what the text gives and what it leaves to a figure.
@@ -15,6 +15,12 @@ case = "centred_stripline.toml"
 closed_form = "centred stripline"
 entry = "ground strip"
 
+[[example]]
+name = "Zero-thickness centred stripline on an interface"
+case = "centred_stripline_interface.toml"
+closed_form = "centred stripline"
+entry = "ground strip"
+
 # "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits", Section 6.2
 
 [[example]]
@@ -22,8 +28,9 @@ name = "Thesis Example 1: one line over an inside region"
 document = "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits"
 section = "6.2.1"
 figure = "Figure 6.1"
-not_solved = "the text says the conductor is square and the inside region rectangular, between the conductor and the ground plane, and the parallel-plate estimate that follows Table 6.3 splits the distance from conductor to ground plane into four parts of 0.5 um, two of them in the inside region. The conductor's size, the inside region's width and where the two lie are drawn only in Figure 6.1, which the text copy lacks."
-note = "Table 6.2 gives the BEM's own convergence for this geometry, from 26.028 pF/m with one element per edge to 26.206 pF/m with 80. The text copy prints the FEM value of Table 6.1 with a decimal comma."
+not_solved = "the text says the conductor is square and the inside region rectangular, between the conductor and the ground plane, and the parallel-plate estimate that follows Table 6.3 splits the distance from conductor to ground plane into four parts of 0.5 um, two of them in the inside region, so the conductor lies 2 um above the ground plane. The conductor's size, the inside region's width and height above the ground plane are drawn only in Figure 6.1, which the text copy lacks."
+summary = "the text gives the conductor's height; its size and the inside region are only in Figure 6.1"
+note = "Table 6.2 gives the BEM's own convergence for this geometry, from 26.028 pF/m with one element per edge to 26.206 pF/m with 80, so the one-element BEM value that the HEM is held to lies 0.68 % below the converged one. The delta column of Table 6.1 is not relative to the printed 26.028: 26.167 / 1.00567 and 26.030 / 1.00043 both give 26.019. The text copy prints the FEM value of Table 6.1 with a decimal comma."
 
 [[example.value]]
 quantity = "C_g"
@@ -74,7 +81,7 @@ document = "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits"
 section = "6.2.2"
 figure = "Figure 6.4"
 not_solved = "the text says only that the configuration is that of Example 1 with a wider inside region. No dimension is in the text; the geometry is drawn only in Figure 6.4, which the text copy lacks."
-note = "The HEM rows of Table 6.4 print three discretisation numbers under four headings (N_n, n_c, n_x, n_y); the method column below gives them as printed."
+note = "The HEM rows of Table 6.4 print three discretisation numbers under four headings (N_n, n_c, n_x, n_y); the method column below gives them as printed. Since N_n = 2 (n_x + n_y) in Table 6.1, the k_2 = 1 rows read as N_n, n_x, n_y (64 = 2 (28 + 4)) and the k_2 = 4 rows as n_c, n_x, n_y."
 
 [[example.value]]
 quantity = "C_g"
@@ -117,7 +124,7 @@ document = "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits"
 section = "6.2.3"
 figure = "Figure 6.5"
 not_solved = "the text says the two lines lie one above the other over the ground plane with an inside region between them. No dimension is in the text; the geometry is drawn only in Figure 6.5, which the text copy lacks."
-note = "The HEM rows of Table 6.5 are run together in the text copy (the cells of several rows share one row, and C_2g and C_12 cannot be told apart), so they are not read here. The text gives the HEM's C_12 ratio between k_2 = 4 and k_2 = 1 as 1.35, and the FEM's as 1.37; the FEM rows below give 12.092 / 9.006 = 1.343."
+note = "The HEM rows of Table 6.5 are run together in the text copy (the cells of several rows share one row, and C_2g and C_12 cannot be told apart), so they are not read here. The FEM row at k_2 = 4 is not confirmed by the text: its C_12 ratio to the k_2 = 1 row is 12.092 / 9.006 = 1.343, where the text gives 1.37 for the FEM (and 1.35 for the HEM), and its 45.038 and 16.928 also stand among the run-together HEM cells."
 
 [[example.value]]
 quantity = "C_1g"
@@ -309,7 +316,7 @@ document = "Hybrid Models for Parasitic Capacitances in Advanced VLSI Circuits"
 section = "6.2.6"
 figure = "Figure 6.8"
 not_solved = "the text gives the two layers' permittivities (k_1 = 4 below, k_2 = 1 above), puts the two conductors in different layers one above the other, and the inside region between them against the interface. No dimension is in the text; the geometry is drawn only in Figure 6.8, which the text copy lacks."
-note = "In the text copy's Table 6.8 the FEM row at k_3 = 4 carries the discretisation 1, 7, 1 of a HEM row whose values are missing, and the delta columns of the lower rows repeat one row's figures, so the delta columns are not read. The values are read by the text's C_12 ratios between k_3 = 4 and 1: 1.57 for the FEM (17.940 / 11.416 = 1.571) and 1.56 for the HEM (17.470 / 11.231 = 1.556)."
+note = "In the text copy's Table 6.8 the FEM row at k_3 = 4 carries the discretisation 1, 7, 1 of a HEM row whose values are missing, and the delta columns stand two rows above the values they belong to, so the delta columns are not read. The values are read by the text's C_12 ratios between k_3 = 4 and 1: 1.57 for the FEM (17.940 / 11.416 = 1.571) and 1.56 for the HEM (17.470 / 11.231 = 1.556)."
 
 [[example.value]]
 quantity = "C_1g"
@@ -424,7 +431,7 @@ document = "2D capacitance extraction with direct boundary methods"
 section = "5.1"
 figure = "Fig. 4"
 not_solved = "Section 5 says the strips are of zero thickness, that dimensions are in mm and that the top and bottom air layers are as high as the widest strip of their plane, and gives the permittivities and geometry only in the figures. Fig. 4 is not in the text copy."
-note = "The reference matrix is Linpar's, printed with the decimal point as a colon and both coupling entries positive. Table 1's computed matrices are run together in the text copy and are not read."
+note = "The reference matrix is Linpar's, printed with the decimal point as a colon and both coupling entries positive. The text copy drops minus signs elsewhere (in its equations 11, 25 and 29), so the coupling entry of this short-circuit matrix is likely -53.7; it is listed as printed. The matrix is 2 by 2 because the left conductor is grounded, so its rows are the middle and right conductors. Section 2 of the paper takes the outer walls of the domain as Neumann boundaries, which a case file can't state. Table 1's computed matrices are run together in the text copy and are not read here."
 
 [[example.value]]
 quantity = "C_ex(1,1)"
@@ -488,4 +495,5 @@ document = "2D capacitance extraction with direct boundary methods"
 section = "5.3"
 figure = "Fig. 5"
 not_solved = "the example times the solution of Example 2's structure of Fig. 5, which the text copy lacks. Its Table 2 gives each method's RMSE against the reference and its times for 1263, 2700 and 5211 interpolation nodes, and no capacitance of its own."
+summary = "no capacitance of its own; its structure is only in Fig. 5"
 note = "Table 2's RMSE for dBEM at 1263, 2700 and 5211 nodes are printed as 11.29, 9.44 and 8.22, with no unit. They are errors, not capacitances, and are not compared here."

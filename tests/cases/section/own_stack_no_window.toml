@@ -1,6 +1,7 @@
-# A case with its own stack that names no window for the hybrid: the reader must fail, as
-# default windows follow the kit's planes.
+# A case with its own stack that names no window: it reads and builds, since FEM and BEM need
+# none, and the hybrid must refuse it, as default windows follow the kit's planes.
 name = "own_stack_no_window"
+ceiling = 2.0
 
 [[slab]]
 bottom = 0.0
