@@ -212,7 +212,7 @@ std::vector<ExampleRun> run_examples(const std::vector<Example>& examples, const
         if (!example.case_file.empty()) {
             const geometry::Case study = geometry::read_case((folder / example.case_file).string());
             if (!study.own_stack())
-                throw std::runtime_error(study.path + ": a document's example carries its own stack, not the kit's");
+                throw std::runtime_error(study.path + ": an example's case must carry its own stack, not take the kit's");
             const geometry::Section section = geometry::build_section(study);
             const LayeredGreen green = section_green(section);
             run.result = solve_case(study, section, setup, {true, true, true}, &green);
