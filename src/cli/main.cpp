@@ -218,13 +218,18 @@ bool disturbed(const geometry::Section& section) {
                        [](const geometry::Window& window) { return window.permittivity.has_value(); });
 }
 
+// --steps for all three solvers; 0 keeps the set-up's
+void set_steps(field::InterconnectSetup& setup, int steps) {
+    if (steps < 0 || (steps > 0 && steps < 3)) throw std::runtime_error("--steps must be at least 3");
+    if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
+}
+
 int run_solve(const InterconnectOptions& options, const std::string& method, int steps,
               const std::vector<std::string>& cases) {
     const field::Methods methods = methods_of(method);
     field::InterconnectSetup setup;
     const stack::Stack chosen = load_stack(options, setup);
-    if (steps < 0 || (steps > 0 && steps < 3)) throw std::runtime_error("--steps must be at least 3");
-    if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
+    set_steps(setup, steps);
     const bool named = !options.variant.empty() || !named_corner(options).empty();
     const auto spacings = geometry::read_lef_spacings(setup.lef);
     std::size_t problems = 0;
@@ -491,12 +496,10 @@ int run_bench_spef(const InterconnectOptions& options, const std::string& charac
     return 0;
 }
 
-
 int run_documents(const InterconnectOptions& options, const std::string& examples_path, int steps,
                   const std::string& report) {
     field::InterconnectSetup setup = field::read_interconnect_setup(options.setup);
-    if (steps < 0 || (steps > 0 && steps < 3)) throw std::runtime_error("--steps must be at least 3");
-    if (steps > 0) setup.steps = setup.bem_steps = setup.hybrid_steps = steps;
+    set_steps(setup, steps);
     const auto examples = field::read_examples(examples_path);
     const auto runs = field::run_examples(examples, examples_path, setup);
     std::size_t problems = 0;

@@ -49,3 +49,15 @@ inline double expect_converging(const std::vector<double>& values, const std::ve
     }
     return previous;
 }
+
+// The same for each step of a solver's refinement, noting the step's size as `size` gives it
+template <typename Refinement, typename Size>
+double expect_converging(const Refinement& refinement, Size size) {
+    std::vector<double> values;
+    std::vector<std::string> notes;
+    for (const auto& solution : refinement.steps) {
+        values.push_back(solution.capacitance.matrix(0, 0));
+        notes.push_back(size(solution) + ", " + std::to_string(solution.seconds) + " s");
+    }
+    return expect_converging(values, notes);
+}

@@ -74,13 +74,8 @@ TEST(Bem, CentredStripline) {
     const Section section = centred_stripline();
     const LayeredGreen green = green_for(section);
     const BemRefinement refinement = refine_bem(section, green, 4, GridOptions{});
-    std::vector<double> values;
-    std::vector<std::string> notes;
-    for (const BemSolution& solution : refinement.steps) {
-        values.push_back(solution.capacitance.matrix(0, 0));
-        notes.push_back(std::to_string(solution.panels) + " panels, " + std::to_string(solution.seconds) + " s");
-    }
-    EXPECT_LT(expect_converging(values, notes), 1e-3);
+    const auto size = [](const BemSolution& solution) { return std::to_string(solution.panels) + " panels"; };
+    EXPECT_LT(expect_converging(refinement, size), 1e-3);
 }
 
 // Area term from the lower-face charge of two plates, differenced so the edges cancel

@@ -116,7 +116,9 @@ TEST(Documents, CommittedExamplesRead) {
     for (const auto& example : examples) {
         std::cout << "  " << example.name << ": " << example.values.size() << " values\n";
         values += example.values.size();
-        if (example.closed_form.empty()) EXPECT_FALSE(example.not_solved.empty()) << example.name;
+        if (example.closed_form.empty()) {
+            EXPECT_FALSE(example.not_solved.empty()) << example.name;
+        }
     }
     EXPECT_GT(values, 50u);
 }

@@ -122,13 +122,8 @@ TEST(Fem, SeriesSlabsUseLowerFace) {
 TEST(Fem, CentredStripline) {
     const FemRefinement refinement = refine_fem(centred_stripline(), 4, GridOptions{});
     ASSERT_EQ(refinement.steps.size(), 4u);
-    std::vector<double> values;
-    std::vector<std::string> notes;
-    for (const FemSolution& solution : refinement.steps) {
-        values.push_back(solution.capacitance.matrix(0, 0));
-        notes.push_back(std::to_string(solution.unknowns) + " unknowns, " + std::to_string(solution.seconds) + " s");
-    }
-    EXPECT_LT(expect_converging(values, notes), 5e-3);
+    const auto size = [](const FemSolution& solution) { return std::to_string(solution.unknowns) + " unknowns"; };
+    EXPECT_LT(expect_converging(refinement, size), 5e-3);
 
     std::cout << "  truncation " << refinement.steps.back().truncation << " um, doubled "
               << refinement.doubled.truncation << " um, change " << 100.0 * refinement.truncation_change.relative

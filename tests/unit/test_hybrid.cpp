@@ -326,11 +326,6 @@ TEST(Hybrid, CentredStripline) {
     section.windows = {{{-stripline_width, stripline_width, 0.25 * stripline_spacing, 0.75 * stripline_spacing}, {}}};
     const LayeredGreen green = green_for(section);
     const HybridRefinement refinement = refine_hybrid(section, green, 4, GridOptions{});
-    std::vector<double> values;
-    std::vector<std::string> notes;
-    for (const HybridSolution& solution : refinement.steps) {
-        values.push_back(solution.capacitance.matrix(0, 0));
-        notes.push_back(std::to_string(solution.unknowns()) + " unknowns, " + std::to_string(solution.seconds) + " s");
-    }
-    EXPECT_LT(expect_converging(values, notes), 5e-3);
+    const auto size = [](const HybridSolution& solution) { return std::to_string(solution.unknowns()) + " unknowns"; };
+    EXPECT_LT(expect_converging(refinement, size), 5e-3);
 }
