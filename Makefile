@@ -23,7 +23,7 @@ TT_LIBS := $(foreach library,$(LIBRARIES),build/lib/esker_$(library)__$(CONDITIO
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports documents
+.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports documents ceff
 
 all: build
 
@@ -91,6 +91,8 @@ signoff:
 	echo "== fault build and bench times"; \
 	grep -h "fault build:" build/signoff/interconnect/faults/*/build.log || status=1; \
 	grep -h "bench:" build/signoff/interconnect/faults/*/run/spec/*/*/command.log || status=1; \
+	echo "== stage bench ngspice runs and times"; \
+	grep -h "ngspice:\|stage bench:" build/signoff/interconnect/spec/stage/*/command.log || status=1; \
 	exit $$status
 
 # study cross-sections from the technology LEF
@@ -114,6 +116,14 @@ documents: build
 	@export ESKER_REVISION=$$(git describe --always --dirty); \
 	$(TIMED) documents $(ESKER) documents --examples tests/cases/documents/examples.toml --steps 6 \
 		--report doc/results/documents.md
+
+# the stage bench of every corner on the committed libraries, its Ceff tables committed under doc/results
+ceff: build extract
+	@export ESKER_REVISION=$$(git describe --always --dirty); \
+	for corner in $(CORNERS); do \
+		$(TIMED) ceff-$$corner sh -c "$(ESKER) bench stage --corner $$corner --jobs $(JOBS) \
+			--report doc/results/ceff_$$corner.md > /dev/null" || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending"

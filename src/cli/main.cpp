@@ -10,6 +10,7 @@
 #include "interconnect/spef_bench.h"
 #include "stack/stack.h"
 #include "timing/liberty.h"
+#include "timing/stage_bench.h"
 
 #include <CLI/CLI.hpp>
 #include <algorithm>
@@ -20,6 +21,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <thread>
 
 namespace fs = std::filesystem;
 using namespace esker;
@@ -496,6 +498,72 @@ int run_bench_spef(const InterconnectOptions& options, const std::string& charac
     return 0;
 }
 
+// the stage sample at the corner, with or without ngspice and OpenSTA
+timing::StageBenchResult stage_result(const InterconnectOptions& options, const std::string& characterise_setup,
+                                      const std::string& pending, std::string work, int jobs, bool simulate,
+                                      stack::Stack& stack) {
+    field::InterconnectSetup setup;
+    stack = load_stack(options, setup);
+    const std::string corner = corner_or_tt(options);
+    const auto bench = timing::read_stage_bench(options.setup);
+    const auto characterise = characterise::read_setup(characterise_setup);
+    if (work.empty()) {
+        const char* signoff = std::getenv("SIGNOFF_DIR");
+        work = signoff && *signoff ? std::string(signoff) : "build/stage/" + corner;
+    }
+    timing::StageRun run{corner, work, jobs > 0 ? jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency())),
+                         simulate};
+    std::cout << "stage bench: " << bench.drivers.size() << " drivers on " << bench.nets.size() << " nets in "
+              << characterise.libraries.size() << " libraries on the " << field::variant_name(stack) << " stack"
+              << (simulate ? ", decks in " + work : std::string()) << std::endl;
+    return timing::run_stage_bench(stack, setup, bench, characterise, timing::listed_stage_misses(pending, corner), run);
+}
+
+int run_ceff(const InterconnectOptions& options, const std::string& characterise_setup, const std::string& pending) {
+    stack::Stack stack;
+    const auto result = stage_result(options, characterise_setup, pending, "", 1, false, stack);
+    for (const auto& missing : result.left_out) std::cout << "left out, listed in signoff/pending: " << missing << std::endl;
+    std::cout << timing::ceff_report(result, field::variant_name(stack), false);
+    return 0;
+}
+
+int run_bench_stage(const InterconnectOptions& options, const std::string& characterise_setup, const std::string& pending,
+                    const std::string& work, int jobs, const std::string& report) {
+    stack::Stack stack;
+    const std::string corner = corner_or_tt(options);
+    const auto result = stage_result(options, characterise_setup, pending, work, jobs, true, stack);
+    for (const auto& missing : result.left_out) std::cout << "left out, listed in signoff/pending: " << missing << std::endl;
+    std::cout << "ngspice: " << result.decks << " decks, " << result.transients << " transients, "
+              << result.ngspice_seconds << " s of runs" << std::endl;
+
+    // the gated figure, then each source's worst, reported
+    std::vector<std::string> notes;
+    const auto gated = timing::gated_comparisons(result.points, timing::listed_stage_misses(pending, corner), notes);
+    for (const auto& note : notes) std::cout << note << std::endl;
+    const auto worst = interconnect::worst_comparison(gated);
+    std::cout << "worst own stage delay in the figure: " << worst.where << ", " << worst.value * 1e3 << " against "
+              << worst.reference * 1e3 << " ps" << std::endl;
+    print_figure("own_bound_ratio", worst.ratio);
+    for (auto [name, source] : {std::pair{"own", timing::Source::own}, std::pair{"kit", timing::Source::kit},
+                                std::pair{"opensta", timing::Source::opensta}}) {
+        const auto comparisons = timing::stage_comparisons(result.points, source);
+        const auto relative = interconnect::worst_comparison(comparisons, &interconnect::Comparison::relative);
+        std::cout << "worst " << name << " of every point: " << relative.where << ", " << relative.value * 1e3
+                  << " against " << relative.reference * 1e3 << " ps" << std::endl;
+        print_figure(std::string(name) + "_error_pct", 100.0 * relative.relative);
+    }
+    int extrapolated = 0;
+    for (const auto& point : result.points) extrapolated += point.own.ceff.extrapolated ? 1 : 0;
+    print_figure("points", static_cast<double>(result.points.size()));
+    print_figure("extrapolated_points", static_cast<double>(extrapolated));
+    print_figure("ngspice_runs", static_cast<double>(result.decks));
+    print_figure("sta_messages", static_cast<double>(result.messages));
+    write_report(report, "esker-pi bench stage" + typed(options),
+                 "# Stage delay, " + field::variant_name(stack) + " stack\n\n" +
+                     timing::ceff_report(result, field::variant_name(stack), true));
+    return 0;
+}
+
 int run_documents(const InterconnectOptions& options, const std::string& examples_path, int steps,
                   const std::string& report) {
     field::InterconnectSetup setup = field::read_interconnect_setup(options.setup);
@@ -620,6 +688,25 @@ int main(int argc, char** argv) {
     bench_spef->add_option("--work", spef_work, "folder for the nets' files (default $SIGNOFF_DIR, else build/spef/CORNER)");
     bench_spef->add_option("--report", interconnect_report, "file to write the net table to");
 
+    std::string stage_work, stage_pending = "signoff/pending";
+    int stage_jobs = 0;
+    auto* bench_stage = bench_command->add_subcommand(
+        "stage", "every driver on the stage nets: Ceff stage delay from own and kit tables and OpenSTA against ngspice");
+    add_interconnect(bench_stage);
+    bench_stage->add_option("--characterise-setup", characterise_setup, "set-up naming the libraries and cells")
+        ->check(CLI::ExistingFile);
+    bench_stage->add_option("--work", stage_work, "folder for the decks (default $SIGNOFF_DIR, else build/stage/CORNER)");
+    bench_stage->add_option("--jobs", stage_jobs, "ngspice runs at once (default: every core)");
+    bench_stage->add_option("--pending", stage_pending, "pending list naming the drivers and points left out");
+    bench_stage->add_option("--report", interconnect_report, "file to write the Ceff table to");
+
+    auto* ceff_command = app.add_subcommand(
+        "ceff", "Ceff, driver delay and slew, wire delay, stage delay and receiver slew of every stage net, from own and kit tables");
+    add_interconnect(ceff_command);
+    ceff_command->add_option("--characterise-setup", characterise_setup, "set-up naming the libraries and cells")
+        ->check(CLI::ExistingFile);
+    ceff_command->add_option("--pending", stage_pending, "pending list naming the drivers left out");
+
     interconnect::BenchNet bench_net;
     bench_net.name = "net";
     std::string net_library = "hd", net_output;
@@ -656,6 +743,10 @@ int main(int argc, char** argv) {
         if (*solve_command) return run_solve(interconnect, method, solve_steps, solve_cases);
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);
         if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report, pending);
+        if (*bench_stage)
+            return run_bench_stage(interconnect, characterise_setup, stage_pending, stage_work, stage_jobs,
+                                   interconnect_report);
+        if (*ceff_command) return run_ceff(interconnect, characterise_setup, stage_pending);
         if (*bench_spef) return run_bench_spef(interconnect, characterise_setup, spef_work, interconnect_report);
         if (*documents_command) return run_documents(interconnect, examples_path, document_steps, interconnect_report);
         if (*net_command) return run_net(interconnect, characterise_setup, net_library, bench_net, net_output);

@@ -81,68 +81,132 @@ std::vector<double> elmore_delays(const Ladder& ladder) {
     return delays;
 }
 
+double Waveform::value(double time) const {
+    const Piece* active = nullptr;
+    for (const Piece& piece : pieces)
+        if (piece.start <= time) active = &piece;
+    if (!active) return 0.0;
+    const double since = time - active->start;
+    double result = active->constant + active->slope * since;
+    for (const auto& [amplitude, rate] : active->decays) result -= amplitude * std::exp(-rate * since);
+    return result;
+}
+
+Waveform ramp_waveform(double start, double duration) {
+    if (!(duration >= 0.0)) throw std::runtime_error("a ramp needs a duration of zero or more");
+    Waveform waveform;
+    if (duration > 0.0) waveform.pieces.push_back({start, 0.0, 1.0 / duration, {}});
+    waveform.pieces.push_back({start + duration, 1.0, 0.0, {}});
+    return waveform;
+}
+
+namespace {
+
+// lambda (exp(-r t) - exp(-lambda t)) / (lambda - r), kept exact as r nears lambda
+double decay_response(double lambda, double rate, double time) {
+    const double x = (lambda - rate) * time;
+    if (std::abs(x) > 1e-4) return lambda * (std::exp(-rate * time) - std::exp(-lambda * time)) / (lambda - rate);
+    return lambda * time * std::exp(-lambda * time) * (1.0 + x / 2.0 + x * x / 6.0);
+}
+
+}  // namespace
+
+FarEnd::FarEnd(const Ladder& ladder) {
+    check(ladder);
+    const std::size_t count = ladder.nodes() - 1;
+    for (std::size_t node = 1; node < ladder.nodes(); ++node)
+        if (!(ladder.capacitance[node] > 0.0))
+            throw std::runtime_error("a driven ladder needs a capacitor on every node but the driven one");
+
+    // nodes 1 to N, node 0 held by the source, in the symmetric form C^-1/2 G C^-1/2
+    Eigen::MatrixXd system = Eigen::MatrixXd::Zero(count, count);
+    for (std::size_t segment = 0; segment < ladder.segments(); ++segment) {
+        const double g = 1.0 / ladder.resistance[segment];
+        if (segment > 0) {
+            system(segment - 1, segment - 1) += g;
+            system(segment - 1, segment) -= g;
+            system(segment, segment - 1) -= g;
+        }
+        system(segment, segment) += g;
+    }
+    Eigen::VectorXd root(count);
+    for (std::size_t node = 0; node < count; ++node) root(node) = std::sqrt(ladder.capacitance[node + 1]);
+    system = root.cwiseInverse().asDiagonal() * system * root.cwiseInverse().asDiagonal();
+    Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> solver(system);
+    if (solver.info() != Eigen::Success) throw std::runtime_error("ladder response: eigen decomposition failed");
+    rates_ = solver.eigenvalues();
+    if (!(rates_.minCoeff() > 0.0)) throw std::runtime_error("ladder response: RC system not positive definite");
+
+    // each mode's far-node share of the final value
+    const Eigen::MatrixXd& modes = solver.eigenvectors();
+    weights_ = (modes.row(count - 1).transpose().array() * (modes.transpose() * root).array()).matrix() /
+               root(count - 1);
+}
+
+double FarEnd::value(const Waveform& drive, double time) const {
+    // each mode follows z' = rate (v - z) from zero, piece by piece
+    Eigen::VectorXd state = Eigen::VectorXd::Zero(rates_.size());
+    for (std::size_t index = 0; index < drive.pieces.size(); ++index) {
+        const Piece& piece = drive.pieces[index];
+        if (piece.start >= time) break;
+        const double end = index + 1 < drive.pieces.size() ? std::min(time, drive.pieces[index + 1].start) : time;
+        const double span = end - piece.start;
+        for (Eigen::Index mode = 0; mode < rates_.size(); ++mode) {
+            const double rate = rates_(mode);
+            const double rest = -std::expm1(-rate * span);
+            double next = state(mode) * (1.0 - rest) + piece.constant * rest +
+                          piece.slope * (span - rest / rate);
+            for (const auto& [amplitude, decay] : piece.decays) next -= amplitude * decay_response(rate, decay, span);
+            state(mode) = next;
+        }
+    }
+    return weights_.dot(state);
+}
+
+double first_crossing(const std::function<double(double)>& value, double level, double from, double step,
+                      int steps) {
+    if (!(step > 0.0)) throw std::runtime_error("crossing search needs a positive step");
+    double low = from;
+    if (value(low) >= level) return low;
+    for (int count = 1; count <= steps; ++count) {
+        const double high = from + count * step;
+        if (value(high) < level) {
+            low = high;
+            continue;
+        }
+
+        // bisect the step that holds it
+        double top = high;
+        for (int halving = 0; halving < 200 && top - low > 1e-13 * std::abs(top) + 1e-24; ++halving) {
+            const double middle = 0.5 * (low + top);
+            (value(middle) < level ? low : top) = middle;
+        }
+        return 0.5 * (low + top);
+    }
+    char message[160];
+    std::snprintf(message, sizeof message, "no crossing of %.4g within %d steps of %.4g s", level, steps, step);
+    throw std::runtime_error(message);
+}
+
 double far_end_delay(const Ladder& ladder, double driver_resistance, double ramp_time) {
     check(ladder);
     if (!(driver_resistance > 0.0)) throw std::runtime_error("far-end delay needs a positive driver resistance");
     if (!(ramp_time >= 0.0)) throw std::runtime_error("far-end delay needs a ramp time of zero or more");
-    const std::size_t count = ladder.nodes();
     for (double value : ladder.capacitance)
         if (!(value > 0.0)) throw std::runtime_error("far-end delay needs a capacitor on every node");
 
-    // symmetric form C^-1/2 G C^-1/2 of the nodal system, the source through the driver
-    Eigen::MatrixXd system = Eigen::MatrixXd::Zero(count, count);
-    system(0, 0) += 1.0 / driver_resistance;
-    for (std::size_t segment = 0; segment < ladder.segments(); ++segment) {
-        const double g = 1.0 / ladder.resistance[segment];
-        system(segment, segment) += g;
-        system(segment + 1, segment + 1) += g;
-        system(segment, segment + 1) -= g;
-        system(segment + 1, segment) -= g;
-    }
-    Eigen::VectorXd root(count);
-    for (std::size_t node = 0; node < count; ++node) root(node) = std::sqrt(ladder.capacitance[node]);
-    system = root.cwiseInverse().asDiagonal() * system * root.cwiseInverse().asDiagonal();
-    Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> solver(system);
-    if (solver.info() != Eigen::Success) throw std::runtime_error("far-end delay: eigen decomposition failed");
-    const Eigen::VectorXd rates = solver.eigenvalues();
-    if (!(rates.minCoeff() > 0.0)) throw std::runtime_error("far-end delay: RC system not positive definite");
-
-    // unit step at the far node: 1 - sum of weight_k exp(-rate_k t)
-    const Eigen::MatrixXd& modes = solver.eigenvectors();
-    const Eigen::VectorXd weights =
-        (modes.row(count - 1).transpose().array() * (modes.transpose() * root).array()).matrix() /
-        root(count - 1);
-
-    // response to the ramp from the integral of the step response
-    auto integral = [&](double time) {
-        if (time <= 0.0) return 0.0;
-        double value = time;
-        for (Eigen::Index mode = 0; mode < rates.size(); ++mode)
-            value -= weights(mode) * -std::expm1(-rates(mode) * time) / rates(mode);
-        return value;
-    };
-    auto response = [&](double time) {
-        if (ramp_time == 0.0) {
-            double value = 1.0;
-            for (Eigen::Index mode = 0; mode < rates.size(); ++mode)
-                value -= weights(mode) * std::exp(-rates(mode) * time);
-            return value;
-        }
-        return (integral(time) - integral(time - ramp_time)) / ramp_time;
-    };
-
-    // bisect the monotone response for its 50% crossing
-    double low = 0.0;
-    double high = ramp_time + 1.0 / rates.minCoeff();
-    for (int widen = 0; response(high) < 0.5; ++widen) {
-        if (widen == 60) throw std::runtime_error("far-end delay: no 50% crossing found");
-        high *= 2.0;
-    }
-    for (int step = 0; step < 200 && high - low > 1e-12 * high; ++step) {
-        const double middle = 0.5 * (low + high);
-        (response(middle) < 0.5 ? low : high) = middle;
-    }
-    return 0.5 * (low + high) - 0.5 * ramp_time;
+    // the source behind the driver resistance becomes node 0
+    Ladder driven;
+    driven.resistance.push_back(driver_resistance);
+    driven.resistance.insert(driven.resistance.end(), ladder.resistance.begin(), ladder.resistance.end());
+    driven.capacitance.push_back(0.0);
+    driven.capacitance.insert(driven.capacitance.end(), ladder.capacitance.begin(), ladder.capacitance.end());
+    const FarEnd far_end(driven);
+    const Waveform ramp = ramp_waveform(0.0, ramp_time);
+    const double step = (ramp_time + far_end.slowest_time_constant()) / 400.0;
+    const double crossing =
+        first_crossing([&](double time) { return far_end.value(ramp, time); }, 0.5, 0.0, step);
+    return crossing - 0.5 * ramp_time;
 }
 
 SegmentSearch choose_segments(const std::function<double(int)>& delay_of, int first, double tolerance,

@@ -1,8 +1,11 @@
 // RC ladders, driving-point moments and the pi model
 #pragma once
 
+#include <Eigen/Dense>
+
 #include <functional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace esker::interconnect {
@@ -46,6 +49,42 @@ Pi pi_model(const Moments& moments);
 
 // Elmore delay from node 0 to every node, in s
 std::vector<double> elmore_delays(const Ladder& ladder);
+
+// A voltage on node 0 over a 0 to 1 swing, in pieces that each hold from their start until the
+// next one starts: constant + slope (t - start) - the sum of amplitude exp(-rate (t - start)).
+// It is zero before the first piece.
+struct Piece {
+    double start = 0.0;                                 // s
+    double constant = 0.0;
+    double slope = 0.0;                                 // 1/s
+    std::vector<std::pair<double, double>> decays;      // amplitude, rate in 1/s
+};
+
+struct Waveform {
+    std::vector<Piece> pieces;                          // in order of start
+    double value(double time) const;
+};
+
+// 0 to 1 from start over duration, a step when the duration is zero
+Waveform ramp_waveform(double start, double duration);
+
+// The far node's exact response to a waveform on node 0, from the eigenvalues of the RC system of
+// the other nodes, each of which needs a capacitor
+class FarEnd {
+public:
+    explicit FarEnd(const Ladder& ladder);
+    double value(const Waveform& drive, double time) const;
+    double slowest_time_constant() const { return 1.0 / rates_.minCoeff(); }
+
+private:
+    Eigen::VectorXd rates_;     // 1/s
+    Eigen::VectorXd weights_;   // far-node share of each mode, summing to one
+};
+
+// The first time at or after `from` that a function reaches `level`: steps of `step` until it
+// does, then bisection to 1e-13 of the time; throws after `steps` steps without a crossing
+double first_crossing(const std::function<double(double)>& value, double level, double from, double step,
+                      int steps = 100000);
 
 // Far-end 50% delay of the ladder driven through a resistance by an ideal 0 to 100% ramp
 // of the given duration, from the ramp's own 50% point, in s. The response is the exact

@@ -79,6 +79,27 @@ Lookup lookup(const Table& table, double index1, double index2) {
     return result;
 }
 
+double slope_in_index2(const Table& table, double index1, double index2) {
+    lookup(table, index1, index2);
+    const auto& axis = table.index2;
+    if (axis.size() == 1) return 0.0;
+
+    // each interval's slope on the row interpolated at index1, placed at the interval's midpoint
+    auto slope = [&](std::size_t interval) {
+        const double low = lookup(table, index1, axis[interval]).value;
+        const double high = lookup(table, index1, axis[interval + 1]).value;
+        return (high - low) / (axis[interval + 1] - axis[interval]);
+    };
+    auto middle = [&](std::size_t interval) { return 0.5 * (axis[interval] + axis[interval + 1]); };
+    const std::size_t last = axis.size() - 2;
+    if (index2 <= middle(0)) return slope(0);
+    if (index2 >= middle(last)) return slope(last);
+    std::size_t interval = 0;
+    while (index2 > middle(interval + 1)) ++interval;
+    const double fraction = (index2 - middle(interval)) / (middle(interval + 1) - middle(interval));
+    return slope(interval) + fraction * (slope(interval + 1) - slope(interval));
+}
+
 void validate(const Table& table, const std::string& what) {
     check_axis(table.index1, what, "index_1");
     check_axis(table.index2, what, "index_2");

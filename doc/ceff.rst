@@ -1,0 +1,106 @@
+Effective capacitance and stage delay
+=====================================
+
+esker-pi times a stage, a driver cell on one net into one receiver, from the driver's NLDM tables and the net's RC ladder. The driver's tables were characterised into lumped loads, so the net is first reduced to the one capacitance that the driver would see as a lumped load, its effective capacitance (Ceff). The driver's waveform at that Ceff then drives the full ladder, and the receiver's input follows exactly. The same computation runs on the project's own Liberty and on the kit's, and the stage bench holds the own result against ngspice of driver, full ladder and receiver.
+
+The Ceff pi
+-----------
+
+The net's ladder (``doc/interconnect.rst``) is loaded with the receivers' pin capacitance of the edge on its far node and with the driver's own output pin capacitance on its near node, and reduced by its moments to a pi (C_near, R_pi, C_far). Both capacitances come from the same Liberty as the driver's tables. An output pin without a capacitance (inv_2 Y) adds nothing; ebufn_2 Z adds the capacitance measured with the driver off (4.696 fF in the hd tt library, 2.754 fF in the kit's). A net without resistance, such as a zero-length net, is one lumped capacitor, and its Ceff is that capacitor.
+
+The driver
+----------
+
+The driver follows Qian, Pullela and Pillage. Its output, over a swing normalised to 0 to 1 with time measured from the input's 50% crossing, is a ramp followed by an exponential tail:
+
+=================== ================================================================================
+part                definition
+=================== ================================================================================
+ramp                crosses the delay threshold (50%) at the table's delay at the delay Ceff, as steep as the table's output slew at the slew Ceff (0 to 100% in the slew over 0.6)
+tail                from that crossing, 1 - 0.5 exp(-(t - t50) / (R_d Ceff)), the driver resistance into the delay Ceff
+driver resistance   R_d, the delay table's slope in load at the delay Ceff over ln 2, because a step through R into a lumped C crosses 50% at R C ln 2
+=================== ================================================================================
+
+Both Ceffs start at C_near + C_far. Each step looks the tables up at both, builds the waveform, and drives the pi with it. The delay Ceff becomes the charge delivered into the pi by the 50% time over half the swing, and the slew Ceff the charge delivered between the 20% and 80% times over 0.6 of the swing. The iteration stops when neither changes by 0.01% or more, and it fails after 50 steps with both values in the message. Tables are looked up bilinearly inside the grid and linearly outside it, and a lookup outside the grid is flagged with ``(x)`` in every table that esker-pi prints.
+
+The slope of a bilinear table in load jumps at every grid point, and a driver resistance that jumps made the iteration cycle between two pairs of values on hd inv_2 over 50 um of li. The slope is therefore made continuous: each load interval's slope is placed at the interval's midpoint and interpolated linearly between midpoints. This is exact for a table that is linear in load.
+
+On a pi without resistance both Ceffs are the total, the driver's delay and slew are the table's, and the tail is the driver resistance into that total. As R_pi grows the delay Ceff falls towards C_near. The slew Ceff can exceed the total, because the far capacitor, which lags at the 20% point, moves by more than 0.6 of the swing between the two slew thresholds.
+
+The far end
+-----------
+
+The driver's waveform is applied as a voltage to the near node of the full ladder, with the receivers' pin capacitance on its far node. The far node's response is exact for the linear network: the nodal system of the other nodes is brought to symmetric form by C^-1/2, and each eigenmode follows the ramp and the exponential tail in closed form. The stage delay is the far node's 50% crossing, which is the driver's delay at Ceff plus the wire delay between the driver output's and the receiver input's 50% crossings. The receiver's input slew is the far node's 20% to 80% time, as a real slew.
+
+``esker-pi ceff`` prints, for every driver and stage net below and each edge and input slew, the load, both Ceffs, the driver resistance, the driver's delay and slew, the wire delay, the stage delay and the receiver's slew, from the own tables and from the kit's:
+
+.. code-block:: sh
+
+   build/cmake/esker-pi ceff --corner tt
+
+The stage bench
+---------------
+
+The bench that sign-off runs at each corner times every driver of both libraries on the stage nets, into an inv_2 of the same library, and simulates the same stages in ngspice. The nets are single wires of study cross-sections with their neighbours grounded, and their ladders are built on the corner's own stack, as in the spef bench. No net's load is a grid point of the tables.
+
+=============== ======================================== ========= ============================================
+net             cross-section and wire                   length    drivers
+=============== ======================================== ========= ============================================
+``met1_500um``  ``met1_single_w1x``, ``wire``            500 um    every driver
+``met1_1mm``    ``met1_single_w1x``, ``wire``            1 mm      every driver
+``met1_2mm``    ``met1_single_w1x``, ``wire``            2 mm      every driver
+``li_50um``     ``li_three``, ``middle``                 50 um     every driver
+``met3_1mm``    ``met3_single_w1x``, ``wire``            1 mm      every driver
+``met1_10um``   ``met1_single_w1x``, ``wire``            10 um     ebufn_2, where Z's own capacitance weighs most
+=============== ======================================== ========= ============================================
+
+=========== =========== ===================================
+driver      input       other inputs
+=========== =========== ===================================
+inv_2       A
+clkbuf_8    A
+nand3_1     A           B and C high
+a21oi_2     A1          A2 high, B1 low
+xor2_1      A           B low
+ebufn_2     A           TE_B low
+=========== =========== ===================================
+
+The input slews are 0.075 and 0.4 ns (real 20 to 80% times), which are grid points of no driver's tables. The timing arc is the one whose sense the other inputs give, found by evaluating the cell's function, so xor2_1 with B low is timed by its positive-unate arc. The drivers, nets, slews and receiver are set in the ``[stage]`` table of ``config/interconnect.toml``, and the deck templates are ``decks/stage.sp`` and ``decks/stage_edge.sp``.
+
+One ngspice deck is written for each library and driver, in a run folder of its own under ``$SIGNOFF_DIR`` (or ``build/stage/CORNER``), and the decks run through ``xargs -P``, one thread each. A deck holds every net of its driver side by side, each a copy of the driver's netlist from ``signoff extract``, the wire-only ladder as a subcircuit, and a receiver from the same extraction whose output is loaded by one more inv_2 pin capacitance. One ramp feeds every driver input, and the deck runs one transient for each input slew and input edge, each from the operating point of its first level, so every edge starts from a settled cell. Each run's length and time step come from the own tables at the net's whole load and from the ladder's Elmore delay, never from the pi. A measure that fails stops the bench.
+
+OpenSTA times the same stages with its own delay calculator, from one Verilog netlist and one SPEF file of ``*D_NET`` ladders per library, on the same Liberty (``tcl/stage_timing.tcl``). OpenSTA 3.1.0 takes the value of ``set_input_transition`` as the table's slew index and reports slews in index units, so for hdll, whose ``slew_derate_from_library`` is 0.75, the bench gives it the real slew over 0.75 and multiplies the slews it reports by 0.75.
+
+================================ ==================================================================================== ============
+figure                           meaning                                                                              limit
+================================ ==================================================================================== ============
+``stage.own_bound_ratio``        largest difference of the own Ceff stage delay from ngspice's, over the stage bound    1
+                                 (5% of ngspice's value or 2 ps, whichever is larger), listed cases left out
+``stage.own_error_pct``          largest difference of the own stage delay from ngspice's over every point, percent     report only
+``stage.kit_error_pct``          the same with the kit's tables                                                          report only
+``stage.opensta_error_pct``      the same for OpenSTA's delay calculator                                                 report only
+``stage.points``                 points timed (library, driver, net, slew and edge)                                      report only
+``stage.extrapolated_points``    points whose own Ceff lookup lies outside a table                                       report only
+``stage.ngspice_runs``           ngspice decks run                                                                        report only
+``stage.sta_messages``           OpenSTA's warning and error lines                                                        report only
+================================ ==================================================================================== ============
+
+The row ``stage_delay`` of ``signoff/interconnect.toml`` holds the first figure at every corner. A case (a library, driver and net at a corner) whose worst point misses the bound stands on ``signoff/pending`` as ``esker:stage:LIBRARY/DRIVER/NET/CORNER`` with its measured error first, and the bench leaves its points out of the figure while it still misses within 0.2 points of that error. If it passes, or drifts further, it counts again and the bench says so. A driver that a library lacks stands as ``esker:stage:LIBRARY/DRIVER`` and is left out of that library. The fault ``pi_exchange_stage`` plants ``tests/faults/pi_exchange.patch``, which exchanges the pi's near and far capacitors, and sign-off must see ``stage_delay`` fail under it.
+
+``make ceff`` runs the bench at tt, ss and ff on the committed libraries and writes ``doc/results/ceff_CORNER.md``: the worst error of each driver and net beside OpenSTA's, each hd driver beside its hdll twin, and every figure of every point.
+
+Checks
+------
+
+================================== ===================================================================================
+figure                             test
+================================== ===================================================================================
+delay Ceff                         ``Ceff.RampIntoOneRcByHand``: a ramp of fixed length into C_near and one RC, against C_near + C_far (1 - 2 tau / T (1 - exp(-T / (2 tau)))), within 1e-6
+Ceff limits                        ``Ceff.NoResistanceGivesTheTotal``, ``Ceff.FallsBetweenNearAndTotalAsResistanceGrows``, ``Ceff.ZeroLengthNetGivesTheReceiverCapacitance``
+iteration limit                    ``Ceff.OscillatingTableFailsAfterFiftySteps``
+tail                               ``Ceff.TailThroughTheResistanceByHand``
+table lookup                       ``DriverTables.OffTheGridAndInTheLastIntervalByHand``, on a table whose corners all differ, with hdll's derate; extrapolation flagged
+driver resistance                  ``SlopeInLoad.ContinuousAndExactOnALine``
+far-end response                   ``FarEnd.OneSectionAgainstClosedForm``: one RC section under a ramp and under decays, one at the section's own rate
+stage delay                        the stage bench itself, against ngspice at every corner
+================================== ===================================================================================

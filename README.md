@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-So far esker-pi characterises the six drivers, `inv_2`, `clkbuf_8`, `nand3_1`, `a21oi_2`, `xor2_1` and the three-state `ebufn_2`, at the tt, ss and ff corners, and signs off both tt libraries. The hdll library lacks `a21oi_2`, because `signoff extract` can't extract the kit's own layout of it, and sign-off's ebufn_2 arcs items and one leakage item of hd `nand3_1` stand on `signoff/pending` for reasons in sign-off itself. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. It turns a wire of a study cross-section into an RC ladder and a moment-matched pi, writes both as SPEF, and signs off OpenSTA's timing of the pi against the ladder at all three corners. Effective capacitance and stage delay are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the six drivers, `inv_2`, `clkbuf_8`, `nand3_1`, `a21oi_2`, `xor2_1` and the three-state `ebufn_2`, at the tt, ss and ff corners, and signs off both tt libraries. The hdll library lacks `a21oi_2`, because `signoff extract` can't extract the kit's own layout of it, and sign-off's ebufn_2 arcs items and one leakage item of hd `nand3_1` stand on `signoff/pending` for reasons in sign-off itself. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. It turns a wire of a study cross-section into an RC ladder and a moment-matched pi, writes both as SPEF, and signs off OpenSTA's timing of the pi against the ladder at all three corners. It reduces each net to the effective capacitance that its driver sees, times every driver of both libraries on a sample of nets from its own tables and from the kit's, and signs off its stage delay against ngspice of driver, full ladder and receiver at all three corners, with OpenSTA's own timing of the same stages beside it. Timed paths and SDF are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ On a fresh Debian machine with the sky130 kit in `$PDK_ROOT` (default `/opt/pdk`
 
 ## Sign-off
 
-The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. For the interconnect models it runs the project's stack, cross-section and SPEF benches at each corner and holds their figures to the specification's limits. The SPEF bench needs OpenSTA (`sta`) on the path. `make check` runs it whole on what was just built:
+The project needs `signoff`, the tested sign-off command of this machine. It simulates the written Liberty again against the kit's extracted layouts and compares it with the kit's own tables. For the interconnect models it runs the project's stack, cross-section, SPEF and stage benches at each corner and holds their figures to the specification's limits. The SPEF and stage benches need OpenSTA (`sta`) on the path, and the stage bench needs ngspice and the netlists of `make extract`. `make check` runs it whole on what was just built:
 
     signoff run signoff/hd.toml
     signoff run signoff/hdll.toml
@@ -36,6 +36,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make pending` | prints the open items |
 | `make cases` | writes the study cross-sections in `tests/cases/xsection/` and the disturbed windows in `tests/cases/disturbed/` from the technology LEF |
 | `make reports` | writes the stack, plate, cross-section (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) and sample-net reports of every corner to `doc/results/` |
+| `make ceff` | runs the stage bench at tt, ss and ff and writes the Ceff tables, each hd driver beside its hdll twin, to `doc/results/ceff_CORNER.md` |
 | `make documents` | lists the reference documents' examples with their values beside the project's solves, the closed-form centred stripline first, in `doc/results/documents.md` (no figure of it is gated) |
 
 The characteriser can also be run by hand, for example:
@@ -49,11 +50,15 @@ and the field solvers, for example:
     build/cmake/esker-pi solve --method hybrid --corner tt tests/cases/disturbed/met1_pair_air.toml
     build/cmake/esker-pi solve tests/cases/documents/centred_stripline.toml
 
-and a net, whose SPEF and subcircuit go into the folder named:
+a net, whose SPEF and subcircuit go into the folder named:
 
     build/cmake/esker-pi net --corner tt --case tests/cases/xsection/met1_single_w1x.toml --wire wire --length 1000 --output build/nets/met1_1mm
 
-`doc/stack.rst` describes the stack and its plate bench, `doc/field_solvers.rst` the case files (the kit's stack or a case's own), the three solvers, the cross-section bench and the documents' examples, and `doc/interconnect.rst` the ladders, the pi, SPEF and the spef bench.
+and the effective capacitance and stage delay of every stage net, from the own and the kit's tables:
+
+    build/cmake/esker-pi ceff --corner tt
+
+`doc/stack.rst` describes the stack and its plate bench, `doc/field_solvers.rst` the case files (the kit's stack or a case's own), the three solvers, the cross-section bench and the documents' examples, and `doc/interconnect.rst` the ladders, the pi, SPEF and the spef bench, and `doc/ceff.rst` the effective capacitance, the driver waveform, the stage delay and the stage bench.
 
 ## Layout
 
@@ -62,7 +67,7 @@ and a net, whose SPEF and subcircuit go into the folder named:
 | `src/` | the C++ sources, one folder a stage |
 | `decks/` | SPICE deck templates |
 | `config/characterise.toml` | corners, libraries and the cells' functions |
-| `config/interconnect.toml` | tech file, technology LEF, case folders, the corners' extract variants, FEM, BEM and hybrid refinement, plate settings and the spef bench's sample nets |
+| `config/interconnect.toml` | tech file, technology LEF, case folders, the corners' extract variants, FEM, BEM and hybrid refinement, plate settings, the spef bench's sample nets and the stage bench's drivers and nets |
 | `benches/` | the commands that sign-off runs for the interconnect models |
 | `tcl/` | OpenSTA scripts |
 | `lib/` | generated Liberty, committed |
