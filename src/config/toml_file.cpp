@@ -40,4 +40,10 @@ std::string expand_path(const std::string& text) {
     return result;
 }
 
+std::string need_text(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<std::string>();
+    if (!value || value->empty()) throw std::runtime_error(where + ": needs '" + key + "'");
+    return *value;
+}
+
 }  // namespace esker::config

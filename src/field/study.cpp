@@ -1,6 +1,7 @@
 // Stack and cross-section benches
 #include "field/study.h"
 
+#include "config/pending.h"
 #include "config/toml_file.h"
 
 #include <toml++/toml.hpp>
@@ -326,35 +327,19 @@ Worst worst_spread(const std::vector<CaseResult>& results, const Listed& listed)
 }
 
 Listed listed_spread_misses(const std::string& pending, const std::string& corner) {
-    std::ifstream file(pending);
-    if (!file) throw std::runtime_error("cannot read the pending list " + pending);
     const std::string prefix = "esker:spread:";
     Listed listed;
-    std::string line;
-    for (int number = 1; std::getline(file, line); ++number) {
-        std::istringstream words(line);
-        std::string key, figure;
-        if (!(words >> key) || key.rfind(prefix, 0) != 0) continue;
-        const std::string item = key.substr(prefix.size());
-        const std::size_t slash = item.rfind('/');
-        if (slash == std::string::npos || slash == 0 || slash + 1 == item.size())
-            throw std::runtime_error(pending + ": line " + std::to_string(number) + ": " + key +
-                                     " must name a case and a corner, as in esker:spread:met1_three/tt");
-        if (item.substr(slash + 1) != corner) continue;
+    for (const auto& row : config::pending_rows(pending, prefix)) {
+        const std::string at = pending + ": line " + std::to_string(row.line) + ": " + prefix + row.item;
+        const std::size_t slash = row.item.rfind('/');
+        if (slash == std::string::npos || slash == 0 || slash + 1 == row.item.size())
+            throw std::runtime_error(at + " must name a case and a corner, as in esker:spread:met1_three/tt");
+        if (row.item.substr(slash + 1) != corner) continue;
 
         // the reason starts with the measured spread, such as "2.3%"
-        words >> figure;
-        std::size_t used = 0;
-        double value = 0.0;
-        try {
-            value = std::stod(figure, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || used + 1 != figure.size() || figure.back() != '%' || !(value > 0.0))
-            throw std::runtime_error(pending + ": line " + std::to_string(number) + ": " + key +
-                                     " must give its measured spread first, as in 2.3%");
-        listed[item.substr(0, slash)] = value / 100.0;
+        const auto spread = config::leading_percent(row.first);
+        if (!spread) throw std::runtime_error(at + " must give its measured spread first, as in 2.3%");
+        listed[row.item.substr(0, slash)] = *spread;
     }
     return listed;
 }

@@ -23,13 +23,9 @@ namespace esker::interconnect {
 using config::read_text;
 using config::write_text;
 
-namespace {
+using config::need_text;
 
-std::string need_text(const toml::table& table, const std::string& key, const std::string& where) {
-    auto value = table[key].value<std::string>();
-    if (!value || value->empty()) throw std::runtime_error(where + ": needs '" + key + "'");
-    return *value;
-}
+namespace {
 
 std::string quote(const std::string& text) { return "'" + text + "'"; }
 
@@ -57,38 +53,46 @@ SpefBenchSetup read_spef_bench(const std::string& path) {
     setup.liberty = need_text(*table, "liberty", where);
     setup.tcl = need_text(*table, "tcl", where);
 
-    // input slews, increasing
-    const auto* slews = (*table)["input_slews"].as_array();
-    if (!slews || slews->empty()) throw std::runtime_error(where + ": needs input_slews");
-    for (const auto& node : *slews) {
-        auto slew = node.value<double>();
-        if (!slew || !(*slew > 0.0)) throw std::runtime_error(where + ": input_slews must be positive numbers");
-        if (!setup.input_slews.empty() && !(*slew > setup.input_slews.back()))
-            throw std::runtime_error(where + ": input_slews must increase");
-        setup.input_slews.push_back(*slew);
-    }
+    setup.input_slews = read_input_slews(*table, where);
 
     // sample nets
     const auto* nets = (*table)["net"].as_array();
     if (!nets || nets->empty()) throw std::runtime_error(where + ": needs at least one [[spef.net]]");
-    const std::regex identifier("[A-Za-z_][A-Za-z0-9_]*");
     std::set<std::string> names;
     for (std::size_t index = 0; index < nets->size(); ++index) {
         const auto* entry = nets->get(index)->as_table();
         const std::string at = where + " net " + std::to_string(index + 1);
         if (!entry) throw std::runtime_error(at + " is not a table");
-        BenchNet net;
-        net.name = need_text(*entry, "name", at);
-        net.case_path = need_text(*entry, "case", at);
-        net.wire = need_text(*entry, "wire", at);
-        net.length = (*entry)["length"].value_or(0.0);
-        if (!(net.length > 0.0)) throw std::runtime_error(at + ": length must be positive");
-        if (!std::regex_match(net.name, identifier))
-            throw std::runtime_error(at + ": name '" + net.name + "' is not a Verilog identifier");
-        if (!names.insert(net.name).second) throw std::runtime_error(at + ": name '" + net.name + "' repeats");
-        setup.nets.push_back(net);
+        setup.nets.push_back(read_bench_net(*entry, at, names));
     }
     return setup;
+}
+
+std::vector<double> read_input_slews(const toml::table& table, const std::string& where) {
+    const auto* slews = table["input_slews"].as_array();
+    if (!slews || slews->empty()) throw std::runtime_error(where + ": needs input_slews");
+    std::vector<double> values;
+    for (const auto& node : *slews) {
+        auto slew = node.value<double>();
+        if (!slew || !(*slew > 0.0)) throw std::runtime_error(where + ": input_slews must be positive numbers");
+        if (!values.empty() && !(*slew > values.back())) throw std::runtime_error(where + ": input_slews must increase");
+        values.push_back(*slew);
+    }
+    return values;
+}
+
+BenchNet read_bench_net(const toml::table& entry, const std::string& at, std::set<std::string>& names) {
+    static const std::regex identifier("[A-Za-z_][A-Za-z0-9_]*");
+    BenchNet net;
+    net.name = need_text(entry, "name", at);
+    net.case_path = need_text(entry, "case", at);
+    net.wire = need_text(entry, "wire", at);
+    net.length = entry["length"].value_or(0.0);
+    if (!(net.length > 0.0)) throw std::runtime_error(at + ": length must be positive");
+    if (!std::regex_match(net.name, identifier))
+        throw std::runtime_error(at + ": name '" + net.name + "' is not a Verilog identifier");
+    if (!names.insert(net.name).second) throw std::runtime_error(at + ": name '" + net.name + "' repeats");
+    return net;
 }
 
 Timings parse_timings(const std::string& text, const std::vector<double>& slews, const std::string& source) {

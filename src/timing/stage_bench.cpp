@@ -4,6 +4,7 @@
 #include "characterise/deck.h"
 #include "characterise/measure.h"
 #include "characterise/runner.h"
+#include "config/pending.h"
 #include "config/text_file.h"
 #include "config/toml_file.h"
 #include "interconnect/net.h"
@@ -15,7 +16,6 @@
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
-#include <regex>
 #include <sstream>
 #include <stdexcept>
 
@@ -29,13 +29,9 @@ using interconnect::Comparison;
 using interconnect::Ladder;
 using interconnect::Pi;
 
-namespace {
+using config::need_text;
 
-std::string need_text(const toml::table& table, const std::string& key, const std::string& where) {
-    auto value = table[key].value<std::string>();
-    if (!value || value->empty()) throw std::runtime_error(where + ": needs '" + key + "'");
-    return *value;
-}
+namespace {
 
 std::string quote(const std::string& text) { return "'" + text + "'"; }
 
@@ -71,16 +67,7 @@ StageBenchSetup read_stage_bench(const std::string& path) {
     setup.deck = need_text(*table, "deck", where);
     setup.block = need_text(*table, "block", where);
 
-    // input slews, increasing
-    const auto* slews = (*table)["input_slews"].as_array();
-    if (!slews || slews->empty()) throw std::runtime_error(where + ": needs input_slews");
-    for (const auto& node : *slews) {
-        auto slew = node.value<double>();
-        if (!slew || !(*slew > 0.0)) throw std::runtime_error(where + ": input_slews must be positive numbers");
-        if (!setup.input_slews.empty() && !(*slew > setup.input_slews.back()))
-            throw std::runtime_error(where + ": input_slews must increase");
-        setup.input_slews.push_back(*slew);
-    }
+    setup.input_slews = interconnect::read_input_slews(*table, where);
 
     // drivers, each with its switching input and side levels
     const auto* drivers = (*table)["driver"].as_array();
@@ -111,7 +98,6 @@ StageBenchSetup read_stage_bench(const std::string& path) {
     // sample nets
     const auto* nets = (*table)["net"].as_array();
     if (!nets || nets->empty()) throw std::runtime_error(where + ": needs at least one [[stage.net]]");
-    const std::regex identifier("[A-Za-z_][A-Za-z0-9_]*");
     std::set<std::string> names;
     for (const auto& node : *nets) {
         const auto* entry = node.as_table();
@@ -119,14 +105,7 @@ StageBenchSetup read_stage_bench(const std::string& path) {
         const std::string at = config::line_of(path, node) + " [[stage.net]]";
         config::allow_keys(*entry, {"name", "case", "wire", "length", "drivers"}, at);
         StageNet net;
-        net.net.name = need_text(*entry, "name", at);
-        net.net.case_path = need_text(*entry, "case", at);
-        net.net.wire = need_text(*entry, "wire", at);
-        net.net.length = (*entry)["length"].value_or(0.0);
-        if (!(net.net.length > 0.0)) throw std::runtime_error(at + ": length must be positive");
-        if (!std::regex_match(net.net.name, identifier))
-            throw std::runtime_error(at + ": name '" + net.net.name + "' is not a Verilog identifier");
-        if (!names.insert(net.net.name).second) throw std::runtime_error(at + ": name '" + net.net.name + "' repeats");
+        net.net = interconnect::read_bench_net(*entry, at, names);
         if (const auto* only = (*entry)["drivers"].as_array()) {
             for (const auto& cell : *only) {
                 auto name = cell.value<std::string>();
@@ -210,41 +189,27 @@ std::vector<Comparison> stage_comparisons(const std::vector<StagePoint>& points,
 }
 
 StageListed listed_stage_misses(const std::string& pending, const std::string& corner) {
-    std::ifstream file(pending);
-    if (!file) throw std::runtime_error("cannot read the pending list " + pending);
     const std::string prefix = "esker:stage:";
     StageListed listed;
-    std::string line;
-    for (int number = 1; std::getline(file, line); ++number) {
-        std::istringstream words(line);
-        std::string key, figure;
-        if (!(words >> key) || key.rfind(prefix, 0) != 0) continue;
-        const std::string at = pending + ": line " + std::to_string(number) + ": " + key;
+    for (const auto& row : config::pending_rows(pending, prefix)) {
+        const std::string at = pending + ": line " + std::to_string(row.line) + ": " + prefix + row.item;
         std::vector<std::string> parts;
-        std::istringstream item(key.substr(prefix.size()));
+        std::istringstream item(row.item);
         for (std::string part; std::getline(item, part, '/');) parts.push_back(part);
         const bool empty = std::any_of(parts.begin(), parts.end(), [](const std::string& part) { return part.empty(); });
         if (parts.size() == 2 && !empty) {
-            listed.drivers.insert(parts[0] + "/" + parts[1]);
+            listed.drivers.insert(row.item);
             continue;
         }
         if (parts.size() != 4 || empty)
             throw std::runtime_error(at + " must name a library and a driver, as in esker:stage:hdll/a21oi_2, or "
-                                          "a point, as in esker:stage:hd/clkbuf_8/met1_2mm/tt");
+                                          "a case, as in esker:stage:hd/clkbuf_8/met1_2mm/tt");
         if (parts[3] != corner) continue;
 
         // the reason starts with the measured error, such as "6.1%"
-        words >> figure;
-        std::size_t used = 0;
-        double value = 0.0;
-        try {
-            value = std::stod(figure, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || used + 1 != figure.size() || figure.back() != '%' || !(value > 0.0))
-            throw std::runtime_error(at + " must give its measured error first, as in 6.1%");
-        listed.points[parts[0] + "/" + parts[1] + "/" + parts[2]] = value / 100.0;
+        const auto error = config::leading_percent(row.first);
+        if (!error) throw std::runtime_error(at + " must give its measured error first, as in 6.1%");
+        listed.points[parts[0] + "/" + parts[1] + "/" + parts[2]] = *error;
     }
     return listed;
 }

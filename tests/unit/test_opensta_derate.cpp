@@ -8,6 +8,7 @@
 #include "timing/table.h"
 
 #include "scratch_dir.h"
+#include "sta_text.h"
 
 #include <gtest/gtest.h>
 
@@ -36,20 +37,6 @@ constexpr double tolerance = 1e-3;
 constexpr double apart = 0.05;
 
 double relative(double value, double reference) { return std::abs(value - reference) / std::abs(reference); }
-
-std::vector<std::string> words_of(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;) words.push_back(word);
-    return words;
-}
-
-double number(const std::string& text, const std::string& where) {
-    double value = 0.0;
-    if (!characterise::parse_number(text, value))
-        throw std::runtime_error(where + ": cannot parse '" + text + "' as a number");
-    return value;
-}
 
 std::string opposite(const std::string& edge) { return edge == "rise" ? "fall" : "rise"; }
 

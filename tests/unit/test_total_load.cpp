@@ -8,6 +8,7 @@
 
 #include "expect_failure.h"
 #include "scratch_dir.h"
+#include "sta_text.h"
 
 #include <gtest/gtest.h>
 
@@ -37,20 +38,6 @@ const std::string liberty = ESKER_SOURCE_DIR "/tests/cases/ebufn_total_load.lib"
 constexpr double tolerance = 0.01e-15;
 
 bool agrees(double ours, double opensta) { return std::abs(ours - opensta) <= tolerance; }
-
-std::vector<std::string> words_of(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;) words.push_back(word);
-    return words;
-}
-
-double number(const std::string& text, const std::string& where) {
-    double value = 0.0;
-    if (!characterise::parse_number(text, value))
-        throw std::runtime_error(where + ": cannot parse '" + text + "' as a number");
-    return value;
-}
 
 // Reads driver/Z's Cap on each edge from the script's "begin EDGE" ... "end EDGE" sections of
 // report_checks -fields {cap}, in F. Every reader message, a unit other than pF, a section
