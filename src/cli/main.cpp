@@ -558,9 +558,19 @@ int run_bench_stage(const InterconnectOptions& options, const std::string& chara
     print_figure("extrapolated_points", static_cast<double>(extrapolated));
     print_figure("ngspice_runs", static_cast<double>(result.decks));
     print_figure("sta_messages", static_cast<double>(result.messages));
+    // the figures and what became of each listed case head the report
+    std::ostringstream summary;
+    summary << "# Stage delay, " << field::variant_name(stack) << " stack\n\n"
+            << "The bench timed " << result.points.size() << " points in " << result.decks << " ngspice decks of "
+            << result.transients << " transients. The worst own stage delay that the `stage_delay` row holds is "
+            << std::fixed << std::setprecision(2) << 100.0 * worst.relative << "% (" << worst.where << ", "
+            << worst.value * 1e3 << " against " << worst.reference * 1e3 << " ps), a bound ratio of "
+            << std::setprecision(4) << worst.ratio << ".";
+    for (const auto& missing : result.left_out) summary << " " << missing << " is listed as left out of its library.";
+    for (const auto& note : notes) summary << " The " << note.substr(note.find("listed")) << ".";
+    summary << "\n\n";
     write_report(report, "esker-pi bench stage" + typed(options),
-                 "# Stage delay, " + field::variant_name(stack) + " stack\n\n" +
-                     timing::ceff_report(result, field::variant_name(stack), true));
+                 summary.str() + timing::ceff_report(result, field::variant_name(stack), true));
     return 0;
 }
 

@@ -664,8 +664,8 @@ std::vector<Comparison> gated_comparisons(const std::vector<StagePoint>& points,
             notes.push_back("listed stage miss " + key + " has moved from its listed " + fixed(100.0 * error, 2) +
                             "% to " + fixed(100.0 * measured.relative, 2) + "% and counts");
         else {
-            notes.push_back("listed stage miss " + key + " left out of the figure: " + measured.where + ", " +
-                            fixed(100.0 * measured.relative, 2) + "%");
+            notes.push_back("listed stage miss " + key + " is left out of the figure (" + measured.where + ", " +
+                            fixed(100.0 * measured.relative, 2) + "%)");
             out.insert(key);
         }
     }
