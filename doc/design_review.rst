@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Rows K1 to K5 were found while the effective capacitance and the stage bench were built. Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The Ceff pi held the wire only, so inv_2 driving 50 um of met1 into an inv_2 reads 59 ps instead of about 73 ps.
      - high
      - The Ceff pi is reduced from the ladder with the receivers' pin capacitance on the far node and the driver's output pin capacitance on the near node. The SPEF ``*D_NET`` stays wire-only.
-     - Effective capacitance, not built: the stage bench on the 50 um net and a unit test that a zero-length net gives the receiver's pin capacitance.
+     - ``Ceff.ZeroLengthNetGivesTheReceiverCapacitance`` (the receiver's 4.46 fF, and the driver's own capacitance joining the near node); the stage bench with inv_2 into inv_2 on ``li_50um`` and the met1 nets at every corner (``doc/results/ceff_CORNER.md``).
    * - 5
      - The kit indexes ebufn_2's tables by total load including Z's own 2.754 fF, and OpenSTA adds Z's capacitance to the net. With the external load as the index, the lookup reads 140 ps or 88 ps where the stage is about 114 ps.
      - high
      - The load index is the total net capacitance including the output pin's own. The deck attaches the index less the pin's capacitance, and an index that doesn't exceed it is an error. Sign-off's arcs check attaches the whole index (row D5), so its ebufn_2 items stand on a 'tool:' row and ``esker-pi crosscheck`` times both ebufn_2 arcs itself.
-     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected); ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` (esker-pi's total load of an ebufn_2 net against the load OpenSTA reports for the driver, within 0.01 fF on each edge, and off by Z's own capacitance without it); the stage bench points on the shortest net come with that bench.
+     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected); ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` (esker-pi's total load of an ebufn_2 net against the load OpenSTA reports for the driver, within 0.01 fF on each edge, and off by Z's own capacitance without it); the stage bench points of hd and hdll ebufn_2 on ``met1_10um`` at every corner, within 4.1% of ngspice (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision 1a1eeba).
    * - 6
      - three_state_disable has no output crossing, since nothing moves Z once the driver is off, so the rule that a failed measure stops the cell would remove ebufn_2 at every corner.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
      - The driver of Qian, Pullela and Pillage, a ramp to 50% and an exponential tail, with a second Ceff for slew.
-     - Stage bench, not built: clkbuf_8 and inv_2 on minimum met1 at 0.5, 1 and 2 mm and li at 50 um, at tt and ff.
+     - The stage bench: clkbuf_8 and inv_2 of both libraries on minimum met1 at 0.5, 1 and 2 mm and li at 50 um, at tt, ss and ff; clkbuf_8 within 3.91% everywhere and inv_2 within 4.20%, but for hdll inv_2 on ``li_50um`` at ff, 5.06% (row K4; ``make ceff`` on revision 1a1eeba).
    * - 10
      - The kit's tables differ from ngspice on the extracted layouts by 8 to 9% at tt, 13.5% at ss and 15 to 16% at ff, so libraries that match ngspice miss 10% at ss and ff.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The stage and path benches run at three corners but own driver tables exist only where a library passes the kit median, which ss and ff are expected to miss.
      - high
      - ``make models`` generates and commits the ss and ff libraries whatever their median, and only the libraries in sign-off are held to the kit bound. The inv_2 libraries of both kits at ss and ff are in ``lib/``.
-     - ``make models``; the stage and path benches at all three corners come with those benches (pending).
+     - ``make models``; the stage bench at tt, ss and ff on the committed libraries of each corner; the path bench comes with that bench (pending).
    * - R4
      - The solver-spread and refinement rows compare entries of Cs, but ground capacitance is a row sum. Two minimum met1 wires can pass 2% spread with ground capacitances 11% apart.
      - high
@@ -527,3 +527,28 @@ The plan was reviewed before design work by three reviewers who were given only 
      - low
      - The report says the values are as read and points to each example's note, states ε0, and gives each example's own short reason in the summary.
      - ``Documents.RunAndReport`` checks the summary reason.
+   * - K1
+     - The first tail of the driver was the rail through the driver resistance into the pi, from the state the ramp left. Behind a resistive net the near node then dips after its 50% crossing, because the far capacitor draws more than the driver resistance gives, and the near node of hd inv_2 on 50 um of li rose far slower than in ngspice. The first stage bench run at tt, on that form and before the change was committed, read a worst own error of 21.9% (hdll inv_2 on ``li_50um``, 80.3 against 65.9 ps).
+     - high
+     - The tail is Qian, Pullela and Pillage's single exponential, 1 - 0.5 exp(-(t - t50) / (R_d Ceff)), the driver resistance into the delay Ceff.
+     - ``Ceff.TailThroughTheResistanceByHand``; the stage bench's ``stage_delay`` row at every corner.
+   * - K2
+     - With the ramp as steep as the table's slew at the delay Ceff, the ramp into 2 mm of met1 was too fast, the far capacitor too shielded and the delay Ceff too small: hd clkbuf_8 on ``met1_2mm`` came out 7.9% fast and hd inv_2 7.2% fast at tt (driver 164 against 191 ps), in a bench run on that form before the change was committed.
+     - high
+     - The ramp is as steep as the output slew that the second Ceff gives, so both Ceffs are iterated together.
+     - The stage bench: clkbuf_8 and inv_2 of both libraries on the met1 nets within 3.91% at every corner (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision 1a1eeba).
+   * - K3
+     - A bilinear table's slope in load jumps at every grid point. With both Ceffs iterated, the driver resistance jumped as the delay Ceff crossed a load index, and hd inv_2 on ``li_50um`` at the 0.4 ns slew cycled between two pairs of values (8.60 and 11.77 fF, 8.64 and 12.23 fF) for all 50 steps.
+     - high
+     - The slope is made continuous: each interval's slope stands at its midpoint and is interpolated linearly between midpoints.
+     - ``SlopeInLoad.ContinuousAndExactOnALine``; every point of the stage bench settles at every corner.
+   * - K4
+     - The receivers' pin capacitance is Liberty's charge of a whole swing, Miller charge included, but by the driver's 50% point a receiver has drawn less. In scratch ngspice runs of the bench's hd nand3_1 deck at tt with the li wire lumped onto the real inv_2 receiver, the delay was 136.6 ps where the table at the wire plus the pin capacitance (11.87 fF) reads 143.7 ps, while into a plain 9.78 fF capacitor ngspice and the table agree (127.65 and 127.68 ps). A weak driver behind a short resistive net is therefore timed slow: hd nand3_1 on ``li_50um`` 5.38% and hdll 6.06% at tt, hdll nand3_1 5.78% and hdll inv_2 5.06% at ff (``make ceff`` on revision 1a1eeba). OpenSTA misses the same points by more.
+     - medium
+     - No fix within NLDM. The cases stand on ``signoff/pending`` as stage misses with their errors and are left out of the figure while they miss within 0.2 points of them.
+     - ``StageGate.ListedMissStaysOutOnlyWhileItMisses``; the stage bench's notes at every corner.
+   * - K5
+     - OpenSTA 3.1.0 takes the value of ``set_input_transition`` as the table's slew index and reports slews in index units, so on hdll, whose derate is 0.75, a real slew given as it is would be timed 20% off.
+     - medium
+     - The bench gives OpenSTA the real slew over the derate and multiplies the slews it reports by the derate.
+     - ``OpenStaDerate.SetTransitionIsTheIndexAndSlewsAreTableValues`` (lumped load, the lookup at the given value within 0.1% and every other reading more than 5% away); ``OpenStaDerate.RcStageMatchesTheSameCellWithoutDerate`` (a resistive net against the same cell written in real slews).
