@@ -25,12 +25,14 @@ Both Ceffs start at C_near + C_far. Each step looks the tables up at both, build
 
 The slope of a bilinear table in load jumps at every grid point, and a driver resistance that jumps made the iteration cycle between two pairs of values on hd inv_2 over 50 um of li. The slope is therefore made continuous: each load interval's slope is placed at the interval's midpoint and interpolated linearly between midpoints. This is exact for a table that is linear in load.
 
-On a pi without resistance both Ceffs are the total, the driver's delay and slew are the table's, and the tail is the driver resistance into that total. As R_pi grows the delay Ceff falls towards C_near. The slew Ceff can exceed the total, because the far capacitor, which lags at the 20% point, moves by more than 0.6 of the swing between the two slew thresholds.
+On a pi without resistance both Ceffs are the total, the driver's delay and slew and the receiver's slew are the table's, and the delay's tail is the driver resistance into that total. As R_pi grows the delay Ceff falls towards C_near. The slew Ceff can exceed the total, because the far capacitor, which lags at the 20% point, moves by more than 0.6 of the swing between the two slew thresholds.
 
 The far end
 -----------
 
-The driver's waveform is applied as a voltage to the near node of the full ladder, with the receivers' pin capacitance on its far node. The far node's response is exact for the linear network: the nodal system of the other nodes is brought to symmetric form by C^-1/2, and each eigenmode follows the ramp and the exponential tail in closed form. The stage delay is the far node's 50% crossing, which is the driver's delay at Ceff plus the wire delay between the driver output's and the receiver input's 50% crossings. The receiver's input slew is the far node's 20% to 80% time, as a real slew.
+The driver's waveform is applied as a voltage to the near node of the full ladder, with the receivers' pin capacitance on its far node. The far node's response is exact for the linear network: the nodal system of the other nodes is brought to symmetric form by C^-1/2, and each eigenmode follows the ramp and the exponential tail in closed form. The stage delay is the far node's 50% crossing, which is the driver's delay at Ceff plus the wire delay between the driver output's and the receiver input's 50% crossings. A net without resistance has no wire delay, and its receiver sees the driver's output.
+
+The receiver's input slew is the far node's 20% to 80% time, as a real slew, under a second waveform. The delay waveform's own 20% to 80% time is 0.3 of the ramp plus R_d Ceff ln 2.5, which is not the table's slew, so a lumped load would see the wrong slew (ebufn_2 on 10 um of met1 came out 81% slow in the fresh review's scratch model, row Q1). The slew waveform keeps the ramp and takes a tail that reaches 80% exactly one table slew (at the slew Ceff) after the ramp reaches 20%. The delay keeps its own tail, which the stage bench holds, and the receiver slew is reported beside ngspice's.
 
 ``esker-pi ceff`` prints, for every driver and stage net below and each edge and input slew, the load, both Ceffs, the driver resistance, the driver's delay and slew, the wire delay, the stage delay and the receiver's slew, from the own tables and from the kit's:
 
@@ -77,6 +79,7 @@ figure                           meaning                                        
 ``stage.own_bound_ratio``        largest difference of the own Ceff stage delay from ngspice's, over the stage bound    1
                                  (5% of ngspice's value or 2 ps, whichever is larger), listed cases left out
 ``stage.own_error_pct``          largest difference of the own stage delay from ngspice's over every point, percent     report only
+``stage.own_slew_error_pct``     the same for the receiver's input slew                                                  report only
 ``stage.kit_error_pct``          the same with the kit's tables                                                          report only
 ``stage.opensta_error_pct``      the same for OpenSTA's delay calculator                                                 report only
 ``stage.points``                 points timed (library, driver, net, slew and edge)                                      report only
@@ -85,7 +88,7 @@ figure                           meaning                                        
 ``stage.sta_messages``           OpenSTA's warning and error lines                                                        report only
 ================================ ==================================================================================== ============
 
-The row ``stage_delay`` of ``signoff/interconnect.toml`` holds the first figure at every corner. A case (a library, driver and net at a corner) whose worst point misses the bound stands on ``signoff/pending`` as ``esker:stage:LIBRARY/DRIVER/NET/CORNER`` with its measured error first, and the bench leaves its points out of the figure while it still misses within 0.2 points of that error. If it passes, or drifts further, it counts again and the bench says so. A driver that a library lacks stands as ``esker:stage:LIBRARY/DRIVER`` and is left out of that library. The fault ``pi_exchange_stage`` plants ``tests/faults/pi_exchange.patch``, which exchanges the pi's near and far capacitors, and sign-off must see ``stage_delay`` fail under it.
+The row ``stage_delay`` of ``signoff/interconnect.toml`` holds the first figure at every corner. A point that misses the bound stands on ``signoff/pending`` as ``esker:stage:LIBRARY/DRIVER/NET/EDGE/SLEW/CORNER`` (for example ``esker:stage:hd/nand3_1/li_50um/fall/0.075/tt``, the edge being the driver output's and the slew in ns) with its measured error first, and the bench leaves that point alone out of the figure while it still misses within 0.2 points of that error. If it passes, or drifts further, it counts again and the bench says so. The other points of its driver and net stay in. A driver that a library lacks stands as ``esker:stage:LIBRARY/DRIVER`` and is left out of that library. The fault ``pi_exchange_stage`` plants ``tests/faults/pi_exchange.patch``, which exchanges the pi's near and far capacitors, and sign-off must see ``stage_delay`` fail under it.
 
 ``make ceff`` runs the bench at tt, ss and ff on the committed libraries and writes ``doc/results/ceff_CORNER.md``: the worst error of each driver and net beside OpenSTA's, each hd driver beside its hdll twin, and every figure of every point.
 
@@ -96,12 +99,16 @@ Checks
 figure                             test
 ================================== ===================================================================================
 delay Ceff                         ``Ceff.RampIntoOneRcByHand``: a ramp of fixed length into C_near and one RC, against C_near + C_far (1 - 2 tau / T (1 - exp(-T / (2 tau)))), within 1e-6
-Ceff limits                        ``Ceff.NoResistanceGivesTheTotal``, ``Ceff.FallsBetweenNearAndTotalAsResistanceGrows``, ``Ceff.ZeroLengthNetGivesTheReceiverCapacitance``
+Ceff limits                        ``Ceff.NoResistanceGivesTheTotal``, ``Ceff.FallsBetweenNearAndTotalAsResistanceGrows``, ``Ceff.ZeroLengthNetGivesThePinCapacitances``
 iteration limit                    ``Ceff.OscillatingTableFailsAfterFiftySteps``
 tail                               ``Ceff.TailThroughTheResistanceByHand``
 table lookup                       ``DriverTables.OffTheGridAndInTheLastIntervalByHand``, on a table whose corners all differ, with hdll's derate; extrapolation flagged
 driver resistance                  ``SlopeInLoad.ContinuousAndExactOnALine``
 far-end response                   ``FarEnd.OneSectionAgainstClosedForm``: one RC section under a ramp and under decays, one at the section's own rate
+receiver slew                      ``Ceff.ReceiverSlewOfALumpedLoadIsTheTables``
+worst stage error                  ``StageGate.WorstPickedInBothOrders``, ``StageGate.JustPastEachBound``
+listed misses                      ``StageGate.ListedMissStaysOutOnlyWhileItMisses``, ``StageListed.ReadsDriversAndPointsOfTheCorner``
+OpenSTA's slews on hdll            ``OpenStaDerate.SetTransitionIsTheIndexAndSlewsAreTableValues``, ``OpenStaDerate.RcStageMatchesTheSameCellWithoutDerate``
 stage delay                        the stage bench itself, against ngspice at every corner
 ================================== ===================================================================================
 

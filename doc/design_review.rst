@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Rows K1 to K5 were found while the effective capacitance and the stage bench were built. Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Rows K1 to K5 were found while the effective capacitance and the stage bench were built, and the plan for them as built (``doc/ceff.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own and scratch ngspice and OpenSTA runs on the project's libraries and the extracted cells (rows Q1 to Q4). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The Ceff pi held the wire only, so inv_2 driving 50 um of met1 into an inv_2 reads 59 ps instead of about 73 ps.
      - high
      - The Ceff pi is reduced from the ladder with the receivers' pin capacitance on the far node and the driver's output pin capacitance on the near node. The SPEF ``*D_NET`` stays wire-only.
-     - ``Ceff.ZeroLengthNetGivesTheReceiverCapacitance`` (the receiver's 4.46 fF, and the driver's own capacitance joining the near node); the stage bench with inv_2 into inv_2 on ``li_50um`` and the met1 nets at every corner (``doc/results/ceff_CORNER.md``).
+     - ``Ceff.ZeroLengthNetGivesThePinCapacitances`` (the receiver's 4.46 fF, and ebufn_2's 4.701 fF receiver plus its own 4.696 fF Z); the stage bench with inv_2 into inv_2 on ``li_50um`` and the met1 nets at every corner (``doc/results/ceff_CORNER.md``).
    * - 5
      - The kit indexes ebufn_2's tables by total load including Z's own 2.754 fF, and OpenSTA adds Z's capacitance to the net. With the external load as the index, the lookup reads 140 ps or 88 ps where the stage is about 114 ps.
      - high
@@ -545,10 +545,30 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - K4
      - The receivers' pin capacitance is Liberty's charge of a whole swing, Miller charge included, but by the driver's 50% point a receiver has drawn less. In scratch ngspice runs of the bench's hd nand3_1 deck at tt with the li wire lumped onto the real inv_2 receiver, the delay was 136.6 ps where the table at the wire plus the pin capacitance (11.87 fF) reads 143.7 ps, while into a plain 9.78 fF capacitor ngspice and the table agree (127.65 and 127.68 ps). A weak driver behind a short resistive net is therefore timed slow: hd nand3_1 on ``li_50um`` 5.38% and hdll 6.06% at tt, hdll nand3_1 5.78% and hdll inv_2 5.06% at ff (``make ceff`` on revision 1a1eeba). OpenSTA misses the same points by more.
      - medium
-     - No fix within NLDM. The cases stand on ``signoff/pending`` as stage misses with their errors and are left out of the figure while they miss within 0.2 points of them.
+     - No fix within NLDM. Each point stands on ``signoff/pending`` as a stage miss with its error and is left out of the figure while it misses within 0.2 points of it.
      - ``StageGate.ListedMissStaysOutOnlyWhileItMisses``; the stage bench's notes at every corner.
    * - K5
      - OpenSTA 3.1.0 takes the value of ``set_input_transition`` as the table's slew index and reports slews in index units, so on hdll, whose derate is 0.75, a real slew given as it is would be timed 20% off.
      - medium
      - The bench gives OpenSTA the real slew over the derate and multiplies the slews it reports by the derate.
      - ``OpenStaDerate.SetTransitionIsTheIndexAndSlewsAreTableValues`` (lumped load, the lookup at the given value within 0.1% and every other reading more than 5% away); ``OpenStaDerate.RcStageMatchesTheSameCellWithoutDerate`` (a resistive net against the same cell written in real slews).
+   * - Q1
+     - The receiver's slew was the far node's 20 to 80% time under the delay waveform, whose own 20 to 80% time is 0.3 of the ramp plus R_d Ceff ln 2.5 rather than the table's slew. In the reviewer's scratch model hd ebufn_2 on 10 um of met1 read 76.9 ps against 42.5 ps in ngspice (+81%), and no figure or test looked at the receiver slew.
+     - medium
+     - The receiver slew comes from a second waveform, the same ramp with a tail that reaches 80% one table slew after 20%, so a lumped load sees the table's slew. The delay keeps its own tail, because the slew tail moved the reviewer's worst stage error from +4.2% to -4.8%. The bench reports the receiver slew's worst error.
+     - ``Ceff.ReceiverSlewOfALumpedLoadIsTheTables``; ``stage.own_slew_error_pct`` at every corner (report only).
+   * - Q2
+     - A listed miss named a library, driver and net at a corner and left all four of its points out while tracking the worst, so another edge or slew of the same case could rise to the listed error unseen.
+     - low
+     - A listed miss names one point by its output edge and input slew (``esker:stage:hd/nand3_1/li_50um/fall/0.075/tt``), and the case's other points stay in the figure.
+     - ``StageGate.ListedMissStaysOutOnlyWhileItMisses`` (another point of a listed case past the bound fails the figure); ``StageListed.ReadsDriversAndPointsOfTheCorner``.
+   * - Q3
+     - The plan lumped a net without resistance for the Ceff but gave the far end no such path, and the zero-length test held only a driver without output capacitance (ebufn_2 into inv_2 is 4.701 plus 4.696 fF at hd tt).
+     - low
+     - A ladder without resistance is the driver's output itself at the far end, and the test holds ebufn_2's case too.
+     - ``Ceff.ZeroLengthNetGivesThePinCapacitances``.
+   * - Q4
+     - The plan's checks did not list the worst-of test in both orders, and gave no place for the bench's time on 2 cores. The reviewer also proposed that the fault run reuse the ngspice results, which do not depend on the pi.
+     - low
+     - The checks list the tests. The bench prints its ngspice decks, transients and time, and ``make check`` prints them for every corner. The fault run simulates again, because sign-off runs a spec row's bench as it stands in the copy; its time is in the CI timing.
+     - ``StageGate.WorstPickedInBothOrders``; ``doc/results/ci_timing.md``.

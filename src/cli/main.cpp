@@ -552,6 +552,11 @@ int run_bench_stage(const InterconnectOptions& options, const std::string& chara
                   << " against " << relative.reference * 1e3 << " ps" << std::endl;
         print_figure(std::string(name) + "_error_pct", 100.0 * relative.relative);
     }
+    const auto slew = interconnect::worst_comparison(timing::receiver_slew_comparisons(result.points),
+                                                     &interconnect::Comparison::relative);
+    std::cout << "worst own receiver slew of every point: " << slew.where << ", " << slew.value * 1e3 << " against "
+              << slew.reference * 1e3 << " ps" << std::endl;
+    print_figure("own_slew_error_pct", 100.0 * slew.relative);
     int extrapolated = 0;
     for (const auto& point : result.points) extrapolated += point.own.ceff.extrapolated ? 1 : 0;
     print_figure("points", static_cast<double>(result.points.size()));

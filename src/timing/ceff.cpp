@@ -135,6 +135,12 @@ EffectiveCapacitance effective_capacitance(const Pi& pi, const DriverTables& tab
                                      std::to_string(steps) + " steps");
     }
     shape(delay_capacitance, slew_capacitance);
+
+    // the slew's own tail
+    const double lead = (theta - thresholds.low) * waveform.ramp;
+    const double slew_rate = std::log((1.0 - theta) / (1.0 - thresholds.high)) / (result.slew - lead);
+    waveform.slew_shape.pieces = {waveform.near.pieces.front(),
+                                  Piece{waveform.crossing, 1.0, 0.0, {{1.0 - theta, slew_rate}}}};
     return result;
 }
 
@@ -142,24 +148,24 @@ StageDelay stage_delay(const Ladder& loaded, const Pi& ceff_pi, const DriverTabl
                        const Thresholds& thresholds) {
     StageDelay stage;
     stage.ceff = effective_capacitance(ceff_pi, tables, thresholds);
-    const Waveform& drive = stage.ceff.waveform.near;
+    const DriverWaveform& waveform = stage.ceff.waveform;
 
     // the far node, or the driver output itself on a net without resistance
-    std::function<double(double)> far;
-    double settle = stage.ceff.waveform.ramp + 1.0 / stage.ceff.waveform.tail_rate;
     std::optional<FarEnd> response;
-    if (loaded.segments() > 0) {
+    double settle = waveform.ramp + 1.0 / waveform.tail_rate;
+    if (loaded.segments() > 0 && loaded.total_resistance() > 0.0) {
         response.emplace(loaded);
         settle += response->slowest_time_constant();
-        far = [&](double time) { return response->value(drive, time); };
-    } else {
-        far = [&](double time) { return drive.value(time); };
     }
+    auto far = [&](const Waveform& drive) {
+        const Waveform* shape = &drive;
+        return [&response, shape](double time) { return response ? response->value(*shape, time) : shape->value(time); };
+    };
     const double step = settle / 400.0;
-    const double from = stage.ceff.waveform.start;
-    stage.far_crossing = first_crossing(far, thresholds.receiver, from, step);
+    stage.far_crossing = first_crossing(far(waveform.near), thresholds.receiver, waveform.start, step);
     stage.wire_delay = stage.far_crossing - stage.ceff.delay;
-    stage.receiver_slew = first_crossing(far, thresholds.high, from, step) - first_crossing(far, thresholds.low, from, step);
+    stage.receiver_slew = first_crossing(far(waveform.slew_shape), thresholds.high, waveform.start, step) -
+                          first_crossing(far(waveform.slew_shape), thresholds.low, waveform.start, step);
     return stage;
 }
 

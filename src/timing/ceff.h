@@ -42,6 +42,10 @@ struct DriverWaveform {
     double ramp = 0.0;               // 0 to 100% time, s
     double crossing = 0.0;           // delay crossing, s
     double tail_rate = 0.0;          // 1/s
+
+    // The same ramp with a tail that reaches the upper slew threshold one table slew after the
+    // lower, because the delay's tail through the resistance does not keep the table's slew
+    interconnect::Waveform slew_shape;
 };
 
 struct EffectiveCapacitance {
@@ -67,11 +71,12 @@ struct StageDelay {
     EffectiveCapacitance ceff;
     double far_crossing = 0.0;       // s from the input's crossing: the stage delay
     double wire_delay = 0.0;         // s, far crossing less the driver's
-    double receiver_slew = 0.0;      // real s, between the slew thresholds at the far node
+    double receiver_slew = 0.0;      // real s, between the slew thresholds at the far node under the slew shape
 };
 
 // The stage through the loaded ladder (receivers on its far node) driven by the waveform found
-// on the Ceff pi (the same ladder with the driver's own output capacitance on its near node too)
+// on the Ceff pi (the same ladder with the driver's own output capacitance on its near node
+// too); a ladder without resistance is the driver's output itself
 StageDelay stage_delay(const interconnect::Ladder& loaded, const interconnect::Pi& ceff_pi,
                        const DriverTables& tables, const Thresholds& thresholds);
 

@@ -170,21 +170,40 @@ std::string StagePoint::where() const {
     return library + " " + driver + " " + net + " slew " + number_text(input_slew * 1e9) + " ns " + edge;
 }
 
+std::string StagePoint::key() const {
+    return library + "/" + driver + "/" + net + "/" + edge + "/" + number_text(input_slew * 1e9);
+}
+
+namespace {
+
+Comparison compared(const std::string& where, double value, double reference) {
+    Comparison comparison;
+    comparison.where = where;
+    comparison.value = value * 1e9;
+    comparison.reference = reference * 1e9;
+    const double difference = std::abs(comparison.value - comparison.reference);
+    comparison.ratio = difference / interconnect::stage_bound(comparison.reference);
+    comparison.relative = difference == 0.0 ? 0.0 : difference / std::abs(comparison.reference);
+    return comparison;
+}
+
+}  // namespace
+
 std::vector<Comparison> stage_comparisons(const std::vector<StagePoint>& points, Source source) {
     std::vector<Comparison> comparisons;
     for (const auto& point : points) {
         const double value = source == Source::own   ? point.own.far_crossing
                              : source == Source::kit ? point.kit.far_crossing
                                                      : point.opensta.stage_delay;
-        Comparison comparison;
-        comparison.where = point.where();
-        comparison.value = value * 1e9;
-        comparison.reference = point.spice.stage_delay * 1e9;
-        const double difference = std::abs(comparison.value - comparison.reference);
-        comparison.ratio = difference / interconnect::stage_bound(comparison.reference);
-        comparison.relative = difference == 0.0 ? 0.0 : difference / std::abs(comparison.reference);
-        comparisons.push_back(comparison);
+        comparisons.push_back(compared(point.where(), value, point.spice.stage_delay));
     }
+    return comparisons;
+}
+
+std::vector<Comparison> receiver_slew_comparisons(const std::vector<StagePoint>& points) {
+    std::vector<Comparison> comparisons;
+    for (const auto& point : points)
+        comparisons.push_back(compared(point.where(), point.own.receiver_slew, point.spice.receiver_slew));
     return comparisons;
 }
 
@@ -201,15 +220,15 @@ StageListed listed_stage_misses(const std::string& pending, const std::string& c
             listed.drivers.insert(row.item);
             continue;
         }
-        if (parts.size() != 4 || empty)
+        if (parts.size() != 6 || empty || (parts[3] != "rise" && parts[3] != "fall"))
             throw std::runtime_error(at + " must name a library and a driver, as in esker:stage:hdll/a21oi_2, or "
-                                          "a case, as in esker:stage:hd/clkbuf_8/met1_2mm/tt");
-        if (parts[3] != corner) continue;
+                                          "a point, as in esker:stage:hd/nand3_1/li_50um/fall/0.075/tt");
+        if (parts[5] != corner) continue;
 
         // the reason starts with the measured error, such as "6.1%"
         const auto error = config::leading_percent(row.first);
         if (!error) throw std::runtime_error(at + " must give its measured error first, as in 6.1%");
-        listed.points[parts[0] + "/" + parts[1] + "/" + parts[2]] = *error;
+        listed.points[row.item.substr(0, row.item.rfind('/'))] = *error;
     }
     return listed;
 }
@@ -643,37 +662,31 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
 
 std::vector<Comparison> gated_comparisons(const std::vector<StagePoint>& points, const StageListed& listed,
                                           std::vector<std::string>& notes) {
-    // each case's worst own error
-    std::map<std::string, Comparison> worst;
     const auto all = stage_comparisons(points, Source::own);
-    for (std::size_t index = 0; index < points.size(); ++index) {
-        const std::string key = points[index].library + "/" + points[index].driver + "/" + points[index].net;
-        auto found = worst.find(key);
-        if (found == worst.end() || all[index].ratio > found->second.ratio) worst[key] = all[index];
-    }
+    std::map<std::string, std::size_t> index_of;
+    for (std::size_t index = 0; index < points.size(); ++index) index_of[points[index].key()] = index;
 
-    // a listed case stays out only while it misses and lies within the margin of its listed error
+    // a listed point stays out only while it misses within the margin of its listed error
     std::set<std::string> out;
     for (const auto& [key, error] : listed.points) {
-        const auto found = worst.find(key);
-        if (found == worst.end()) throw std::runtime_error("listed stage miss " + key + " is not a case of this run");
-        const Comparison& measured = found->second;
+        const auto found = index_of.find(key);
+        if (found == index_of.end()) throw std::runtime_error("listed stage miss " + key + " is not a point of this run");
+        const Comparison& measured = all[found->second];
         if (measured.ratio <= 1.0)
-            notes.push_back("listed stage miss " + key + " is within the bound now and counts; its pending row can go");
+            notes.push_back("listed stage miss " + key + " is within the bound now and counts, so its pending row can go");
         else if (std::abs(measured.relative - error) > stage_listed_margin)
             notes.push_back("listed stage miss " + key + " has moved from its listed " + fixed(100.0 * error, 2) +
                             "% to " + fixed(100.0 * measured.relative, 2) + "% and counts");
         else {
-            notes.push_back("listed stage miss " + key + " is left out of the figure (" + measured.where + ", " +
-                            fixed(100.0 * measured.relative, 2) + "%)");
+            notes.push_back("listed stage miss " + key + " is left out of the figure at " +
+                            fixed(100.0 * measured.relative, 2) + "%");
             out.insert(key);
         }
     }
     std::vector<Comparison> gated;
     for (std::size_t index = 0; index < points.size(); ++index)
-        if (!out.count(points[index].library + "/" + points[index].driver + "/" + points[index].net))
-            gated.push_back(all[index]);
-    if (gated.empty()) throw std::runtime_error("every stage case is left out, so the figure has nothing to hold");
+        if (!out.count(points[index].key())) gated.push_back(all[index]);
+    if (gated.empty()) throw std::runtime_error("every stage point is left out, so the figure has nothing to hold");
     return gated;
 }
 

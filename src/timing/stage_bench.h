@@ -84,18 +84,23 @@ struct StagePoint {
     StageTimes opensta;
 
     std::string where() const;   // hd nand3_1 met1_1mm slew 0.08 ns rise
+    std::string key() const;     // hd/nand3_1/met1_1mm/rise/0.08, as signoff/pending names it
 };
 
 // each point's stage delay from one source against ngspice, in ns, by the stage bound
 enum class Source { own, kit, opensta };
 std::vector<interconnect::Comparison> stage_comparisons(const std::vector<StagePoint>& points, Source source);
 
+// each point's own receiver slew against ngspice's, in ns, by the stage bound
+std::vector<interconnect::Comparison> receiver_slew_comparisons(const std::vector<StagePoint>& points);
+
 // drivers or points that signoff/pending lists as left out at the corner: rows
 // "esker:stage:LIBRARY/DRIVER" (a driver the library lacks) and
-// "esker:stage:LIBRARY/DRIVER/NET/CORNER" whose reason starts with the measured error in percent
+// "esker:stage:LIBRARY/DRIVER/NET/EDGE/SLEW/CORNER" (a point, by its output edge and input slew
+// in ns) whose reason starts with the measured error in percent
 struct StageListed {
     std::set<std::string> drivers;               // hdll/a21oi_2
-    std::map<std::string, double> points;        // hd/clkbuf_8/met1_2mm, as a fraction
+    std::map<std::string, double> points;        // hd/nand3_1/li_50um/fall/0.075, as a fraction
 };
 StageListed listed_stage_misses(const std::string& pending, const std::string& corner);
 
@@ -126,9 +131,9 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
 // how far a listed miss may drift from its listed error and still stay out
 constexpr double stage_listed_margin = 0.002;
 
-// The own comparisons that the figure holds: every point but those of a listed case that
-// still misses within the margin of its listed error; what became of each listed case goes
-// into notes. Throws when a listed case is not in the run or nothing is left.
+// The own comparisons that the figure holds: every point but a listed one that still misses
+// within the margin of its listed error; what became of each listed point goes into notes.
+// Throws when a listed point is not in the run or nothing is left.
 std::vector<interconnect::Comparison> gated_comparisons(const std::vector<StagePoint>& points,
                                                         const StageListed& listed, std::vector<std::string>& notes);
 

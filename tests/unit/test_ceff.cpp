@@ -121,7 +121,7 @@ TEST(Ceff, TableThatFallsWithLoadFails) {
                    {"needs a pi with capacitance"});
 }
 
-TEST(Ceff, ZeroLengthNetGivesTheReceiverCapacitance) {
+TEST(Ceff, ZeroLengthNetGivesThePinCapacitances) {
     Ladder receiver;
     receiver.capacitance = {4.46 * fF};
     const Pi pi = timing::ceff_pi(receiver, 0.0);
@@ -131,8 +131,28 @@ TEST(Ceff, ZeroLengthNetGivesTheReceiverCapacitance) {
     EXPECT_NEAR(stage.wire_delay, 0.0, 1e-6 * ps);
     EXPECT_NEAR(stage.far_crossing, stage.ceff.delay, 1e-6 * ps);
 
-    // the driver's own output capacitance joins the near node
-    EXPECT_NEAR(timing::ceff_pi(receiver, 4.7 * fF).near, 9.16 * fF, 1e-9 * fF);
+    // an ebufn_2 driver adds its own Z to the receiver's pin
+    Ladder ebufn;
+    ebufn.capacitance = {4.701 * fF};
+    const Pi with_z = timing::ceff_pi(ebufn, 4.696 * fF);
+    EXPECT_NEAR(timing::effective_capacitance(with_z, linear_driver(2500.0), {}).delay_capacitance, 9.397 * fF, 1e-9 * fF);
+
+    // a ladder whose segments carry no resistance is lumped as well
+    Ladder shorted;
+    shorted.resistance = {0.0};
+    shorted.capacitance = {1 * fF, 3.46 * fF};
+    EXPECT_NEAR(timing::ceff_pi(shorted, 0.0).near, 4.46 * fF, 1e-9 * fF);
+}
+
+// on a lumped load the receiver sees the driver's own slew, the table's at the total
+TEST(Ceff, ReceiverSlewOfALumpedLoadIsTheTables) {
+    Ladder load;
+    load.capacitance = {12 * fF};
+    const auto stage = timing::stage_delay(load, timing::ceff_pi(load, 0.0), linear_driver(2500.0), {});
+    const double table = linear_driver(2500.0)(12 * fF).slew;
+    std::cout << "  receiver slew " << stage.receiver_slew / ps << " ps, table " << table / ps << " ps\n";
+    EXPECT_NEAR(stage.receiver_slew / table, 1.0, 1e-6);
+    EXPECT_NEAR(stage.ceff.slew / table, 1.0, 1e-9);
 }
 
 // the lumped driver's tail reaches 80% at the crossing plus R C ln(5/2)

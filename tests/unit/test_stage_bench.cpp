@@ -92,10 +92,11 @@ TEST(StageListed, ReadsDriversAndPointsOfTheCorner) {
     const auto tt = timing::listed_stage_misses(cases + "pending", "tt");
     EXPECT_EQ(tt.drivers, (std::set<std::string>{"hdll/a21oi_2"}));
     ASSERT_EQ(tt.points.size(), 1u);
-    EXPECT_NEAR(tt.points.at("hd/nand3_1/li_50um"), 0.0538, 1e-12);
+    EXPECT_NEAR(tt.points.at("hd/nand3_1/li_50um/fall/0.075"), 0.0538, 1e-12);
     const auto ff = timing::listed_stage_misses(cases + "pending", "ff");
-    EXPECT_NEAR(ff.points.at("hdll/inv_2/li_50um"), 0.0506, 1e-12);
+    EXPECT_NEAR(ff.points.at("hdll/inv_2/li_50um/fall/0.4"), 0.0506, 1e-12);
     expect_failure([] { timing::listed_stage_misses(cases + "pending_garbled", "tt"); }, {"line 1", "must name"});
+    expect_failure([] { timing::listed_stage_misses(cases + "pending_bad_edge", "tt"); }, {"line 1", "must name"});
     expect_failure([] { timing::listed_stage_misses(cases + "pending_no_error", "tt"); }, {"line 1", "measured error"});
     expect_failure([] { timing::listed_stage_misses(cases + "missing", "tt"); }, {"cannot read"});
 }
@@ -124,35 +125,46 @@ TEST(StageGate, JustPastEachBound) {
 }
 
 TEST(StageGate, ListedMissStaysOutOnlyWhileItMisses) {
-    const std::vector<timing::StagePoint> points{point("hd", "nand3_1", "li_50um", 120e-12, 0.0538),
-                                                 point("hd", "inv_2", "li_50um", 120e-12, 0.02)};
+    std::vector<timing::StagePoint> points{point("hd", "nand3_1", "li_50um", 120e-12, 0.0538),
+                                           point("hd", "nand3_1", "li_50um", 120e-12, 0.02),
+                                           point("hd", "inv_2", "li_50um", 120e-12, 0.02)};
+    points[1].edge = "rise";
+    EXPECT_EQ(points[0].key(), "hd/nand3_1/li_50um/fall/0.075");
     timing::StageListed listed;
-    listed.points["hd/nand3_1/li_50um"] = 0.0538;
+    listed.points["hd/nand3_1/li_50um/fall/0.075"] = 0.0538;
     std::vector<std::string> notes;
     auto gated = timing::gated_comparisons(points, listed, notes);
-    ASSERT_EQ(gated.size(), 1u);
+
+    // the listed point alone stays out, the other edge of its case counts
+    ASSERT_EQ(gated.size(), 2u);
     EXPECT_EQ(gated.front().where, points[1].where());
     EXPECT_NE(notes.front().find("left out"), std::string::npos);
 
-    // drifted past the margin, it counts again
-    listed.points["hd/nand3_1/li_50um"] = 0.0510;
+    // another point of the case past the bound fails the figure
+    points[1].own.far_crossing = 120e-12 * 1.055;
     notes.clear();
     gated = timing::gated_comparisons(points, listed, notes);
-    EXPECT_EQ(gated.size(), 2u);
+    EXPECT_GT(interconnect::worst_comparison(gated).ratio, 1.0);
+
+    // drifted past the margin, it counts again
+    listed.points["hd/nand3_1/li_50um/fall/0.075"] = 0.0510;
+    notes.clear();
+    gated = timing::gated_comparisons(points, listed, notes);
+    EXPECT_EQ(gated.size(), 3u);
     EXPECT_NE(notes.front().find("has moved"), std::string::npos);
 
     // within the bound now, it counts and its row can go
     listed.points.clear();
-    listed.points["hd/inv_2/li_50um"] = 0.02;
+    listed.points["hd/inv_2/li_50um/fall/0.075"] = 0.02;
     notes.clear();
     gated = timing::gated_comparisons(points, listed, notes);
-    EXPECT_EQ(gated.size(), 2u);
+    EXPECT_EQ(gated.size(), 3u);
     EXPECT_NE(notes.front().find("can go"), std::string::npos);
 
-    // a case the run lacks, and a run left with nothing
-    listed.points = {{"hd/a21oi_2/li_50um", 0.06}};
-    expect_failure([&] { timing::gated_comparisons(points, listed, notes); }, {"not a case of this run"});
-    listed.points = {{"hd/nand3_1/li_50um", 0.0538}};
+    // a point the run lacks, and a run left with nothing
+    listed.points = {{"hd/a21oi_2/li_50um/fall/0.075", 0.06}};
+    expect_failure([&] { timing::gated_comparisons(points, listed, notes); }, {"not a point of this run"});
+    listed.points = {{"hd/nand3_1/li_50um/fall/0.075", 0.0538}};
     expect_failure([&] { timing::gated_comparisons({points[0]}, listed, notes); }, {"nothing to hold"});
 }
 
