@@ -358,8 +358,8 @@ std::string stage_deck(const characterise::Setup& setup, const characterise::Cor
                 longest = std::max(longest, expected);
                 sharpest = std::min(sharpest, point.lumped.slew);
             }
-            const double stop = input_start + ramp + 1.5 * longest + 50e-12;
-            const double step = std::clamp(sharpest / 20.0, 0.1e-12, stop / 1000.0);
+            const double stop = input_start + ramp + longest + 50e-12;
+            const double step = std::clamp(sharpest / 10.0, 0.1e-12, stop / 1000.0);
 
             const std::string id = "s" + std::to_string(slew_index) + (rises ? "r" : "f");
             const std::string in_at = at(rises ? conventions.input_threshold_rise : conventions.input_threshold_fall);
