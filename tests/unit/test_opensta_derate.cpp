@@ -51,20 +51,14 @@ using Readings = std::map<std::pair<std::string, std::string>, Reading>;
 // unit other than 1ns, a garbled or repeated line and a pin or edge left out throws.
 Readings read_pins(const std::string& text, const std::string& source, const std::vector<std::string>& pins) {
     Readings readings;
-    std::istringstream lines(text);
-    std::string line;
     bool nanosecond = false;
-    int line_number = 0;
-    while (std::getline(lines, line)) {
-        ++line_number;
-        const std::string where = source + ":" + std::to_string(line_number);
-        if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-            throw std::runtime_error(where + ": " + line);
-        const std::vector<std::string> words = words_of(line);
+    for (const TextLine& checked : checked_lines(text, source)) {
+        const std::string& where = checked.where;
+        const std::string& line = checked.text;
+        const std::vector<std::string>& words = checked.words;
 
         // check the unit
-        if (words.size() == 2 && words[0] == "time") {
-            if (words[1] != "1ns") throw std::runtime_error(where + ": time unit " + words[1] + ", not 1ns");
+        if (unit_line(checked, "time", "1ns")) {
             nanosecond = true;
             continue;
         }

@@ -45,21 +45,15 @@ bool agrees(double ours, double opensta) { return std::abs(ours - opensta) <= to
 // for that edge throws.
 std::map<std::string, double> read_loads(const std::string& text, const std::string& source) {
     std::map<std::string, double> loads;
-    std::istringstream lines(text);
-    std::string line;
     std::string section;
     bool picofarad = false;
-    int line_number = 0;
-    while (std::getline(lines, line)) {
-        ++line_number;
-        const std::string where = source + ":" + std::to_string(line_number);
-        if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-            throw std::runtime_error(where + ": " + line);
-        const std::vector<std::string> words = words_of(line);
+    for (const TextLine& checked : checked_lines(text, source)) {
+        const std::string& where = checked.where;
+        const std::string& line = checked.text;
+        const std::vector<std::string>& words = checked.words;
 
         // read the unit
-        if (words.size() == 2 && words[0] == "capacitance") {
-            if (words[1] != "1pF") throw std::runtime_error(where + ": capacitance unit " + words[1] + ", not 1pF");
+        if (unit_line(checked, "capacitance", "1pF")) {
             picofarad = true;
             continue;
         }
