@@ -803,11 +803,11 @@ std::string ceff_report(const StageBenchResult& result, const std::string& varia
     text << "\n## Every point\n\n"
          << "Load is the net's total capacitance by the own Liberty, N the ladder's segments, Ceff and slew Ceff the two "
             "effective capacitances, R the driver resistance of the tail. Times are in ps from the input's crossing.\n\n"
-         << "| library | driver | net | slew ns | edge | N | load fF | Ceff fF | slew Ceff fF | R ohm | driver | "
+         << "| library | driver | net | slew ns | edge | N | load fF | Ceff fF | slew Ceff fF | R ohm | driver delay | "
             "driver slew | wire | stage | receiver slew | kit Ceff fF | kit stage |";
     if (with_spice)
-        text << " ngspice driver | ngspice driver slew | ngspice wire | ngspice stage | ngspice receiver slew | "
-                "OpenSTA driver | OpenSTA stage |";
+        text << " ngspice driver delay | ngspice driver slew | ngspice wire | ngspice stage | ngspice receiver slew | "
+                "OpenSTA driver delay | OpenSTA stage |";
     text << "\n|";
     for (int column = 0; column < (with_spice ? 24 : 17); ++column) text << "---|";
     text << "\n";
