@@ -43,7 +43,7 @@ The receiver's input slew is the far node's 20% to 80% time, as a real slew, und
 The stage bench
 ---------------
 
-The bench that sign-off runs at each corner times every driver of both libraries on the stage nets, into an inv_2 of the same library, and simulates the same stages in ngspice. The nets are single wires of study cross-sections with their neighbours grounded, and their ladders are built on the corner's own stack, as in the spef bench. No net's load is a grid point of the tables.
+The bench that sign-off runs at each corner times every driver of both libraries on the stage nets, into an inv_2 of the same library, and simulates the same stages in ngspice. It reads the committed libraries in ``lib/`` at every corner, which at tt sign-off's ``rebuilt`` check holds to the library just characterised. The nets are single wires of study cross-sections with their neighbours grounded, and their ladders are built on the corner's own stack, as in the spef bench. No net's load is a grid point of the tables.
 
 =============== ======================================== ========= ============================================
 net             cross-section and wire                   length    drivers

@@ -2,7 +2,7 @@
 
 esker-pi solves sky130 wire cross-sections from first principles, turns their resistance and capacitance into RC ladders, pi models and SPEF, and checks how well a driver's effective capacitance on that pi predicts stage delay. The drivers are six cells of sky130_fd_sc_hd and their sky130_fd_sc_hdll twins, which esker-pi characterises itself with ngspice into NLDM Liberty. Every number in its models comes from its own field solves and ngspice runs. The kit supplies geometry, device models, cell layouts and the reference tables that results are compared with.
 
-So far esker-pi characterises the six drivers, `inv_2`, `clkbuf_8`, `nand3_1`, `a21oi_2`, `xor2_1` and the three-state `ebufn_2`, at the tt, ss and ff corners, and signs off both tt libraries. The hdll library lacks `a21oi_2`, because `signoff extract` can't extract the kit's own layout of it, and sign-off's ebufn_2 arcs items and one leakage item of hd `nand3_1` stand on `signoff/pending` for reasons in sign-off itself. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. It turns a wire of a study cross-section into an RC ladder and a moment-matched pi, writes both as SPEF, and signs off OpenSTA's timing of the pi against the ladder at all three corners. It reduces each net to the effective capacitance that its driver sees, times every driver of both libraries on a sample of nets from its own tables and from the kit's, and signs off its stage delay against ngspice of driver, full ladder and receiver at all three corners, with OpenSTA's own timing of the same stages beside it. Timed paths and SDF are not built yet; `signoff/pending` lists what is missing.
+So far esker-pi characterises the six drivers, `inv_2`, `clkbuf_8`, `nand3_1`, `a21oi_2`, `xor2_1` and the three-state `ebufn_2`, at the tt, ss and ff corners, and signs off both tt libraries. The hdll library lacks `a21oi_2`, because `signoff extract` can't extract the kit's own layout of it, and sign-off's ebufn_2 arcs items and one leakage item of hd `nand3_1` stand on `signoff/pending` for reasons in sign-off itself. It infers the dielectric stack from the kit's Magic tech file and solves cross-sections with finite elements, with boundary elements on the stack's layered Green's function, and with the hybrid of the two, and signs off the stack, each solver's refinement and their spread at all three corners. It turns a wire of a study cross-section into an RC ladder and a moment-matched pi, writes both as SPEF, and signs off OpenSTA's timing of the pi against the ladder at all three corners. It reduces each net to the effective capacitance that its driver sees, times every driver of both libraries on a sample of nets from its own tables and from the kit's, and signs off its stage delay against ngspice of driver, full ladder and receiver at all three corners, with OpenSTA's own timing of the same stages beside it. Four points on 50 um of li, where a weak driver meets the receiver's Miller charge, miss the 5% and stand on `signoff/pending` with their errors. Timed paths and SDF are not built yet; `signoff/pending` lists what is missing.
 
 ## Getting started
 
