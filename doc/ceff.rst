@@ -115,7 +115,7 @@ stage delay                        the stage bench itself, against ngspice at ev
 Results
 -------
 
-The reports ``doc/results/ceff_tt.md``, ``ceff_ss.md`` and ``ceff_ff.md`` were written by ``make ceff`` on revision fe0955a. Each bench timed 228 points (6 hd and 5 hdll drivers, 2 slews and 2 edges, on 5 nets and the short ebufn_2 net) in 11 ngspice decks of 4 transients. The worst stage delay error of every point, in percent of ngspice:
+The reports ``doc/results/ceff_tt.md``, ``ceff_ss.md`` and ``ceff_ff.md`` were written by ``make ceff`` on revision bcf19db. Each bench timed 228 points (6 hd and 5 hdll drivers, 2 slews and 2 edges, on 5 nets and the short ebufn_2 net) in 11 ngspice decks of 4 transients. The worst stage delay error of every point, in percent of ngspice:
 
 ======= ================== ================== ================== ================== ================== ==================
 corner  hd own             hd kit             hd OpenSTA         hdll own           hdll kit           hdll OpenSTA
