@@ -3,6 +3,7 @@
 
 #include "config/text_file.h"
 #include "config/toml_file.h"
+#include "interconnect/bench_setup.h"
 #include "interconnect/spef.h"
 
 #include <algorithm>

@@ -4,10 +4,7 @@
 #include "field/study.h"
 #include "interconnect/net.h"
 
-#include <toml++/toml.hpp>
-
 #include <map>
-#include <set>
 #include <string>
 #include <vector>
 
@@ -35,13 +32,6 @@ struct SpefBenchSetup {
     std::vector<BenchNet> nets;
 };
 SpefBenchSetup read_spef_bench(const std::string& path);
-
-// input_slews of a bench table: positive and increasing, ns
-std::vector<double> read_input_slews(const toml::table& table, const std::string& where);
-
-// one sample net of a bench: a name that is a Verilog identifier and not yet in names, a case,
-// a wire and a positive length
-BenchNet read_bench_net(const toml::table& entry, const std::string& at, std::set<std::string>& names);
 
 // a library of the bench at the corner
 struct BenchLibrary {

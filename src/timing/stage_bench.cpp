@@ -7,6 +7,7 @@
 #include "config/pending.h"
 #include "config/text_file.h"
 #include "config/toml_file.h"
+#include "interconnect/bench_setup.h"
 #include "interconnect/net.h"
 #include "interconnect/spef.h"
 
