@@ -69,7 +69,7 @@ ebufn_2     A           TE_B low
 
 The input slews are 0.075 and 0.4 ns (real 20 to 80% times), which are grid points of no driver's tables. The timing arc is the one whose sense the other inputs give, found by evaluating the cell's function, so xor2_1 with B low is timed by its positive-unate arc. The drivers, nets, slews and receiver are set in the ``[stage]`` table of ``config/interconnect.toml``, and the deck templates are ``decks/stage.sp`` and ``decks/stage_edge.sp``.
 
-One ngspice deck is written for each library and driver, in a run folder of its own under ``$SIGNOFF_DIR`` (or ``build/stage/CORNER``), and the decks run through ``xargs -P``, one thread each. A deck holds every net of its driver side by side, each a copy of the driver's netlist from ``signoff extract``, the wire-only ladder as a subcircuit, and a receiver from the same extraction whose output is loaded by one more inv_2 pin capacitance. One ramp feeds every driver input, and the deck runs one transient for each input slew and input edge, each from the operating point of its first level, so every edge starts from a settled cell. Each run's length and time step come from the own tables at the net's whole load and from the ladder's Elmore delay, never from the pi. A measure that fails stops the bench.
+One ngspice deck is written for each library and driver, in a run folder of its own under ``$SIGNOFF_DIR`` (or ``build/stage/CORNER``), and the decks run through ``xargs -P``, one thread each. A deck holds every net of its driver side by side, each a copy of the driver's netlist from ``signoff extract``, the wire-only ladder as a subcircuit, and a receiver from the same extraction whose output is loaded by one more inv_2 pin capacitance. One ramp feeds every driver input, and the deck runs one transient for each input slew and input edge, each from the operating point of its first level, so every edge starts from a settled cell. Each run's length and time step come from the own tables at the net's whole load and from the ladder's Elmore delay, never from the pi. A measure that fails stops the bench. A deck's ngspice log is kept under ``build/stage/cache`` by a key made of the deck's text with the project root taken out, the text of the netlists it includes and the kit's spinit, and a later deck with the same key takes the kept log instead of a run. The decks never depend on the pi, so sign-off's fault run on a copy of the project, whose ``build`` folder is copied with it, simulates nothing again and times its patched reduction against the same ngspice values. A log is kept only once every measure of it has been read.
 
 OpenSTA times the same stages with its own delay calculator, from one Verilog netlist and one SPEF file of ``*D_NET`` ladders per library, on the same Liberty (``tcl/stage_timing.tcl``). OpenSTA 3.1.0 takes the value of ``set_input_transition`` as the table's slew index and reports slews in index units, so for hdll, whose ``slew_derate_from_library`` is 0.75, the bench gives it the real slew over 0.75 and multiplies the slews it reports by 0.75.
 
@@ -85,6 +85,7 @@ figure                           meaning                                        
 ``stage.points``                 points timed (library, driver, net, slew and edge)                                      report only
 ``stage.extrapolated_points``    points whose own Ceff lookup lies outside a table                                       report only
 ``stage.ngspice_runs``           ngspice decks run                                                                        report only
+``stage.cached_decks``           decks whose log came from the cache                                                     report only
 ``stage.sta_messages``           OpenSTA's warning and error lines                                                        report only
 ================================ ==================================================================================== ============
 
@@ -108,6 +109,7 @@ far-end response                   ``FarEnd.OneSectionAgainstClosedForm``: one R
 receiver slew                      ``Ceff.ReceiverSlewOfALumpedLoadIsTheTables``
 worst stage error                  ``StageGate.WorstPickedInBothOrders``, ``StageGate.JustPastEachBound``
 listed misses                      ``StageGate.ListedMissStaysOutOnlyWhileItMisses``, ``StageListed.ReadsDriversAndPointsOfTheCorner``
+deck cache                         ``DeckCache.KeyFollowsTheTextNotTheRoot``, ``DeckCache.KeptRunIsReusedAndAnEmptyCacheNeverHits``
 OpenSTA's slews on hdll            ``OpenStaDerate.SetTransitionIsTheIndexAndSlewsAreTableValues``, ``OpenStaDerate.RcStageMatchesTheSameCellWithoutDerate``
 stage delay                        the stage bench itself, against ngspice at every corner
 ================================== ===================================================================================

@@ -570,5 +570,5 @@ The plan was reviewed before design work by three reviewers who were given only 
    * - Q4
      - The plan's checks did not list the worst-of test in both orders, and gave no place for the bench's time on 2 cores. The reviewer also proposed that the fault run reuse the ngspice results, which do not depend on the pi.
      - low
-     - The checks list the tests. The bench prints its ngspice decks, transients and time, and ``make check`` prints them for every corner. The fault run simulates again, because sign-off runs a spec row's bench as it stands in the copy; its time is in the CI timing.
-     - ``StageGate.WorstPickedInBothOrders``; ``doc/results/ci_timing.md``.
+     - The checks list the tests. The bench prints its ngspice decks, transients and time, and ``make check`` prints them for every corner. Each deck's log is kept by a key of its root-free text and included files, and the fault run on a copy of the project takes the kept logs.
+     - ``StageGate.WorstPickedInBothOrders``; ``DeckCache.KeyFollowsTheTextNotTheRoot``; the fault run's ``cached_decks`` in the CI log; ``doc/results/ci_timing.md``.

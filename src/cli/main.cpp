@@ -501,7 +501,7 @@ int run_bench_spef(const InterconnectOptions& options, const std::string& charac
 // the stage sample at the corner, with or without ngspice and OpenSTA
 timing::StageBenchResult stage_result(const InterconnectOptions& options, const std::string& characterise_setup,
                                       const std::string& pending, std::string work, int jobs, bool simulate,
-                                      stack::Stack& stack) {
+                                      const std::string& cache, stack::Stack& stack) {
     field::InterconnectSetup setup;
     stack = load_stack(options, setup);
     const std::string corner = corner_or_tt(options);
@@ -512,7 +512,7 @@ timing::StageBenchResult stage_result(const InterconnectOptions& options, const 
         work = signoff && *signoff ? std::string(signoff) : "build/stage/" + corner;
     }
     timing::StageRun run{corner, work, jobs > 0 ? jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency())),
-                         simulate};
+                         simulate, cache};
     std::cout << "stage bench: " << bench.drivers.size() << " drivers on " << bench.nets.size() << " nets in "
               << characterise.libraries.size() << " libraries on the " << field::variant_name(stack) << " stack"
               << (simulate ? ", decks in " + work : std::string()) << std::endl;
@@ -521,20 +521,20 @@ timing::StageBenchResult stage_result(const InterconnectOptions& options, const 
 
 int run_ceff(const InterconnectOptions& options, const std::string& characterise_setup, const std::string& pending) {
     stack::Stack stack;
-    const auto result = stage_result(options, characterise_setup, pending, "", 1, false, stack);
+    const auto result = stage_result(options, characterise_setup, pending, "", 1, false, "", stack);
     for (const auto& missing : result.left_out) std::cout << "left out, listed in signoff/pending: " << missing << std::endl;
     std::cout << timing::ceff_report(result, field::variant_name(stack), false);
     return 0;
 }
 
 int run_bench_stage(const InterconnectOptions& options, const std::string& characterise_setup, const std::string& pending,
-                    const std::string& work, int jobs, const std::string& report) {
+                    const std::string& work, int jobs, const std::string& cache, const std::string& report) {
     stack::Stack stack;
     const std::string corner = corner_or_tt(options);
-    const auto result = stage_result(options, characterise_setup, pending, work, jobs, true, stack);
+    const auto result = stage_result(options, characterise_setup, pending, work, jobs, true, cache, stack);
     for (const auto& missing : result.left_out) std::cout << "left out, listed in signoff/pending: " << missing << std::endl;
-    std::cout << "ngspice: " << result.decks << " decks, " << result.transients << " transients, "
-              << result.ngspice_seconds << " s of runs" << std::endl;
+    std::cout << "ngspice: " << result.decks << " decks, " << result.cached << " of them from the cache, "
+              << result.transients << " transients, " << result.ngspice_seconds << " s of runs" << std::endl;
 
     // the gated figure, then each source's worst, reported
     std::vector<std::string> notes;
@@ -561,7 +561,8 @@ int run_bench_stage(const InterconnectOptions& options, const std::string& chara
     for (const auto& point : result.points) extrapolated += point.own.ceff.extrapolated ? 1 : 0;
     print_figure("points", static_cast<double>(result.points.size()));
     print_figure("extrapolated_points", static_cast<double>(extrapolated));
-    print_figure("ngspice_runs", static_cast<double>(result.decks));
+    print_figure("ngspice_runs", static_cast<double>(result.decks - result.cached));
+    print_figure("cached_decks", static_cast<double>(result.cached));
     print_figure("sta_messages", static_cast<double>(result.messages));
     // the figures and what became of each listed case head the report
     std::ostringstream summary;
@@ -703,7 +704,7 @@ int main(int argc, char** argv) {
     bench_spef->add_option("--work", spef_work, "folder for the nets' files (default $SIGNOFF_DIR, else build/spef/CORNER)");
     bench_spef->add_option("--report", interconnect_report, "file to write the net table to");
 
-    std::string stage_work, stage_pending = "signoff/pending";
+    std::string stage_work, stage_pending = "signoff/pending", stage_cache = "build/stage/cache";
     int stage_jobs = 0;
     auto* bench_stage = bench_command->add_subcommand(
         "stage", "every driver on the stage nets: Ceff stage delay from own and kit tables and OpenSTA against ngspice");
@@ -713,6 +714,7 @@ int main(int argc, char** argv) {
     bench_stage->add_option("--work", stage_work, "folder for the decks (default $SIGNOFF_DIR, else build/stage/CORNER)");
     bench_stage->add_option("--jobs", stage_jobs, "ngspice runs at once (default: every core)");
     bench_stage->add_option("--pending", stage_pending, "pending list naming the drivers and points left out");
+    bench_stage->add_option("--cache", stage_cache, "folder of ngspice logs by deck, reused for an identical deck (empty for none)");
     bench_stage->add_option("--report", interconnect_report, "file to write the Ceff table to");
 
     auto* ceff_command = app.add_subcommand(
@@ -759,7 +761,7 @@ int main(int argc, char** argv) {
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);
         if (*bench_xsection) return run_bench_xsection(interconnect, bench_cases, interconnect_report, pending);
         if (*bench_stage)
-            return run_bench_stage(interconnect, characterise_setup, stage_pending, stage_work, stage_jobs,
+            return run_bench_stage(interconnect, characterise_setup, stage_pending, stage_work, stage_jobs, stage_cache,
                                    interconnect_report);
         if (*ceff_command) return run_ceff(interconnect, characterise_setup, stage_pending);
         if (*bench_spef) return run_bench_spef(interconnect, characterise_setup, spef_work, interconnect_report);

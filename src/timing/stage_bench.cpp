@@ -596,8 +596,9 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
             decks.push_back(&work);
         }
     }
-    const auto seconds =
-        characterise::run_decks(folders, run.jobs, (fs::path(run.work) / "jobs.txt").string(), characterise.spinit);
+    const auto runs = characterise::run_decks_cached(folders, run.jobs, (fs::path(run.work) / "jobs.txt").string(),
+                                                     characterise.spinit, run.cache, fs::current_path().string());
+    const auto& seconds = runs.seconds;
 
     // each deck's measures into its points
     for (std::size_t index = 0; index < decks.size(); ++index) {
@@ -619,10 +620,12 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
                     point.spice.receiver_slew = values.at(name + "_r");
                 }
         if (!std::isfinite(seconds[index])) throw std::runtime_error(deck + " did not run");
+        if (!runs.cached[index] && !run.cache.empty()) characterise::keep_run(work.folder, run.cache, runs.keys[index]);
         result.ngspice_seconds += seconds[index];
         result.transients += static_cast<int>(setup.input_slews.size() * edges.size());
     }
     result.decks = static_cast<int>(decks.size());
+    result.cached = runs.hits;
 
     // OpenSTA's own delay calculator on the *D_NET of every stage, one run per library
     for (auto& [key, works] : libraries) {

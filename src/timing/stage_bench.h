@@ -108,6 +108,7 @@ struct StageBenchResult {
     std::vector<StagePoint> points;
     std::vector<std::string> left_out;           // listed drivers the library lacks
     int decks = 0;
+    int cached = 0;                              // decks whose log came from the cache
     int transients = 0;
     double ngspice_seconds = 0.0;                // summed over the decks
     int messages = 0;                            // OpenSTA's warning and error lines
@@ -118,6 +119,7 @@ struct StageRun {
     std::string work;                            // run folders
     int jobs = 1;
     bool simulate = true;                        // ngspice and OpenSTA, or the model alone
+    std::string cache;                           // ngspice logs by deck key, none when empty
 };
 
 // Solves each net's case by the BEM, builds its ladder, times every driver of both libraries
