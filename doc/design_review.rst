@@ -51,7 +51,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A fault planted in a copy can't reuse a CMake build tree tied to absolute paths, and four fresh compiles and bench reruns take 25 to 35 minutes.
      - high
      - Each fault configures and builds only the esker-pi target in a new folder of the copy through ccache, with its base at the project root, and runs one case at tt.
-     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints each fault's build and bench times (13 s with 22 of 23 ccache hits, and 1 to 2 s a corner, in the CI timing run of ``doc/results/ci_timing.md``).
+     - The fault ``slab_permittivity``: ``tests/faults/build_esker`` configures ``build/fault`` in the copy and builds only ``esker-pi`` through the copied ccache. ``make check`` prints each fault's build and bench times (13 s with 22 of 23 ccache hits, and 1 to 2 s a corner, in the 2-core CI timing run of commit 21b4b3e).
    * - 9
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
@@ -291,7 +291,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The hybrid's outside block is dense in the window panels, so its finest step costs more than FEM's in two dimensions. In a one-off ``esker-pi solve --method hybrid`` of ``met1_between_li_met2_plates`` on one core while the solver was built, the finest of three steps from 16 cells across the smallest feature had 1,848 window panels and took 36 s, and a CI run runs the bench at three corners three times.
      - medium
      - The hybrid starts at 8 cells across the smallest feature (``[hybrid] divisions``), one halving coarser than FEM and BEM. The region's inner nodes are solved 64 right-hand sides at a time, and the panel map is sparse. The refinement and spread rows hold it to the same limits as the other solvers.
-     - The xsection bench's ``hybrid_refinement_pct`` and ``solver_spread_pct``; the cost table of ``doc/results/xsection_CORNER.md``; ``doc/results/ci_timing.md`` (1788 s on 2 cores, of which the faults take 957 s against the plan's 10 minutes, listed as ``esker:budget:faults``).
+     - The xsection bench's ``hybrid_refinement_pct`` and ``solver_spread_pct``; the cost table of ``doc/results/xsection_CORNER.md``; the 2-core CI timing run of commit fdd43b5 (1788 s, of which the faults took 957 s against the plan's 10 minutes, listed as ``esker:budget:faults``); ``doc/results/ci_timing.md`` holds the latest such run.
    * - H5
      - A zero-thickness strip has no inside, so the direct formulation has no normal to take on it.
      - low
