@@ -222,10 +222,10 @@ The cross-section bench builds one Green's function for the corner's stack whose
 
 Its report, ``doc/results/xsection_CORNER.md``, holds four tables: every case's FEM refinement, the three solvers' self and ground capacitance side by side with the spread and the BEM and hybrid changes, the cost of FEM and the hybrid at the same accuracy with the window count, the panel counts and the least eigenvalue ratio of the joined block over the steps, and the disturbed windows with FEM and the hybrid side by side.
 
-The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs on revision 7eb63c1, with the hybrid on the same faulty G, the bench read a spread of 782% at tt, 9,150% at ss and 29,859% at ff (with 18, 263 and 154 unphysical steps), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (25 of 26 compiles and 11 to 43 s for ``esker-pi``, 37 of 44 and 63 s with ``esker_tests``, in the CI timing run of ``doc/results/ci_timing.md``). ``make check`` prints each fault's build and bench times.
+The fault ``image_charge`` (``tests/faults/image_charge.patch``) drops a source's images in the bounding interfaces of its own slab, a ceiling's image among them, from the terms integrated in closed form, while the tables still have them taken out, and keeps the substrate image. In sign-off's fault runs on revision 7eb63c1, with the hybrid on the same faulty G, the bench read a spread of 782% at tt, 9,150% at ss and 29,859% at ff (with 18, 263 and 154 unphysical steps), and ``Bem.CentredStripline`` missed the closed form by 39% at its fourth step, because the stripline loses its ceiling image. Like every fault patch, its first lines say that it is a deliberate test bug. It is entered twice, once for the spread row and once for ``Bem.CentredStripline``, which must print its failure. Sign-off applies a patch to a copy, where ``tests/faults/build_esker`` builds the targets it is given (``esker-pi`` by default, ``esker_tests`` for the stripline) in ``build/fault`` through the copied ccache, and copies them over the ones in ``build/cmake``, where the benches and the fault's test command look. ``build/fault`` lies as deep as ``build/cmake``, so ccache's paths relative to the project root match, and the script prints its time and ccache hits (25 of 26 compiles and 11 to 43 s for ``esker-pi``, 37 of 44 and 63 s with ``esker_tests``, in the 2-core CI timing run of commit fdd43b5). ``make check`` prints each fault's build and bench times.
 
 
-The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. A third of the charge is lost at every window edge, and in sign-off's fault runs on revision 7eb63c1 the bench read a spread of 508% at tt, 641% at ss and 555% at ff, each between the hybrid and another solver, with 6 unphysical steps at each corner. Its build took 48 s and each corner's bench 314 to 325 s in that run. In the CI timing run of ``doc/results/ci_timing.md`` the four faults took 957 s on 2 cores, over the plan's 10 minutes, because each spread fault runs the whole bench at three corners; ``signoff/pending`` lists it as ``esker:budget:faults``.
+The fault ``transformer`` (``tests/faults/transformer.patch``) gives each end node a third of its window panel's charge instead of a half, so every column of T sums to 2/3. A third of the charge is lost at every window edge, and in sign-off's fault runs on revision 7eb63c1 the bench read a spread of 508% at tt, 641% at ss and 555% at ff, each between the hybrid and another solver, with 6 unphysical steps at each corner. Its build took 48 s and each corner's bench 314 to 325 s in that run. In the 2-core CI timing run of commit fdd43b5 the four faults took 957 s, over the plan's 10 minutes, because each spread fault runs the whole bench at three corners, and ``signoff/pending`` lists it as ``esker:budget:faults``; ``doc/results/ci_timing.md`` holds the latest such run.
 
 In the ``make reports`` run of revision 7eb63c1 the largest FEM refinement figure is 0.29% at tt (met3_over_met2_plate), 0.40% at ss (li_three) and 0.29% at ff (met5_three), and the largest domain change is 0.13%. The largest BEM change is 0.024% at tt (met5_three), 0.055% at ss (met1_three) and 0.025% at ff (met5_three). The largest hybrid change is 0.46% at tt (li_three), 0.68% at ss (met1_three) and 0.42% at ff (met5_three). The largest spread of the three solvers is 0.27% at tt (li_three), 0.50% at ss (met1_three) and 0.26% at ff (met5_three), each between the hybrid and the BEM. In the disturbed windows FEM and the hybrid lie within 0.11% of each other at every corner, and a window of permittivity 1 lowers a minimum met1 wire from 72.06 to 42.69 aF/um at tt by the hybrid. At the finest steps a case takes 152 to 1,504 panels and 0.03 to 3.9 s by BEM, 48,441 to 250,601 nodes by FEM, and 184 to 1,440 window panels by the hybrid. The cross-section bench took 318 to 331 s a corner on one core in that run, while sign-off ran on other cores of the machine.
 

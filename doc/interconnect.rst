@@ -61,7 +61,7 @@ The total load of a net on one edge of the driver output is the wire's capacitan
 
 Design review row 5 requires esker-pi's total load of an ebufn_2 net to equal OpenSTA's within 0.01 fF for the same SPEF and Liberty. ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` writes a 12.5 fF ``*D_NET`` from ebufn_2 Z to inv_2 A and holds both edges to that limit. Its cells come from ``tests/cases/ebufn_total_load.lib``, a small Liberty written by hand in which Z and A have unequal rise and fall capacitance. The test also leaves Z's capacitance out and asserts that the sum then misses OpenSTA's by Z's own value (2.861 fF rising, 2.647 fF falling), so the comparison is known to fail where it should.
 
-Note that OpenSTA takes an ``*R_NET``'s pi as the whole load and adds no pin capacitance to it, the driver's included. The ``*R_NET`` that esker-pi writes is reduced without the driver's own capacitance, so behind ebufn_2 its rising edge is short of the ``*D_NET`` by Z's rise capacitance (17.412 fF against 20.273 fF in the test's library). The writer is unchanged for now. Every sample net of the spef bench is driven by inv_2, whose output has no capacitance, so the bench is not affected.
+Note that OpenSTA takes an ``*R_NET``'s pi as the whole load and adds no pin capacitance to it, the driver's included. The ``*R_NET`` that esker-pi writes is reduced without the driver's own capacitance, so behind ebufn_2 its rising edge is short of the ``*D_NET`` by Z's rise capacitance (17.412 fF against 20.273 fF in the test's library). The writer is unchanged for now. Every sample net of the spef bench is driven by inv_2, whose output has no capacitance, so the bench is not affected. The Ceff pi of the stage bench does carry the driver's own output capacitance (``doc/ceff.rst``).
 
 Commands
 --------
@@ -144,4 +144,4 @@ ss      0.00034               0                       20                        
 ff      0.00007               0                       20                        0
 ======= ===================== ======================= ========================= =====================
 
-The two files agree to within OpenSTA's printed resolution of 1 fs. ``report_dcalc`` shows why: on ``met1_1mm`` of hd at tt it prints the pi it reduced from the ``*D_NET`` as C2=0.01289 Rpi=0.45756 C1=0.06383 (pF and kohm) on both edges, the same five digits as the ``*R_NET``'s rising edge (12.8920 fF, 457.56 ohm, 63.8338 fF), and no pi for the ``*R_NET``'s falling edge. A ``pin_dominated_pct`` of 0 means that the driver's delay and slew agree to every digit OpenSTA prints. The falling edge from the file alone gives a wire delay of 0 ps, which is why its ratio is exactly 20 (the whole value over 5% of it). Under the ``pi_exchange`` fault, sign-off's fault run in the CI timing run of commit dd262f1 (``doc/results/ci_timing.md``) read a ``rnet_bound_ratio`` of 8.08 to 9.08 over the three corners.
+The two files agree to within OpenSTA's printed resolution of 1 fs. ``report_dcalc`` shows why: on ``met1_1mm`` of hd at tt it prints the pi it reduced from the ``*D_NET`` as C2=0.01289 Rpi=0.45756 C1=0.06383 (pF and kohm) on both edges, the same five digits as the ``*R_NET``'s rising edge (12.8920 fF, 457.56 ohm, 63.8338 fF), and no pi for the ``*R_NET``'s falling edge. A ``pin_dominated_pct`` of 0 means that the driver's delay and slew agree to every digit OpenSTA prints. The falling edge from the file alone gives a wire delay of 0 ps, which is why its ratio is exactly 20 (the whole value over 5% of it). Under the ``pi_exchange`` fault, sign-off's fault run in the 2-core CI timing run of commit dd262f1 read a ``rnet_bound_ratio`` of 8.08 to 9.08 over the three corners. The same patch is also planted as ``pi_exchange_stage`` against the stage bench (``doc/ceff.rst``).
