@@ -483,8 +483,16 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
     for (const auto& net : setup.nets) bench_nets.push_back(net.net);
     const auto wires = interconnect::solve_wires(stack, interconnect, bench_nets);
 
+    // each library's own Liberty, read once, and its drivers' stages
+    struct LibraryWork {
+        std::string key;
+        std::string prefix;
+        std::string own_path;
+        Library own;
+        std::vector<DriverWork> works;
+    };
     StageBenchResult result;
-    std::vector<std::pair<std::string, std::vector<DriverWork>>> libraries;
+    std::vector<LibraryWork> libraries;
     for (const auto& [key, library] : characterise.libraries) {
         const std::string own_path = substitute(setup.liberty, {{"{library}", key}, {"{conditions}", corner.conditions}});
         const Library own = read_library_file(own_path);
@@ -571,7 +579,7 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
             }
             if (!work.stages.empty()) works.push_back(work);
         }
-        libraries.emplace_back(key, works);
+        libraries.push_back({key, library.prefix, own_path, own, works});
     }
     if (!run.simulate) return result;
 
@@ -579,11 +587,8 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
     std::vector<std::string> folders;
     std::vector<std::vector<std::string>> names;
     std::vector<const DriverWork*> decks;
-    for (auto& [key, works] : libraries) {
-        const characterise::LibrarySetup& library = characterise.library(key);
-        const std::string own_path = substitute(setup.liberty, {{"{library}", key}, {"{conditions}", corner.conditions}});
-        const Library own = read_library_file(own_path);
-        const std::string receiver = library.prefix + setup.receiver;
+    for (auto& [key, prefix, own_path, own, works] : libraries) {
+        const std::string receiver = prefix + setup.receiver;
         for (auto& work : works) {
             work.folder = (fs::path(run.work) / key / work.driver->cell).string();
             fs::remove_all(work.folder);
@@ -628,15 +633,13 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
     result.cached = runs.hits;
 
     // OpenSTA's own delay calculator on the *D_NET of every stage, one run per library
-    for (auto& [key, works] : libraries) {
+    for (auto& [key, prefix, own_path, own, works] : libraries) {
         if (works.empty()) continue;
-        const characterise::LibrarySetup& library = characterise.library(key);
-        const std::string own_path = substitute(setup.liberty, {{"{library}", key}, {"{conditions}", corner.conditions}});
-        const Conventions conventions = read_library_file(own_path).conventions;
+        const Conventions& conventions = own.conventions;
         const fs::path folder = fs::path(run.work) / key / "sta";
         fs::create_directories(folder);
         std::string stages;
-        write_timing_files(setup, library.prefix, works, folder, stages);
+        write_timing_files(setup, prefix, works, folder, stages);
 
         // OpenSTA takes a slew as the table index, so the real slews go in and come out divided by the derate
         std::string slews;
