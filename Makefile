@@ -23,7 +23,7 @@ TT_LIBS := $(foreach library,$(LIBRARIES),build/lib/esker_$(library)__$(CONDITIO
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps build test extract lib models study crosscheck signoff pending run check clean cases reports documents ceff
+.PHONY: all deps build test extract lib models study crosscheck settled signoff pending run check clean cases reports documents ceff
 
 all: build
 
@@ -82,6 +82,17 @@ crosscheck: build extract
 		--liberty lib/esker_hdll__$(CONDITIONS_tt).lib --work build/crosscheck/hdll_ebufn_2 || status=1; \
 	exit $$status
 
+# off-grid arc points of the committed tt libraries timed from a settled cell, both libraries judged even
+# when the first misses
+settled: build extract
+	@status=0; \
+	for library in $(LIBRARIES); do \
+		$(TIMED) settled-$$library-tt $(ESKER) settled --library $$library --corner tt \
+			--liberty lib/esker_$${library}__$(CONDITIONS_tt).lib --cases tests/cases/settled/tt.toml \
+			--jobs $(JOBS) --report build/settled/$${library}_tt.md || status=1; \
+	done; \
+	exit $$status
+
 # every configuration is judged even when an earlier one fails
 signoff:
 	@status=0; \
@@ -131,7 +142,7 @@ pending:
 
 run: deps build lib
 
-check: deps build test crosscheck lib signoff
+check: deps build test crosscheck settled lib signoff
 
 clean:
 	rm -rf build

@@ -151,29 +151,20 @@ Point energy_point(const Work& work) {
     return point;
 }
 
-std::string node_of_port(const Work& work, const std::string& port) {
+std::string node_of_port(const CellSetup& cell, const std::string& full_name, const std::string& port) {
     if (port == "VPWR" || port == "VPB") return "vpwr";
     if (port == "VGND" || port == "VNB") return "vgnd";
-    for (const auto& input : work.cell.inputs)
+    for (const auto& input : cell.inputs)
         if (port == input) return "in_" + lower(input);
-    for (const auto& [output, function] : work.cell.outputs)
+    for (const auto& [output, function] : cell.outputs)
         if (port == output) return "out_" + lower(output);
-    throw std::runtime_error(work.full_name + ": port " + port + " is neither a supply nor a listed pin");
+    throw std::runtime_error(full_name + ": port " + port + " is neither a supply nor a listed pin");
 }
 
 // Fields every deck shares
 Fields common_fields(const Work& work, const std::string& what, const std::string& netlist) {
-    std::string ports;
-    for (const auto& port : subckt_ports(netlist, work.full_name)) ports += node_of_port(work, port) + " ";
-    ports.pop_back();
-    return {{"title", work.full_name + " " + what + " at " + work.corner.name + ", written by esker-pi crosscheck"},
-            {"models", work.setup.models},
-            {"process", work.corner.process},
-            {"netlist", fs::absolute(netlist).string()},
-            {"temperature", spice_number(work.corner.temperature)},
-            {"vdd", spice_number(work.corner.vdd)},
-            {"ports", ports},
-            {"cell", work.full_name}};
+    return check_fields(work.setup, work.corner, work.cell, work.full_name, netlist,
+                        work.full_name + " " + what + " at " + work.corner.name + ", written by esker-pi crosscheck");
 }
 
 std::string join_lines(const std::vector<std::string>& lines) {
@@ -371,21 +362,6 @@ std::string arc_key(const Arc& arc) {
     return lower(arc.input) + "_" + lower(arc.output) + (arc.type == "combinational" ? "" : "_enable");
 }
 
-// The timing group the characteriser wrote for an arc: same pin, type and sense
-const timing::TimingArc& written_timing(const timing::Cell& cell, const Arc& arc) {
-    const timing::TimingArc* timing = timing_group(cell, arc);
-    if (!timing) throw std::runtime_error(cell.name + " has no timing group for " + arc.name());
-    return *timing;
-}
-
-const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name) {
-    const auto& timing = written_timing(cell, arc);
-    auto found = timing.tables.find(name);
-    if (found == timing.tables.end())
-        throw std::runtime_error(cell.name + " " + arc.name() + " has no " + name + " table");
-    return found->second;
-}
-
 std::string level_name(const std::string& input, const char* when) {
     return lower(input) + "_" + when;
 }
@@ -439,6 +415,41 @@ const Deck& deck_named(const std::vector<Deck>& decks, const std::string& name) 
 }
 
 }  // namespace
+
+Fields check_fields(const Setup& setup, const Corner& corner, const CellSetup& cell, const std::string& full_name,
+                    const std::string& netlist, const std::string& title) {
+    std::string ports;
+    for (const auto& port : subckt_ports(netlist, full_name)) ports += node_of_port(cell, full_name, port) + " ";
+    ports.pop_back();
+    return {{"title", title},
+            {"models", setup.models},
+            {"process", corner.process},
+            {"netlist", fs::absolute(netlist).string()},
+            {"temperature", spice_number(corner.temperature)},
+            {"vdd", spice_number(corner.vdd)},
+            {"ports", ports},
+            {"cell", full_name}};
+}
+
+void check_liberty_corner(const timing::Library& liberty, const Corner& corner, const std::string& path) {
+    const auto& conventions = liberty.conventions;
+    if (conventions.slew_lower_rise != conventions.slew_lower_fall ||
+        conventions.slew_upper_rise != conventions.slew_upper_fall)
+        throw std::runtime_error(path + ": rise and fall slew thresholds differ");
+    if (std::abs(liberty.voltage - corner.vdd) > 1e-6 || std::abs(liberty.temperature - corner.temperature) > 1e-6)
+        throw std::runtime_error(path + " is at " + spice_number(liberty.voltage) + " V and " +
+                                 spice_number(liberty.temperature) + " C, corner " + corner.name + " at " +
+                                 spice_number(corner.vdd) + " V and " + spice_number(corner.temperature) + " C");
+}
+
+const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name) {
+    const timing::TimingArc* timing = timing_group(cell, arc);
+    if (!timing) throw std::runtime_error(cell.name + " has no timing group for " + arc.name());
+    auto found = timing->tables.find(name);
+    if (found == timing->tables.end())
+        throw std::runtime_error(cell.name + " " + arc.name() + " has no " + name + " table");
+    return found->second;
+}
 
 Comparison judge(const std::string& key, const std::string& name, const std::string& unit, const std::string& method,
                  double limit_pct, const std::function<double()>& value, const std::function<double()>& reference) {
@@ -718,57 +729,67 @@ double table_value(const timing::Table& table, double slew_index_ns, double load
     return found.value;
 }
 
+void add_point_runs(std::vector<ArcRun>& runs, const timing::Cell& liberty, const timing::Conventions& conventions,
+                    const CellSetup& cell, const Arc& arc, const TimingPoint& point,
+                    std::optional<bool> output_rises) {
+    double pin_pf = 0.0;
+    if (cell.three_state.count(arc.output)) {
+        const timing::Pin* pin = liberty.pin(arc.output);
+        if (!pin || !pin->capacitance)
+            throw std::runtime_error(liberty.name + " pin " + arc.output +
+                                     " has no capacitance, which its load index counts");
+        pin_pf = *pin->capacitance;
+    }
+    auto output = std::find_if(cell.outputs.begin(), cell.outputs.end(),
+                               [&](const auto& entry) { return entry.first == arc.output; });
+    if (output == cell.outputs.end()) throw std::runtime_error(cell.name + " lists no output " + arc.output);
+    Function function(output->second);
+    bool enable = arc.type == "three_state_enable";
+    std::vector<bool> input_edges{true, false};
+    if (enable) input_edges = {arc.acts_on_rise};
+
+    for (const auto& state : arc.states) {
+        for (bool input_rises : input_edges) {
+            ArcRun run;
+            run.arc = arc.name();
+            run.key = arc_key(arc);
+            run.input = arc.input;
+            run.output = arc.output;
+            run.enable = enable;
+            run.input_rises = input_rises;
+            run.before = state.side;
+            run.after = state.side;
+            run.before[arc.input] = !input_rises;
+            run.after[arc.input] = input_rises;
+            run.output_rises = function.evaluate(run.after);
+            if (output_rises && run.output_rises != *output_rises) continue;
+            run.id = "r" + std::to_string(runs.size());
+            run.point = point;
+            run.attached = attached_load(point.load, pin_pf);
+
+            // size the run from the table's own delay and slew at the point
+            auto look = [&](const char* rise, const char* fall) {
+                return std::abs(table_value(written_table(liberty, arc, run.output_rises ? rise : fall),
+                                            point.slew, point.load));
+            };
+            double delay = look("cell_rise", "cell_fall");
+            double slew = look("rise_transition", "fall_transition") * conventions.slew_derate;
+            run.ramp = full_ramp_ns(conventions, point.slew);
+            double width = 1.3 * (run.ramp + delay + 6.0 * slew) + 0.05;
+            run.step = std::clamp(slew / 20.0, 1e-4, width / 100.0);
+            run.stop = input_start_ns + width;
+            runs.push_back(run);
+        }
+    }
+}
+
 std::vector<ArcRun> arc_runs(const timing::Cell& liberty, const timing::Conventions& conventions,
                              const CellSetup& cell, const std::vector<Arc>& arcs) {
     std::vector<ArcRun> runs;
     for (const auto& arc : arcs) {
         if (!timed_arc(cell, arc)) continue;
-        const timing::Pin* pin = liberty.pin(arc.output);
-        if (!pin || !pin->capacitance)
-            throw std::runtime_error(liberty.name + " pin " + arc.output +
-                                     " has no capacitance, which its load index counts");
-        auto output = std::find_if(cell.outputs.begin(), cell.outputs.end(),
-                                   [&](const auto& entry) { return entry.first == arc.output; });
-        if (output == cell.outputs.end()) throw std::runtime_error(cell.name + " lists no output " + arc.output);
-        Function function(output->second);
-        bool enable = arc.type == "three_state_enable";
-        std::vector<bool> input_edges{true, false};
-        if (enable) input_edges = {arc.acts_on_rise};
-
-        for (const auto& point : timing_points(written_table(liberty, arc, "cell_rise"))) {
-            for (const auto& state : arc.states) {
-                for (bool input_rises : input_edges) {
-                    ArcRun run;
-                    run.id = "r" + std::to_string(runs.size());
-                    run.arc = arc.name();
-                    run.key = arc_key(arc);
-                    run.input = arc.input;
-                    run.output = arc.output;
-                    run.enable = enable;
-                    run.input_rises = input_rises;
-                    run.before = state.side;
-                    run.after = state.side;
-                    run.before[arc.input] = !input_rises;
-                    run.after[arc.input] = input_rises;
-                    run.output_rises = function.evaluate(run.after);
-                    run.point = point;
-                    run.attached = attached_load(point.load, *pin->capacitance);
-
-                    // size the run from the table's own delay and slew at the point
-                    auto look = [&](const char* rise, const char* fall) {
-                        return std::abs(table_value(written_table(liberty, arc, run.output_rises ? rise : fall),
-                                                    point.slew, point.load));
-                    };
-                    double delay = look("cell_rise", "cell_fall");
-                    double slew = look("rise_transition", "fall_transition") * conventions.slew_derate;
-                    run.ramp = full_ramp_ns(conventions, point.slew);
-                    double width = 1.3 * (run.ramp + delay + 6.0 * slew) + 0.05;
-                    run.step = std::clamp(slew / 20.0, 1e-4, width / 100.0);
-                    run.stop = input_start_ns + width;
-                    runs.push_back(run);
-                }
-            }
-        }
+        for (const auto& point : timing_points(written_table(liberty, arc, "cell_rise")))
+            add_point_runs(runs, liberty, conventions, cell, arc, point);
     }
     if (runs.empty())
         throw std::runtime_error(liberty.name + " has no combinational or enable arc on a three-state output");
@@ -904,15 +925,7 @@ CrosscheckOutcome crosscheck(const CrosscheckOptions& options) {
     std::cout << "reading " << options.liberty << std::endl;
     work.liberty = timing::read_library_file(options.liberty);
     const auto& conventions = work.liberty.conventions;
-    if (conventions.slew_lower_rise != conventions.slew_lower_fall ||
-        conventions.slew_upper_rise != conventions.slew_upper_fall)
-        throw std::runtime_error(options.liberty + ": rise and fall slew thresholds differ");
-    if (std::abs(work.liberty.voltage - work.corner.vdd) > 1e-6 ||
-        std::abs(work.liberty.temperature - work.corner.temperature) > 1e-6)
-        throw std::runtime_error(options.liberty + " is at " + spice_number(work.liberty.voltage) + " V and " +
-                                 spice_number(work.liberty.temperature) + " C, corner " + work.corner.name +
-                                 " at " + spice_number(work.corner.vdd) + " V and " +
-                                 spice_number(work.corner.temperature) + " C");
+    check_liberty_corner(work.liberty, work.corner, options.liberty);
     work.liberty_cell = work.liberty.cell(work.full_name);
 
     CrosscheckOutcome outcome;

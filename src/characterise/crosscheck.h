@@ -93,6 +93,15 @@ std::string off_capacitance_deck(const std::string& text, Fields common, const C
 std::vector<double> off_capacitance_means(const std::map<std::string, double>& values, const std::string& output,
                                           const std::vector<std::size_t>& states, double vdd);
 
+// Fields that every check deck shares: title, models, corner, netlist, ports
+// in the order of the cell's .subckt line, and cell
+Fields check_fields(const Setup& setup, const Corner& corner, const CellSetup& cell, const std::string& full_name,
+                    const std::string& netlist, const std::string& title);
+
+// Throws unless the library is at the corner's supply and temperature and its
+// rise and fall slew thresholds agree
+void check_liberty_corner(const timing::Library& liberty, const Corner& corner, const std::string& path);
+
 // Full 0-100% time of a straight ramp whose time between the slew thresholds,
 // over the derate, is the slew index
 double full_ramp_ns(const timing::Conventions& conventions, double slew_index_ns);
@@ -125,6 +134,10 @@ struct TimingPoint {
 // fewer than three slews or five loads.
 std::vector<TimingPoint> timing_points(const timing::Table& table);
 
+// The table the characteriser wrote for an arc, from the timing group of the
+// same pins, type and sense; throws naming what is missing
+const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name);
+
 // Bilinear between the table's points; throws outside its grid
 double table_value(const timing::Table& table, double slew_index_ns, double load_pf);
 
@@ -146,6 +159,14 @@ struct ArcRun {
     double step = 0.0;      // ns
     double stop = 0.0;      // ns
 };
+
+// Appends the runs of one arc at one point, one per side state and input edge, numbered on from
+// the runs already there. With output_rises given, only the runs that move the output that way
+// are made. A three-state output's load index counts its own capacitance, which must then be in
+// the Liberty; any other output takes the whole index.
+void add_point_runs(std::vector<ArcRun>& runs, const timing::Cell& liberty, const timing::Conventions& conventions,
+                    const CellSetup& cell, const Arc& arc, const TimingPoint& point,
+                    std::optional<bool> output_rises = std::nullopt);
 
 // Runs of every combinational and enable arc of a three-state output, one per
 // side state and output edge at each of the arc's timing points. The points,

@@ -2,6 +2,7 @@
 #include "characterise/characterise.h"
 #include "characterise/crosscheck.h"
 #include "characterise/deck.h"
+#include "characterise/settled.h"
 #include "characterise/setup.h"
 #include "field/documents.h"
 #include "field/fem.h"
@@ -91,6 +92,37 @@ int run_crosscheck(const characterise::CrosscheckOptions& options) {
 
     if (outcome.passed()) return 0;
     std::cerr << "crosscheck of " << options.cell << " missed" << std::endl;
+    return 1;
+}
+
+int run_settled(characterise::SettledOptions options, const std::string& report) {
+    if (options.work.empty()) options.work = "build/settled/" + options.library + "_" + options.corner;
+    auto outcome = characterise::settled(options);
+
+    // each point with its verdict, then the listing's problems and a count
+    for (const auto& result : outcome.results) std::cout << characterise::settled_line(result) << std::endl;
+    for (const auto& problem : outcome.problems) std::cout << problem << std::endl;
+    int passes = 0, listed = 0, failures = 0;
+    for (const auto& result : outcome.results) {
+        passes += result.verdict == characterise::Verdict::pass ? 1 : 0;
+        listed += result.verdict == characterise::Verdict::listed_miss ? 1 : 0;
+        failures += result.failed() ? 1 : 0;
+    }
+    std::cout << "settled " << options.library << " " << options.corner << ": " << outcome.results.size()
+              << (outcome.results.size() == 1 ? " point, " : " points, ") << passes << " pass, " << listed << " listed miss" << (listed == 1 ? "" : "es") << ", "
+              << failures << " fail, " << outcome.problems.size() << " pending problem"
+              << (outcome.problems.size() == 1 ? "" : "s") << ", " << outcome.decks << " ngspice deck"
+              << (outcome.decks == 1 ? "" : "s") << " in " << std::fixed << std::setprecision(1)
+              << outcome.ngspice_seconds << " s" << std::endl;
+
+    if (!report.empty()) {
+        if (fs::path(report).has_parent_path()) fs::create_directories(fs::path(report).parent_path());
+        characterise::write_text(report, characterise::settled_report(outcome, options));
+        std::cout << "wrote " << report << std::endl;
+    }
+
+    if (outcome.passed()) return 0;
+    std::cerr << "settled check of " << options.library << " at " << options.corner << " failed" << std::endl;
     return 1;
 }
 
@@ -656,6 +688,28 @@ int main(int argc, char** argv) {
     bool no_leakage = false;
     crosscheck_command->add_flag("--no-leakage", no_leakage, "leave leakage out, for a library with no schematic netlist");
 
+    // settled
+    characterise::SettledOptions settled_options;
+    std::string settled_report;
+    auto* settled_command = app.add_subcommand(
+        "settled", "time listed off-grid arc points from a settled cell in ngspice against a written library's tables");
+    settled_command->add_option("--setup", settled_options.setup, "set-up file")->check(CLI::ExistingFile);
+    settled_command->add_option("--decks", settled_options.decks, "deck template folder")
+        ->check(CLI::ExistingDirectory);
+    settled_command->add_option("--library", settled_options.library, "library key, such as hd")->required();
+    settled_command->add_option("--corner", settled_options.corner, "corner, such as tt")->required();
+    settled_command->add_option("--liberty", settled_options.liberty, "written Liberty to check")
+        ->required()
+        ->check(CLI::ExistingFile);
+    settled_command->add_option("--cases", settled_options.cases, "points to time, such as tests/cases/settled/tt.toml")
+        ->required()
+        ->check(CLI::ExistingFile);
+    settled_command->add_option("--work", settled_options.work, "run folders (default build/settled/LIBRARY_CORNER)");
+    settled_command->add_option("--jobs", settled_options.jobs, "ngspice runs at once (default 1)")
+        ->check(CLI::PositiveNumber);
+    settled_command->add_option("--pending", settled_options.pending, "pending list naming the points that miss");
+    settled_command->add_option("--report", settled_report, "markdown report to write");
+
     // interconnect: stack, solve, bench
     InterconnectOptions interconnect;
     auto add_interconnect = [&](CLI::App* command) {
@@ -756,6 +810,7 @@ int main(int argc, char** argv) {
             crosscheck_options.leakage = !no_leakage;
             return run_crosscheck(crosscheck_options);
         }
+        if (*settled_command) return run_settled(settled_options, settled_report);
         if (*stack_command) return run_stack(interconnect, interconnect_report);
         if (*solve_command) return run_solve(interconnect, method, solve_steps, solve_cases);
         if (*bench_stack) return run_bench_stack(interconnect, interconnect_report);

@@ -1,0 +1,12 @@
+# Settled cases of the reader tests: a table that is not a delay table
+corner = "tt"
+
+[[point]]
+library = "hd"
+cell = "a21oi_2"
+input = "A1"
+output = "Y"
+sense = "negative_unate"
+table = "rise_transition"
+slew_ns = 0.01611
+load_pf = 0.002365

@@ -1,0 +1,12 @@
+# Settled cases of the reader tests: a slew of zero
+corner = "tt"
+
+[[point]]
+library = "hd"
+cell = "a21oi_2"
+input = "A1"
+output = "Y"
+sense = "negative_unate"
+table = "cell_rise"
+slew_ns = 0
+load_pf = 0.002365

@@ -33,6 +33,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `make lib` | rebuilds the tt sample on the grid that the committed libraries hold, as CI does |
 | `make test` | unit tests only |
 | `make crosscheck` | pin capacitance, leakage, energy and ebufn_2's arcs against a second simulation |
+| `make settled` | times the arc points of `tests/cases/settled/tt.toml` from a settled cell in ngspice against the committed tt tables, within 5% or 2 ps. A point that misses stands on `signoff/pending` as `esker:settled:LIBRARY/CELL/INPUT-OUTPUT/SENSE/TABLE/SLEW/LOAD/CORNER`, its error first |
 | `make pending` | prints the open items |
 | `make cases` | writes the study cross-sections in `tests/cases/xsection/` and the disturbed windows in `tests/cases/disturbed/` from the technology LEF |
 | `make reports` | writes the stack, plate, cross-section (FEM, BEM and hybrid refinement, their spread, their cost, the disturbed windows) and sample-net reports of every corner to `doc/results/` |
