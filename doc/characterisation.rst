@@ -43,20 +43,22 @@ cell            arcs                                         side states simulat
 Decks
 -----
 
-One ngspice deck is written for each cell and round, in a run folder of its own under ``build/char/LIBRARY/CORNER/CELL/``, from the templates in ``decks/``. The decks of a round run through ``xargs -P``, one thread each. The models are loaded once per deck, and each point is a block that sets the ramp, the load and the input levels with ``alterparam`` and runs one transient.
+One ngspice deck is written for each cell and round, in a run folder of its own under ``build/char/LIBRARY/CORNER/CELL/``, from the templates in ``decks/``. The decks of a round run through ``xargs -P``, one thread each. The models are loaded once per deck, and each point is a block that sets the ramp, the load and the input levels with ``alterparam`` and runs one transient for each input edge.
 
 ========================== ============================================================
 template                   holds
 ========================== ============================================================
 ``cell.sp``                models, netlist, supplies, input sources, loads, the hold of a three-state output
 ``leakage.sp``             one operating point per input state
-``transient.sp``           one point: the input rises and falls back, both edges measured
-``enable.sp``              one point of an enable arc: the output turned on from the other rail, then off
+``transient.sp``           one point: a run with the input rising and a run with it falling
+``enable.sp``              one point of an enable arc: a run turning the output on from the other rail, and a run turning it off
 ``output_cell.sp``         a three-state output swung by a source of its own, with the driver off
 ``output_capacitance.sp``  one state of the inputs that keeps the output off
 ========================== ============================================================
 
-Each transient measures both output edges, so a point costs one run. An enable arc needs its output to start at the other rail with the driver off, which the two-edge scheme can't give. The deck therefore holds each three-state output at a rail through a conductance of 1 S that falls to zero over 1 ps at the start of the input ramp, so the driver turns on into an output still at the other rail and nothing is left across the output afterwards. The enable block then times the enabling edge, and turns the driver off again on the second edge. Its measure of an output crossing after that edge must fail. If the output does cross, something other than the driver moved it, and the cell stops with an error.
+Each edge starts from a settled cell. The input source holds the edge's first level until the ramp, and the run starts from the operating point of the input levels before the edge, so every inner node of the cell is at its DC level. A cell on a chip that has been idle switches this way. An edge that closely follows the opposite edge finds some inner nodes still charged and is faster than the table, in the same way as a faster side state. In ``a21oi_2`` the node between the A1 and A2 pfets and the B1 pfets is such a node, and in ``xor2_1`` the node in the series pull-up. The energy of each edge is integrated over the same window after its ramp starts.
+
+An enable arc needs its output to start at the other rail with the driver off. The enabling run therefore holds each three-state output at a rail through a conductance of 1 S that falls to zero over 1 ps at the start of the input ramp, so the driver turns on into an output still at the other rail and nothing is left across the output afterwards. The disabling run starts with the driver on and the output driven, and turns the driver off. Its measure of an output crossing after that edge must fail. If the output does cross, something other than the driver moved it, and the cell stops with an error.
 
 The step and the stop time of a point follow from the kit's delay and slew at that point, so the long points at large slew and load don't set the length of every run. A measure that fails, is missing or holds no number stops the cell with an error that names the deck and the measure, and the cell is left out of the library. The disabling edge's crossing is the only measure allowed to fail.
 
@@ -110,6 +112,8 @@ between     midway between the second and the third        midway between the fo
 The table is interpolated bilinearly at the point between. A comparison passes within the characteriser's own bound, 5% of the simulated value or 2 ps, whichever is larger, and its difference is reported over the simulated value. A grid with fewer than three slews or five loads, a failed measure or a Liberty without the capacitance of Z fails the check.
 
 ``make crosscheck`` (part of ``make check``) runs the crosscheck at tt on ``inv_2`` and ``ebufn_2`` of hd and on ``ebufn_2`` of hdll, and fails when any comparison misses. The hdll kit has no schematic netlist that ngspice reads, so the hdll run is given ``--no-leakage``, and its report says that leakage was not cross-checked. The schematic netlist is no stand-in for a stacked cell either: hd ``nand3_1`` leaks 1.3 to 5.5 times more on it than on the extracted layout in every state with an input low, from the other netlist's junctions. The characteriser's own solve at two gmins is what holds the leakage of such cells. Each run folder under ``--work`` holds its deck and ngspice log, and ``crosscheck.md`` there lists every comparison.
+
+``make settled`` (also part of ``make check``) runs ``esker-pi settled`` on the committed tt libraries. It times the points of ``tests/cases/settled/tt.toml`` from a settled cell with ``check_arcs.sp``, one input ramp per side state, and compares the slowest state with the table's bilinear value within 5% or 2 ps. The points are output-rising edges of ``a21oi_2`` and ``xor2_1`` off the grid at small slew and load, where a cell that switched shortly before is faster. A point that misses must stand on ``signoff/pending`` with its measured error, and a listed point that passes fails the check until its row is removed.
 
 Corners
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Rows K1 to K5 were found while the effective capacitance and the stage bench were built, and the plan for them as built (``doc/ceff.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own and scratch ngspice and OpenSTA runs on the project's libraries and the extracted cells (rows Q1 to Q4). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan, and the plan was fixed after it (rows 1 to 11). A second review of the plan by reading found four more cases (rows R1 to R4, rows 12 to 15 of the shared design review), and a third review, in which one fresh reviewer worked the field-solver chain through a scratch model, found four more (rows 16 to 19). Rows C1 to C3 were found while the drivers were characterised, and row C4 when the written libraries were timed from a settled cell. The characterisation plan as changed by that work (kit start-up settings, leakage gmin, ss and ff libraries kept whatever their median, grid growth, the CI rebuild) was then reviewed by one fresh reviewer who saw only the requirements and the plan (rows V1 to V7). Rows S1 and S2 were found while the stack and the FEM solver were built, and the plan for those parts as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan (rows F1 to F7). Rows S3 to S6 were found while the layered Green's function and the BEM were built, and the plan for those parts as built was reviewed in the same way by another fresh reviewer (rows B1 to B6). After the changes of rows S6 and B1, one more fresh reviewer read the changed plan (rows B7 to B10). Rows H1 to H5 were found while the hybrid solver was built, and row H6 after its review, and the plan for it as built (``doc/field_solvers.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own (rows W1 to W9). Rows P1 to P4 were found while the ladders, the pi and SPEF were built, and the plan for them as built (``doc/interconnect.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of its own with the kit's Liberty, OpenSTA and ngspice (rows N1 to N7). Rows D1 to D7 were found while the other five driver pairs and the three-state buffer were built, and the characterisation plan as changed by that work (``doc/characterisation.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through scratch runs of ngspice, Magic and OpenSTA (rows E1 to E6). The plan for case files with their own stack, the hybrid's zero-thickness strips and the documents' examples (``doc/field_solvers.rst``) was reviewed by one fresh reviewer who saw only the requirements, that plan, the examples file, its report and the two documents' text copies, and checked the documents' values and the closed form with scratch computations of its own (rows G1 to G12). Rows K1 to K5 were found while the effective capacitance and the stage bench were built, and the plan for them as built (``doc/ceff.rst``) was then reviewed by one fresh reviewer who saw only the requirements and that plan, and worked its cases through a scratch model of its own and scratch ngspice and OpenSTA runs on the project's libraries and the extracted cells (rows Q1 to Q4). Where the part that carries a row is not built yet, the row names that part, and ``signoff/pending`` holds the part.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ The plan was reviewed before design work by three reviewers who were given only 
      - medium
      - Slews from OpenSTA are converted by the library's derate before they are compared with ngspice or with esker-pi's own lookups.
      - Stage bench, not built (pending row of effective capacitance).
+   * - C4
+     - Both edges were timed in one pulse, so negative-unate rising outputs of a21oi_2 and xor2_1 were up to 6% fast for a settled cell.
+     - high
+     - Each input edge runs from its own operating point.
+     - ``make settled``
    * - V1
      - Growth leaves a cell out of the committed tt library, but ``make lib`` passes every cell and the rebuild fell back to the kit's grid, so the built library held a cell with no midpoint check that the committed one lacks.
      - high

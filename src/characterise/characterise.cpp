@@ -216,8 +216,7 @@ DeckText deck_text(const CellWork& cell) {
         std::string name = lower(input);
         params << name << "_lo=0 " << name << "_hi=0 ";
         sources << "vin_" << name << " in_" << name << " 0 pwl(0 {" << name << "_lo} {t0} {" << name
-                << "_lo} {t0+ramp} {" << name << "_hi} {t0+width} {" << name << "_hi} {t0+width+ramp} {"
-                << name << "_lo})\n";
+                << "_lo} {t0+ramp} {" << name << "_hi})\n";
     }
     for (const auto& [output, function] : cell.setup.outputs)
         loads << "cload_" << lower(output) << " out_" << lower(output) << " 0 {load}\n";
@@ -239,9 +238,10 @@ DeckText deck_text(const CellWork& cell) {
             without_last_newline(loads.str()), without_last_newline(holds.str())};
 }
 
-// Step and stop time of one point from the kit's expected timing
+// Step and stop time of one point from the kit's expected timing. Each input
+// edge is its own run from t = 0 to t1, and its energy window is t0 to t1.
 struct Timing {
-    double ramp, width, step, t1, stop;
+    double ramp, width, step, t1;
 };
 
 Timing point_timing(const Context& context, const CellWork& cell, const Arc& arc, const Point& point) {
@@ -260,7 +260,6 @@ Timing point_timing(const Context& context, const CellWork& cell, const Arc& arc
     timing.width = 1.3 * (timing.ramp + delay + 6.0 * slew) + 0.05;
     timing.step = std::clamp(least / 20.0, 1e-4, timing.width / 100.0);
     timing.t1 = input_start_ns + timing.width;
-    timing.stop = timing.t1 + timing.width;
     return timing;
 }
 
@@ -270,7 +269,7 @@ std::string percent_of(double vdd, double percent) {
 
 // Fields that every block of a point fills
 Fields point_fields(const CellWork& cell, const Arc& arc, const Point& point, const Timing& timing,
-                    const std::string& id, const std::string& levels) {
+                    const std::string& id) {
     std::string when = when_text(arc.states[point.state].side, cell.setup.inputs);
     return {
         {"input", arc.input},
@@ -278,10 +277,7 @@ Fields point_fields(const CellWork& cell, const Arc& arc, const Point& point, co
         {"ramp", spice_number(timing.ramp * 1e-9)},
         {"load", spice_number(external_load(cell, arc.output, point.load) * 1e-12)},
         {"when", when.empty() ? "none" : when},
-        {"width", spice_number(timing.width * 1e-9)},
-        {"levels", levels},
         {"step", spice_number(timing.step * 1e-9)},
-        {"stop", spice_number(timing.stop * 1e-9)},
         {"id", id},
         {"input_node", "in_" + lower(arc.input)},
         {"output_node", "out_" + lower(arc.output)},
@@ -290,7 +286,9 @@ Fields point_fields(const CellWork& cell, const Arc& arc, const Point& point, co
     };
 }
 
-// One transient block of a combinational arc: the input rises, then falls back
+// One transient block of a combinational arc: the input rises in one run and
+// falls in another, each from the operating point of its first input levels, so
+// that neither edge follows the other with the cell's inner nodes still moving
 std::string transient_block(const Context& context, const CellWork& cell, const Arc& arc, const Point& point,
                             const Timing& timing, const std::string& id) {
     const double vdd = context.corner.vdd;
@@ -303,8 +301,10 @@ std::string transient_block(const Context& context, const CellWork& cell, const 
 
     bool first_rises = state.output_follows;
     auto at = [&](double percent) { return percent_of(vdd, percent); };
-    Fields fields = point_fields(cell, arc, point, timing, id, levels_lines(cell, low, high, vdd));
+    Fields fields = point_fields(cell, arc, point, timing, id);
     fields.insert({
+        {"rising", levels_lines(cell, low, high, vdd)},
+        {"falling", levels_lines(cell, high, low, vdd)},
         {"input_rise_at", at(conventions.input_threshold_rise)},
         {"input_fall_at", at(conventions.input_threshold_fall)},
         {"output_first_at", at(first_rises ? conventions.output_threshold_rise : conventions.output_threshold_fall)},
@@ -324,7 +324,8 @@ bool enable_output_rises(const Arc& arc, const SideState& state) {
     return state.output_follows == arc.acts_on_rise;
 }
 
-// One enable block: the input turns the output on from the other rail, then off
+// One enable block: the input turns the output on from the other rail in one
+// run, and off from a settled driven output in another
 std::string enable_block(const Context& context, const CellWork& cell, const Arc& arc, const Point& point,
                          const Timing& timing, const std::string& id) {
     const double vdd = context.corner.vdd;
@@ -337,8 +338,10 @@ std::string enable_block(const Context& context, const CellWork& cell, const Arc
 
     bool rises = enable_output_rises(arc, state);
     auto at = [&](double percent) { return percent_of(vdd, percent); };
-    Fields fields = point_fields(cell, arc, point, timing, id, levels_lines(cell, off, on, vdd));
+    Fields fields = point_fields(cell, arc, point, timing, id);
     fields.insert({
+        {"enabling_levels", levels_lines(cell, off, on, vdd)},
+        {"disabling_levels", levels_lines(cell, on, off, vdd)},
         {"hold", lower(arc.output)},
         {"rail", spice_number(rises ? 0.0 : vdd)},
         {"input_at", at(arc.acts_on_rise ? conventions.input_threshold_rise : conventions.input_threshold_fall)},

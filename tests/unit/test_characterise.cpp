@@ -320,8 +320,15 @@ TEST(ThreeState, EnableBlockHoldsTheOutputAtTheOtherRail) {
     EXPECT_NE(text.find("alterparam a_lo=1.8\nalterparam a_hi=1.8"), std::string::npos) << text;
     EXPECT_NE(text.find("alterparam z_rail=0\nalterparam z_on=1"), std::string::npos) << text;
     EXPECT_NE(text.find("val=0.9 fall=1 targ v(out_z) val=0.9 rise=1"), std::string::npos) << text;
-    EXPECT_NE(text.find("_xd trig v(in_te_b) val=0.9 rise=1"), std::string::npos) << text;
-    EXPECT_NE(text.find("alterparam z_on=0"), std::string::npos) << text;
+
+    // the disabling edge: a run of its own from the driven output, the hold released
+    std::size_t disabling = deck.find("destroy all", rising);
+    std::string back = deck.substr(disabling, deck.find("destroy all", disabling + 1) - disabling);
+    EXPECT_NE(back.find("alterparam te_b_lo=0\nalterparam te_b_hi=1.8"), std::string::npos) << back;
+    EXPECT_NE(back.find("alterparam z_rail=0\nalterparam z_on=0"), std::string::npos) << back;
+    EXPECT_NE(back.find("reset\ntran "), std::string::npos) << back;
+    EXPECT_NE(back.find("_xd trig v(in_te_b) val=0.9 rise=1 targ"), std::string::npos) << back;
+    EXPECT_EQ(back.find("td="), std::string::npos) << back;
 
     // A's own arc keeps the driver on
     std::size_t combinational = deck.find("* A to Z");
@@ -339,6 +346,43 @@ TEST(ThreeState, EnableBlockHoldsTheOutputAtTheOtherRail) {
     EXPECT_NE(outputs.find("alterparam a_level=0\nalterparam te_b_level=1.8"), std::string::npos);
     EXPECT_NE(outputs.find("alterparam a_level=1.8\nalterparam te_b_level=1.8"), std::string::npos);
     EXPECT_EQ(outputs.find("te_b_level=0\n"), std::string::npos);
+}
+
+TEST(Transient, EachInputEdgeRunsFromASettledCell) {
+    fake_three_state_run("", false, "esker_settled_edges");
+    std::string deck = read_text(
+        (std::filesystem::temp_directory_path() / "esker_settled_edges/hd/tt/ebufn_2/round0/deck.sp").string());
+
+    // one input edge per source, flat before t0
+    EXPECT_NE(deck.find("vin_a in_a 0 pwl(0 {a_lo} {t0} {a_lo} {t0+ramp} {a_hi})\n"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("width"), std::string::npos);
+
+    // A rising in one run, falling in the next, each measured from t0
+    std::size_t block = deck.find("* A to Z");
+    ASSERT_NE(block, std::string::npos);
+    std::size_t first_end = deck.find("destroy all", block);
+    std::size_t second_end = deck.find("destroy all", first_end + 1);
+    ASSERT_NE(second_end, std::string::npos);
+    std::string rising = deck.substr(block, first_end - block);
+    std::string falling = deck.substr(first_end, second_end - first_end);
+    std::cout << "  rising run:\n" << rising << "  falling run:\n" << falling;
+
+    EXPECT_NE(rising.find("alterparam a_lo=0\nalterparam a_hi=1.8"), std::string::npos);
+    EXPECT_NE(falling.find("alterparam a_lo=1.8\nalterparam a_hi=0"), std::string::npos);
+    for (const std::string* run : {&rising, &falling}) {
+        EXPECT_NE(run->find("alterparam te_b_lo=0\nalterparam te_b_hi=0"), std::string::npos);
+        EXPECT_NE(run->find("reset\ntran "), std::string::npos);
+        EXPECT_EQ(run->find("td="), std::string::npos);
+    }
+    EXPECT_NE(rising.find("_d1 trig v(in_a) val=0.9 rise=1 targ v(out_z) val=0.9 rise=1"), std::string::npos);
+    EXPECT_NE(falling.find("_d2 trig v(in_a) val=0.9 fall=1 targ v(out_z) val=0.9 fall=1"), std::string::npos);
+
+    // both energy windows are t0 to t1, the end of each run
+    std::string window = rising.substr(rising.find("_e1 integ i(vvpwr) from="));
+    window = window.substr(window.find("from="), window.find('\n') - window.find("from="));
+    EXPECT_NE(falling.find("_e2 integ i(vvpwr) " + window), std::string::npos) << window;
+    std::string stop = window.substr(window.find("to=") + 3);
+    EXPECT_NE(rising.find(" " + stop + " 0 "), std::string::npos) << stop;
 }
 
 TEST(Setup, ThreeStateOnAPinThatIsNoOutputFails) {
