@@ -391,7 +391,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - ``set_pi_model`` and ``set_elmore`` take the Liberty's units; the SPEF's fF, ohm and ps given unchanged timed met1_1mm at 41,606 ps. Given in the same run as the file's rising edge, they would replace the file's pi.
      - low
      - The bench converts to pF, kohm and ns and runs the commands in an OpenSTA run of their own. The plan now says so.
-     - The spef bench's commanded runs, which agree with the ``*D_NET`` within 0.0004 of the bound at every corner (``doc/results/nets_CORNER.md``, revision 78b5ff1).
+     - The spef bench's commanded runs, which agree with the ``*D_NET`` within 0.0001 of the bound at every corner (``doc/results/nets_CORNER.md``, revision 4e2d00e).
    * - N5
      - The plan's list of ``*R_NET`` sections left out ``*LOADS``, without which OpenSTA 3.1.0 stops with a syntax error.
      - low

@@ -134,13 +134,13 @@ total load                         ``TotalLoad.DriverOutputCountsWhenItHasCapaci
 Results
 -------
 
-The reports ``doc/results/nets_tt.md``, ``nets_ss.md`` and ``nets_ff.md`` were written by ``esker-pi bench spef --corner CORNER --report`` on revision 78b5ff1, the step that ``make reports`` runs. They list every net's R, C, N, moments, both pi models and Elmore delays, and OpenSTA's times from each file.
+The reports ``doc/results/nets_tt.md``, ``nets_ss.md`` and ``nets_ff.md`` were written by ``esker-pi bench spef --corner CORNER --report`` on revision 4e2d00e, the step that ``make reports`` runs. They list every net's R, C, N, moments, both pi models and Elmore delays, and OpenSTA's times from each file.
 
 ======= ===================== ======================= ========================= =====================
 corner  ``rnet_bound_ratio``  ``pin_dominated_pct``   ``rnet_file_fall_ratio``  ``reader_messages``
 ======= ===================== ======================= ========================= =====================
-tt      0.00017               0                       20                        0
-ss      0.00034               0                       20                        0
+tt      0.00003               0                       20                        0
+ss      0.00007               0                       20                        0
 ff      0.00007               0                       20                        0
 ======= ===================== ======================= ========================= =====================
 
