@@ -117,14 +117,14 @@ stage delay                        the stage bench itself, against ngspice at ev
 Results
 -------
 
-The reports ``doc/results/ceff_tt.md``, ``ceff_ss.md`` and ``ceff_ff.md`` were written by ``make ceff`` on revision bcf19db. Each bench timed 228 points (6 hd and 5 hdll drivers, 2 slews and 2 edges, on 5 nets and the short ebufn_2 net) in 11 ngspice decks of 4 transients. The worst stage delay error of every point, in percent of ngspice:
+The reports ``doc/results/ceff_tt.md``, ``ceff_ss.md`` and ``ceff_ff.md`` were written by ``make ceff`` on revision 8735261. Each bench timed 228 points (6 hd and 5 hdll drivers, 2 slews and 2 edges, on 5 nets and the short ebufn_2 net) in 11 ngspice decks of 4 transients. The worst stage delay error of every point, in percent of ngspice:
 
 ======= ================== ================== ================== ================== ================== ==================
 corner  hd own             hd kit             hd OpenSTA         hdll own           hdll kit           hdll OpenSTA
 ======= ================== ================== ================== ================== ================== ==================
-tt      +5.38              -14.02             +6.20              +6.06              -14.05             +6.90
-ss      +4.22              +31.33             +4.22              +4.32              +27.94             +4.41
-ff      +4.36              -36.83             +6.04              +5.78              -29.21             +9.38
+tt      +5.38              -14.02             +6.21              +6.07              -14.05             +6.91
+ss      +4.22              +31.33             +4.22              +4.32              +27.94             +4.42
+ff      +4.36              -36.83             +6.05              +5.79              -29.21             +9.40
 ======= ================== ================== ================== ================== ================== ==================
 
-The figure that the ``stage_delay`` row holds, with the listed cases left out, is 4.20% at tt (a bound ratio of 0.841), 4.32% at ss (0.863) and 4.36% at ff (0.872). The own misses are all on ``li_50um`` with the output falling, where a weak driver meets a short resistive net: hd nand3_1 and hdll nand3_1 at tt, and hdll nand3_1 and hdll inv_2 at ff. There the receiver's pin capacitance, which Liberty takes over a whole swing with its Miller charge, overstates what the receiver has drawn by the driver's 50% point (design review K4), and OpenSTA misses the same points by more. Each stands on ``signoff/pending`` with its error. The kit's tables are 14% fast at tt, up to 31% slow at ss and up to 37% fast at ff against ngspice of the extracted layouts, in the direction of the kit's own differences from ngspice (``doc/results/corners.md``), so the kit columns are reported and not held. The receiver's slew, which is reported and not held, lies within 17.23% of ngspice at tt (hd clkbuf_8 on ``met1_2mm``, rising), 9.11% at ss and 20.45% at ff (hdll inv_2 on ``li_50um``, rising).
+The figure that the ``stage_delay`` row holds, with the listed cases left out, is 4.21% at tt (a bound ratio of 0.842), 4.32% at ss (0.864) and 4.36% at ff (0.873). The own misses are all on ``li_50um`` with the output falling, where a weak driver meets a short resistive net: hd nand3_1 and hdll nand3_1 at tt, and hdll nand3_1 and hdll inv_2 at ff. There the receiver's pin capacitance, which Liberty takes over a whole swing with its Miller charge, overstates what the receiver has drawn by the driver's 50% point (design review K4), and OpenSTA misses the same points by more. Each stands on ``signoff/pending`` with its error. The kit's tables are 14% fast at tt, up to 31% slow at ss and up to 37% fast at ff against ngspice of the extracted layouts, in the direction of the kit's own differences from ngspice (``doc/results/corners.md``), so the kit columns are reported and not held. The receiver's slew, which is reported and not held, lies within 17.21% of ngspice at tt (hd clkbuf_8 on ``met1_2mm``, rising), 9.10% at ss and 20.41% at ff (hdll inv_2 on ``li_50um``, rising).

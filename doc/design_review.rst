@@ -36,7 +36,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The kit indexes ebufn_2's tables by total load including Z's own 2.754 fF, and OpenSTA adds Z's capacitance to the net. With the external load as the index, the lookup reads 140 ps or 88 ps where the stage is about 114 ps.
      - high
      - The load index is the total net capacitance including the output pin's own. The deck attaches the index less the pin's capacitance, and an index that doesn't exceed it is an error. Sign-off's arcs check attaches the whole index (row D5), so its ebufn_2 items stand on a 'tool:' row and ``esker-pi crosscheck`` times both ebufn_2 arcs itself.
-     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected); ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` (esker-pi's total load of an ebufn_2 net against the load OpenSTA reports for the driver, within 0.01 fF on each edge, and off by Z's own capacitance without it); the stage bench points of hd and hdll ebufn_2 on ``met1_10um`` at every corner, within 4.22% of ngspice (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision bcf19db).
+     - ``LoadIndex.OutputPinCapacitanceIsPartOfTheIndex`` (3.2537 fF less 2.754 fF, and indices at and below the pin's capacitance rejected); ``TotalLoad.AgreesWithOpenStaOnAnEbufnNet`` (esker-pi's total load of an ebufn_2 net against the load OpenSTA reports for the driver, within 0.01 fF on each edge, and off by Z's own capacitance without it); the stage bench points of hd and hdll ebufn_2 on ``met1_10um`` at every corner, within 4.22% of ngspice (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision 8735261).
    * - 6
      - three_state_disable has no output crossing, since nothing moves Z once the driver is off, so the rule that a failed measure stops the cell would remove ebufn_2 at every corner.
      - high
@@ -56,12 +56,12 @@ The plan was reviewed before design work by three reviewers who were given only 
      - A saturated-ramp driver is 9.4% low for clkbuf_8 into 1 mm of minimum met1 and 23.5% low at 2 mm.
      - high
      - The driver of Qian, Pullela and Pillage, a ramp to 50% and an exponential tail, with a second Ceff for slew.
-     - The stage bench: clkbuf_8 and inv_2 of both libraries on minimum met1 at 0.5, 1 and 2 mm and li at 50 um, at tt, ss and ff; clkbuf_8 within 3.91% everywhere and inv_2 within 4.20%, but for hdll inv_2 on ``li_50um`` at ff, 5.06% (row K4; ``make ceff`` on revision bcf19db).
+     - The stage bench: clkbuf_8 and inv_2 of both libraries on minimum met1 at 0.5, 1 and 2 mm and li at 50 um, at tt, ss and ff; clkbuf_8 within 3.91% everywhere and inv_2 within 4.21%, but for hdll inv_2 on ``li_50um`` at ff, 5.07% (row K4; ``make ceff`` on revision 8735261).
    * - 10
      - The kit's tables differ from ngspice on the extracted layouts by 8 to 9% at tt, 13.5% at ss and 15 to 16% at ff, so libraries that match ngspice miss 10% at ss and ff.
      - medium
      - No change to the bound. A library that misses is left out of sign-off and listed as ``NAME:liberty:CORNER/present`` with its median.
-     - Sign-off's reference check in ``make check`` (tt) and ``make study``, which wrote ``doc/results/corners.md``: hd 6.68, 10.72 and 17.84%, hdll 5.20, 17.30 and 13.00% at tt, ss and ff.
+     - Sign-off's reference check in ``make check`` (tt) and ``make study``, which wrote ``doc/results/corners.md`` on revision 8735261: hd 7.60, 11.66 and 17.33%, hdll 9.34, 13.10 and 17.26% at tt, ss and ff.
    * - 11
      - The layered Green's function removed images of the source's slab for every field point, leaving a log singularity in the remainder where an image falls inside another slab.
      - medium
@@ -541,14 +541,14 @@ The plan was reviewed before design work by three reviewers who were given only 
      - With the ramp as steep as the table's slew at the delay Ceff, the ramp into 2 mm of met1 was too fast, the far capacitor too shielded and the delay Ceff too small: hd clkbuf_8 on ``met1_2mm`` came out 7.9% fast and hd inv_2 7.2% fast at tt (driver 164 against 191 ps), in a bench run on that form before the change was committed.
      - high
      - The ramp is as steep as the output slew that the second Ceff gives, so both Ceffs are iterated together.
-     - The stage bench: clkbuf_8 and inv_2 of both libraries on the met1 nets within 3.91% at every corner (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision bcf19db).
+     - The stage bench: clkbuf_8 and inv_2 of both libraries on the met1 nets within 3.55% at every corner (``doc/results/ceff_CORNER.md``, ``make ceff`` on revision 8735261).
    * - K3
      - A bilinear table's slope in load jumps at every grid point. With both Ceffs iterated, the driver resistance jumped as the delay Ceff crossed a load index, and hd inv_2 on ``li_50um`` at the 0.4 ns slew cycled between two pairs of values (8.60 and 11.77 fF, 8.64 and 12.23 fF) for all 50 steps.
      - high
      - The slope is made continuous: each interval's slope stands at its midpoint and is interpolated linearly between midpoints.
      - ``SlopeInLoad.ContinuousAndExactOnALine``; every point of the stage bench settles at every corner.
    * - K4
-     - The receivers' pin capacitance is Liberty's charge of a whole swing, Miller charge included, but by the driver's 50% point a receiver has drawn less. In scratch ngspice runs of the bench's hd nand3_1 deck at tt with the li wire lumped onto the real inv_2 receiver, the delay was 136.6 ps where the table at the wire plus the pin capacitance (11.87 fF) reads 143.7 ps, while into a plain 9.78 fF capacitor ngspice and the table agree (127.65 and 127.68 ps). A weak driver behind a short resistive net is therefore timed slow: hd nand3_1 on ``li_50um`` 5.38% and hdll 6.06% at tt, hdll nand3_1 5.78% and hdll inv_2 5.06% at ff (``make ceff`` on revision bcf19db). OpenSTA misses the same points by more.
+     - The receivers' pin capacitance is Liberty's charge of a whole swing, Miller charge included, but by the driver's 50% point a receiver has drawn less. In scratch ngspice runs of the bench's hd nand3_1 deck at tt with the li wire lumped onto the real inv_2 receiver, the delay was 136.6 ps where the table at the wire plus the pin capacitance (11.87 fF) reads 143.7 ps, while into a plain 9.78 fF capacitor ngspice and the table agree (127.65 and 127.68 ps). A weak driver behind a short resistive net is therefore timed slow: hd nand3_1 on ``li_50um`` 5.38% and hdll 6.07% at tt, hdll nand3_1 5.79% and hdll inv_2 5.07% at ff (``make ceff`` on revision 8735261). OpenSTA misses the same points by more.
      - medium
      - No fix within NLDM. Each point stands on ``signoff/pending`` as a stage miss with its error and is left out of the figure while it misses within 0.2 points of it.
      - ``StageGate.ListedMissStaysOutOnlyWhileItMisses``; the stage bench's notes at every corner.
@@ -561,7 +561,7 @@ The plan was reviewed before design work by three reviewers who were given only 
      - The receiver's slew was the far node's 20 to 80% time under the delay waveform, whose own 20 to 80% time is 0.3 of the ramp plus R_d Ceff ln 2.5 rather than the table's slew. In the reviewer's scratch model hd ebufn_2 on 10 um of met1 read 76.9 ps against 42.5 ps in ngspice (+81%), and no figure or test looked at the receiver slew.
      - medium
      - The receiver slew comes from a second waveform, the same ramp with a tail that reaches 80% one table slew after 20%, so a lumped load sees the table's slew. The delay keeps its own tail, because the slew tail moved the reviewer's worst stage error from +4.2% to -4.8%. The bench reports the receiver slew's worst error.
-     - ``Ceff.ReceiverSlewOfALumpedLoadIsTheTables``; ``stage.own_slew_error_pct`` at every corner (report only), 17.23% at tt, 9.11% at ss and 20.45% at ff (``make ceff`` on revision bcf19db).
+     - ``Ceff.ReceiverSlewOfALumpedLoadIsTheTables``; ``stage.own_slew_error_pct`` at every corner (report only), 17.21% at tt, 9.10% at ss and 20.41% at ff (``make ceff`` on revision 8735261).
    * - Q2
      - A listed miss named a library, driver and net at a corner and left all four of its points out while tracking the worst, so another edge or slew of the same case could rise to the listed error unseen.
      - low
