@@ -383,16 +383,8 @@ Deck prepare(const std::string& work_folder, const std::string& name, const std:
 
 void collect(Deck& deck) {
     if (!deck.failure.empty()) return;
-    std::string deck_path = (fs::path(deck.folder) / "deck.sp").string();
-    std::string log_text;
     try {
-        log_text = read_text((fs::path(deck.folder) / "run.log").string());
-    } catch (const std::exception&) {
-        deck.failure = deck_path + ": ngspice wrote no log";
-        return;
-    }
-    try {
-        deck.results = read_measures(log_text, deck.measures, deck.may_fail, deck_path);
+        deck.results = read_run(deck.folder, deck.measures, deck.may_fail);
     } catch (const std::exception& error) {
         deck.failure = error.what();
     }
@@ -896,6 +888,18 @@ ArcMeasure arc_measure(const Measures& measures, const ArcRun& run, const timing
     measure.slew = value(run.id + "_slew") * 1e9 / conventions.slew_derate;
     if (!(measure.slew > 0.0)) throw std::runtime_error("measure " + run.id + "_slew is not above zero");
     return measure;
+}
+
+Measures read_run(const std::string& folder, const std::vector<std::string>& names,
+                  const std::set<std::string>& may_fail) {
+    std::string deck_path = (fs::path(folder) / "deck.sp").string();
+    std::string log_text;
+    try {
+        log_text = read_text((fs::path(folder) / "run.log").string());
+    } catch (const std::exception&) {
+        throw std::runtime_error(deck_path + ": ngspice wrote no log");
+    }
+    return read_measures(log_text, names, may_fail, deck_path);
 }
 
 bool CrosscheckOutcome::passed() const {

@@ -11,6 +11,7 @@
 #include <functional>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -188,6 +189,11 @@ struct ArcMeasure {
 // Delay and slew of one run. A measure that failed, is missing or is not a
 // finite number throws, naming it, and so does a slew that is not above zero.
 ArcMeasure arc_measure(const Measures& measures, const ArcRun& run, const timing::Conventions& conventions);
+
+// Measures of a run folder's deck.sp from its run.log. Throws naming the deck when
+// ngspice wrote no log, or when a measure is missing or failed and may not.
+Measures read_run(const std::string& folder, const std::vector<std::string>& names,
+                  const std::set<std::string>& may_fail);
 
 struct Figure {
     std::string name;

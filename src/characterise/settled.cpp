@@ -364,17 +364,9 @@ SettledOutcome settled(const SettledOptions& options) {
     // read each deck's measures, keeping failed ones for their points to name
     for (auto& deck : decks) {
         if (!deck.failure.empty()) continue;
-        std::string deck_path = (fs::path(deck.folder) / "deck.sp").string();
-        std::string log_text;
-        try {
-            log_text = read_text((fs::path(deck.folder) / "run.log").string());
-        } catch (const std::exception&) {
-            deck.failure = deck_path + ": ngspice wrote no log";
-            continue;
-        }
         try {
             std::set<std::string> may_fail(deck.measures.begin(), deck.measures.end());
-            deck.measured = read_measures(log_text, deck.measures, may_fail, deck_path);
+            deck.measured = read_run(deck.folder, deck.measures, may_fail);
         } catch (const std::exception& error) {
             deck.failure = error.what();
         }
