@@ -56,7 +56,7 @@ template                   holds
 ``output_capacitance.sp``  one state of the inputs that keeps the output off
 ========================== ============================================================
 
-Each edge starts from a settled cell. The input source holds the edge's first level until the ramp, and the run starts from the operating point of the input levels before the edge, so every inner node of the cell is at its DC level. A cell on a chip that has been idle switches this way. An edge that closely follows the opposite edge finds some inner nodes still charged and is faster than the table, in the same way as a faster side state. In ``a21oi_2`` the node between the A1 and A2 pfets and the B1 pfets is such a node, and in ``xor2_1`` the node in the series pull-up. The energy of each edge is integrated over the same window after its ramp starts.
+Each edge starts from a settled cell. The input source holds the edge's first level until the ramp, and the run starts from the operating point of the input levels before the edge, so every inner node of the cell is at its DC level. A cell on a chip that has been idle switches this way. An edge that closely follows the opposite edge can find some inner nodes still charged and then be faster than the table, in the same way as a faster side state. In ``a21oi_2`` the node between the A1 and A2 pfets and the B1 pfets is such a node, and in ``xor2_1`` the node in the series pull-up.
 
 An enable arc needs its output to start at the other rail with the driver off. The enabling run therefore holds each three-state output at a rail through a conductance of 1 S that falls to zero over 1 ps at the start of the input ramp, so the driver turns on into an output still at the other rail and nothing is left across the output afterwards. The disabling run starts with the driver on and the output driven, and turns the driver off. Its measure of an output crossing after that edge must fail. If the output does cross, something other than the driver moved it, and the cell stops with an error.
 
@@ -70,12 +70,12 @@ Measurements
 ========================= ==================================================================
 quantity                  definition
 ========================= ==================================================================
-delay                     input 50% to output 50%
+delay                     input 50% to output 50%, the cell settled at the input levels before the edge
 slew                      output 20% to 80%, divided by the library's derate
 side state                every state is simulated and the slowest delay and slew are written
 input capacitance         charge drawn from the input's source over a full swing, divided by the swing; the median over the grid
 leakage                   power from VPWR at each input state, at gmin 1e-21, checked against 1e-24
-internal energy           energy from VPWR over the edge, less leakage; the output-rising edge also less the C·V² of the load index
+internal energy           energy from VPWR from the start of the input ramp to the end of the run, less leakage; the output-rising edge also less the C·V² of the load index
 three-state output        charge drawn from a source on the output over a full swing, divided by the swing, with the driver off; the mean over both edges and every state that keeps it off
 load index                the total net capacitance, an output pin's own capacitance included; the deck attaches the index less the pin's capacitance
 three-state enable        from the enabling edge of TE_B to the output's 50%, the output starting at the other rail
@@ -113,7 +113,7 @@ The table is interpolated bilinearly at the point between. A comparison passes w
 
 ``make crosscheck`` (part of ``make check``) runs the crosscheck at tt on ``inv_2`` and ``ebufn_2`` of hd and on ``ebufn_2`` of hdll, and fails when any comparison misses. The hdll kit has no schematic netlist that ngspice reads, so the hdll run is given ``--no-leakage``, and its report says that leakage was not cross-checked. The schematic netlist is no stand-in for a stacked cell either: hd ``nand3_1`` leaks 1.3 to 5.5 times more on it than on the extracted layout in every state with an input low, from the other netlist's junctions. The characteriser's own solve at two gmins is what holds the leakage of such cells. Each run folder under ``--work`` holds its deck and ngspice log, and ``crosscheck.md`` there lists every comparison.
 
-``make settled`` (also part of ``make check``) runs ``esker-pi settled`` on the committed tt libraries. It times the points of ``tests/cases/settled/tt.toml`` from a settled cell with ``check_arcs.sp``, one input ramp per side state, and compares the slowest state with the table's bilinear value within 5% or 2 ps. The points are output-rising edges of ``a21oi_2`` and ``xor2_1`` off the grid at small slew and load, where a cell that switched shortly before is faster. A point that misses must stand on ``signoff/pending`` with its measured error, and a listed point that passes fails the check until its row is removed.
+``make settled`` (also part of ``make check``) runs ``esker-pi settled`` on the committed tt libraries. It times the points of ``tests/cases/settled/tt.toml`` from a settled cell with ``check_arcs.sp``, one input ramp per side state, and compares the slowest state with the table's bilinear value within 5% or 2 ps. The points are off-grid output-rising edges of ``a21oi_2`` and ``xor2_1``. A point that misses must stand on ``signoff/pending`` with its measured error, and a listed point that passes fails the check until its row is removed.
 
 Corners
 -------
