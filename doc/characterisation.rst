@@ -56,7 +56,7 @@ template                   holds
 ``output_capacitance.sp``  one state of the inputs that keeps the output off
 ========================== ============================================================
 
-Each edge starts from a settled cell. The input source holds the edge's first level until the ramp, and the run starts from the operating point of the input levels before the edge, so every inner node of the cell is at its DC level. A cell on a chip that has been idle switches this way. An edge that closely follows the opposite edge can find some inner nodes still charged and then be faster than the table, in the same way as a faster side state. In ``a21oi_2`` the node between the A1 and A2 pfets and the B1 pfets is such a node, and in ``xor2_1`` the node in the series pull-up.
+Each edge starts from a settled cell. The input source holds the edge's first level until the ramp, and the run starts from the operating point of the input levels before the edge, so every inner node of the cell is at its DC level. A cell on a chip that has been idle switches this way. An edge that closely follows the opposite edge can find some inner nodes still charged. Its delay can then be shorter than the table's while its output slew is longer, as in ``a21oi_2`` with Y rising at a large input slew. In ``a21oi_2`` the node between the A1 and A2 pfets and the B1 pfets is such a node, and in ``xor2_1`` the node in the series pull-up.
 
 An enable arc needs its output to start at the other rail with the driver off. The enabling run therefore holds each three-state output at a rail through a conductance of 1 S that falls to zero over 1 ps at the start of the input ramp, so the driver turns on into an output still at the other rail and nothing is left across the output afterwards. The disabling run starts with the driver on and the output driven, and turns the driver off. Its measure of an output crossing after that edge must fail. If the output does cross, something other than the driver moved it, and the cell stops with an error.
 
