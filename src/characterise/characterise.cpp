@@ -1091,25 +1091,19 @@ Outcome characterise(const Options& options) {
         cell.setup = context.setup.cell(name);
         cell.full_name = context.library.prefix + name;
         cell.outcome.name = cell.full_name;
-        cell.netlist = context.setup.netlists;
-        for (auto at = cell.netlist.find("{cell}"); at != std::string::npos; at = cell.netlist.find("{cell}"))
-            cell.netlist.replace(at, 6, cell.full_name);
+        cell.netlist = context.setup.netlist(cell.full_name);
         cell.ports = subckt_ports(cell.netlist, cell.full_name);
         cell.area = lef_area(context.library.lef, cell.full_name);
         cell.kit = context.kit.cell(cell.full_name);
         if (!cell.kit) throw std::runtime_error(cell.full_name + " is not in " + kit_path->second);
-        for (const auto& [output, function] : cell.setup.outputs) {
-            auto three_state = cell.setup.three_state.find(output);
-            for (auto& arc : sensitised_arcs(Function(function), cell.setup.inputs, output,
-                                             three_state == cell.setup.three_state.end() ? "" : three_state->second)) {
-                if (arc.type == "three_state_disable") {
-                    cell.listed.push_back(arc);
-                } else {
-                    ArcWork work;
-                    work.arc = arc;
-                    work.outcome.name = arc.name();
-                    cell.arcs.push_back(work);
-                }
+        for (auto& arc : cell_arcs(cell.setup)) {
+            if (arc.type == "three_state_disable") {
+                cell.listed.push_back(arc);
+            } else {
+                ArcWork work;
+                work.arc = arc;
+                work.outcome.name = arc.name();
+                cell.arcs.push_back(work);
             }
         }
         cell.leakage_states = all_states(cell.setup.inputs);

@@ -45,13 +45,6 @@ std::string short_number(double value) {
     return buffer;
 }
 
-std::string percent_text(double percent) {
-    if (!std::isfinite(percent)) return "inf%";
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%+.2f%%", percent);
-    return buffer;
-}
-
 std::string limit_text(const Comparison& comparison) {
     std::string text = short_number(comparison.limit_pct) + "%";
     if (comparison.limit_floor > 0.0) text += " or " + short_number(comparison.limit_floor) + " " + comparison.unit;
@@ -432,6 +425,13 @@ void check_liberty_corner(const timing::Library& liberty, const Corner& corner, 
         throw std::runtime_error(path + " is at " + spice_number(liberty.voltage) + " V and " +
                                  spice_number(liberty.temperature) + " C, corner " + corner.name + " at " +
                                  spice_number(corner.vdd) + " V and " + spice_number(corner.temperature) + " C");
+}
+
+std::string percent_text(double percent) {
+    if (!std::isfinite(percent)) return "inf%";
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%+.2f%%", percent);
+    return buffer;
 }
 
 const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name) {
@@ -915,15 +915,8 @@ CrosscheckOutcome crosscheck(const CrosscheckOptions& options) {
     work.library = work.setup.library(options.library);
     work.cell = work.setup.cell(options.cell);
     work.full_name = work.library.prefix + options.cell;
-    work.extracted = work.setup.netlists;
-    for (auto at = work.extracted.find("{cell}"); at != std::string::npos; at = work.extracted.find("{cell}"))
-        work.extracted.replace(at, 6, work.full_name);
-    for (const auto& [output, function] : work.cell.outputs) {
-        auto off = work.cell.three_state.find(output);
-        std::string condition = off == work.cell.three_state.end() ? "" : off->second;
-        auto arcs = sensitised_arcs(Function(function), work.cell.inputs, output, condition);
-        work.arcs.insert(work.arcs.end(), arcs.begin(), arcs.end());
-    }
+    work.extracted = work.setup.netlist(work.full_name);
+    work.arcs = cell_arcs(work.cell);
 
     // read the library under check
     std::cout << "reading " << options.liberty << std::endl;

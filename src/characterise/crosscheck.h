@@ -135,6 +135,9 @@ struct TimingPoint {
 // fewer than three slews or five loads.
 std::vector<TimingPoint> timing_points(const timing::Table& table);
 
+// A signed percentage to two decimals, +5.03%; inf% when not finite
+std::string percent_text(double percent);
+
 // The table the characteriser wrote for an arc, from the timing group of the
 // same pins, type and sense; throws naming what is missing
 const timing::Table& written_table(const timing::Cell& cell, const Arc& arc, const std::string& name);

@@ -253,6 +253,17 @@ std::vector<Arc> sensitised_arcs(const Function& function, const std::vector<std
     return arcs;
 }
 
+std::vector<Arc> cell_arcs(const CellSetup& cell) {
+    std::vector<Arc> arcs;
+    for (const auto& [output, function] : cell.outputs) {
+        auto off = cell.three_state.find(output);
+        auto found = sensitised_arcs(Function(function), cell.inputs, output,
+                                     off == cell.three_state.end() ? "" : off->second);
+        arcs.insert(arcs.end(), found.begin(), found.end());
+    }
+    return arcs;
+}
+
 std::string when_text(const Assignment& state, const std::vector<std::string>& order) {
     std::string text;
     for (const auto& name : order) {

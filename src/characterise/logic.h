@@ -1,6 +1,8 @@
 // Cell functions and sensitised arcs
 #pragma once
 
+#include "characterise/setup.h"
+
 #include <map>
 #include <memory>
 #include <string>
@@ -55,6 +57,9 @@ std::vector<Arc> sensitised_arcs(const Function& function,
                                  const std::vector<std::string>& inputs,
                                  const std::string& output,
                                  const std::string& three_state = "");
+
+// The sensitised arcs of every output of a cell, in the order of its outputs
+std::vector<Arc> cell_arcs(const CellSetup& cell);
 
 // Every assignment of the inputs, the first input as the most significant bit
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs);

@@ -39,13 +39,6 @@ std::string fixed(double value, int digits) {
     return buffer;
 }
 
-std::string signed_percent(double value) {
-    if (!std::isfinite(value)) return "inf%";
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%+.2f%%", value);
-    return buffer;
-}
-
 std::string text_key(const toml::table& entry, const std::string& key, const std::string& at) {
     if (!entry.contains(key)) throw std::runtime_error(at + ": needs '" + key + "'");
     if (!entry[key].is_string()) throw std::runtime_error(at + ": '" + key + "' must be text");
@@ -296,21 +289,13 @@ SettledOutcome settled(const SettledOptions& options) {
             const CellSetup& cell = setup.cell(deck.cell);
             deck.inputs = cell.inputs;
             const std::string full_name = library.prefix + deck.cell;
-            std::string netlist = setup.netlists;
-            for (auto at = netlist.find("{cell}"); at != std::string::npos; at = netlist.find("{cell}"))
-                netlist.replace(at, 6, full_name);
+            const std::string netlist = setup.netlist(full_name);
             if (!fs::exists(netlist))
                 throw std::runtime_error("no extracted netlist " + netlist + " (make extract writes it)");
             const timing::Cell* liberty_cell = liberty.cell(full_name);
             if (!liberty_cell) throw std::runtime_error(options.liberty + " has no cell " + full_name);
 
-            std::vector<Arc> arcs;
-            for (const auto& [output, function] : cell.outputs) {
-                auto off = cell.three_state.find(output);
-                auto found = sensitised_arcs(Function(function), cell.inputs, output,
-                                             off == cell.three_state.end() ? "" : off->second);
-                arcs.insert(arcs.end(), found.begin(), found.end());
-            }
+            const std::vector<Arc> arcs = cell_arcs(cell);
 
             for (std::size_t index : deck.results) {
                 const SettledPoint& point = outcome.results[index].point;
@@ -418,7 +403,7 @@ std::string settled_line(const SettledResult& result) {
 
     // the error is the table's against ngspice, over the ngspice value
     line << "table " << fixed(*comparison.reference, 2) << " ps, ngspice " << fixed(*comparison.value, 2)
-         << " ps with " << result.side << ", table " << signed_percent(-*comparison.difference_pct)
+         << " ps with " << result.side << ", table " << percent_text(-*comparison.difference_pct)
          << ", limit 5% or 2 ps, " << verdict_text(result.verdict);
     if (result.listed_pct) line << " (listed " << g_text(*result.listed_pct) << "%)";
     if (result.verdict == Verdict::listed_pass) line << ", fail, so its pending row must go";
@@ -455,7 +440,7 @@ std::string settled_report(const SettledOutcome& outcome, const SettledOptions& 
                << (made ? result.side : "none") << " | "
                << (comparison.reference ? fixed(*comparison.reference, 2) : "none") << " | "
                << (made ? fixed(*comparison.value, 2) : "none") << " | "
-               << (made ? signed_percent(-*comparison.difference_pct) : "none") << " | " << verdict << " |\n";
+               << (made ? percent_text(-*comparison.difference_pct) : "none") << " | " << verdict << " |\n";
     }
 
     bool several = std::any_of(outcome.results.begin(), outcome.results.end(),

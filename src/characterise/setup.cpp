@@ -62,6 +62,13 @@ const CellSetup& Setup::cell(const std::string& name) const {
     return found->second;
 }
 
+std::string Setup::netlist(const std::string& full_name) const {
+    std::string path = netlists;
+    for (auto at = path.find("{cell}"); at != std::string::npos; at = path.find("{cell}", at + full_name.size()))
+        path.replace(at, 6, full_name);
+    return path;
+}
+
 Setup read_setup(const std::string& path) {
     const toml::table root = read_toml(path);
 

@@ -42,6 +42,9 @@ struct Setup {
     const Corner& corner(const std::string& name) const;
     const LibrarySetup& library(const std::string& key) const;
     const CellSetup& cell(const std::string& name) const;
+
+    // the netlists pattern with {cell} replaced by the cell's full name
+    std::string netlist(const std::string& full_name) const;
 };
 
 // Reads the TOML set-up; $PDK_ROOT (default /opt/pdk) is expanded in paths

@@ -268,10 +268,6 @@ std::pair<std::string, characterise::Function> output_of(const characterise::Set
     return {found.outputs.front().first, characterise::Function(found.outputs.front().second)};
 }
 
-std::string netlist_of(const characterise::Setup& setup, const std::string& full_name) {
-    return substitute(setup.netlists, {{"{cell}", full_name}});
-}
-
 // the node of each subcircuit port
 std::string port_nodes(const std::string& netlist, const std::string& cell, const std::map<std::string, std::string>& nodes) {
     std::string text;
@@ -522,7 +518,7 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
             const TimingArc& own_arc = stage_arc(*own_cell, output, driver, function);
             const TimingArc& kit_arc = stage_arc(*kit_cell, output, driver, function);
             work.positive = own_arc.timing_sense == "positive_unate";
-            work.netlist = netlist_of(characterise, work.cell);
+            work.netlist = characterise.netlist(work.cell);
             const interconnect::CellPin driver_pin{work.cell, output};
 
             for (const auto& net : setup.nets) {
@@ -596,7 +592,7 @@ StageBenchResult run_stage_bench(const stack::Stack& stack, const field::Interco
             names.emplace_back();
             characterise::write_text((fs::path(work.folder) / "deck.sp").string(),
                                      stage_deck(characterise, corner, setup, own, work, result.points,
-                                                netlist_of(characterise, receiver), receiver, names.back()));
+                                                characterise.netlist(receiver), receiver, names.back()));
             folders.push_back(work.folder);
             decks.push_back(&work);
         }

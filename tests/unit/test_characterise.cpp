@@ -112,6 +112,11 @@ TEST(Setup, ProjectSetupReads) {
     EXPECT_TRUE(setup.cell("inv_2").three_state.empty());
     EXPECT_EQ(setup.cell("ebufn_2").three_state.at("Z"), "(TE_B)");
     EXPECT_THROW(setup.library("nokit"), std::runtime_error);
+    EXPECT_EQ(setup.netlist("sky130_fd_sc_hd__inv_2"), "build/extracted/sky130_fd_sc_hd__inv_2.spice");
+
+    // every {cell} of the pattern is replaced
+    setup.netlists = "{cell}/{cell}.spice";
+    EXPECT_EQ(setup.netlist("x"), "x/x.spice");
 }
 
 TEST(Setup, GarbledSetupFails) {

@@ -193,6 +193,12 @@ TEST(Compare, ZeroReferencePassesOnlyZero) {
     EXPECT_NE(comparison_line(above).find("inf%"), std::string::npos);
 }
 
+TEST(Compare, PercentTextCarriesItsSign) {
+    EXPECT_EQ(percent_text(5.034), "+5.03%");
+    EXPECT_EQ(percent_text(-1.3), "-1.30%");
+    EXPECT_EQ(percent_text(std::numeric_limits<double>::infinity()), "inf%");
+}
+
 TEST(Compare, NumberThatIsNotFiniteFails) {
     const double nan = std::numeric_limits<double>::quiet_NaN();
     const double inf = std::numeric_limits<double>::infinity();

@@ -101,6 +101,23 @@ TEST(Arcs, ThreeStateBufferHasEnableAndDisableArcs) {
     EXPECT_THROW(sensitised_arcs(Function("(A)"), {"A", "TE_B"}, "Z", "(EN)"), std::runtime_error);
 }
 
+TEST(Arcs, CellArcsFollowTheOrderOfItsOutputs) {
+    CellSetup cell;
+    cell.name = "two_outputs";
+    cell.inputs = {"A", "TE_B"};
+    cell.outputs = {{"Z", "(A)"}, {"Y", "!A"}};
+    cell.three_state = {{"Z", "(TE_B)"}};
+    auto arcs = cell_arcs(cell);
+    ASSERT_EQ(arcs.size(), 4u);
+    EXPECT_EQ(arcs[0].name(), "A->Z positive_unate");
+    EXPECT_EQ(arcs[2].name(), "TE_B->Z three_state_disable");
+    EXPECT_EQ(arcs[3].name(), "A->Y negative_unate");
+    ASSERT_EQ(arcs[3].states.size(), 2u);  // TE_B low and high, as Y is always driven
+
+    cell.outputs = {{"Z", "(A)"}, {"Y", "!EN"}};
+    EXPECT_THROW(cell_arcs(cell), std::runtime_error);
+}
+
 TEST(Arcs, WhenText) {
     EXPECT_EQ(when_text({{"B", true}, {"A", false}}, {"A", "B"}), "!A&B");
     EXPECT_EQ(when_text({}, {"A"}), "");
