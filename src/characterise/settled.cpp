@@ -39,14 +39,6 @@ std::string fixed(double value, int digits) {
     return buffer;
 }
 
-std::string text_key(const toml::table& entry, const std::string& key, const std::string& at) {
-    if (!entry.contains(key)) throw std::runtime_error(at + ": needs '" + key + "'");
-    if (!entry[key].is_string()) throw std::runtime_error(at + ": '" + key + "' must be text");
-    std::string value = *entry[key].value<std::string>();
-    if (value.empty()) throw std::runtime_error(at + ": '" + key + "' is empty");
-    return value;
-}
-
 double positive_key(const toml::table& entry, const std::string& key, const std::string& at) {
     if (!entry.contains(key)) throw std::runtime_error(at + ": needs '" + key + "'");
     const auto& node = *entry.get(key);
@@ -112,7 +104,7 @@ SettledCases read_settled_cases(const std::string& path) {
     const toml::table document = config::read_toml(path);
     config::allow_keys(document, {"corner", "point"}, path);
     SettledCases cases;
-    cases.corner = text_key(document, "corner", path);
+    cases.corner = config::need_text(document, "corner", path);
 
     const auto* entries = document["point"].as_array();
     if (!entries || entries->empty()) throw std::runtime_error(path + ": needs at least one [[point]]");
@@ -127,12 +119,12 @@ SettledCases read_settled_cases(const std::string& path) {
 
         SettledPoint point;
         point.where = at;
-        point.library = text_key(*entry, "library", at);
-        point.cell = text_key(*entry, "cell", at);
-        point.input = text_key(*entry, "input", at);
-        point.output = text_key(*entry, "output", at);
-        point.sense = text_key(*entry, "sense", at);
-        point.table = text_key(*entry, "table", at);
+        point.library = config::need_text(*entry, "library", at);
+        point.cell = config::need_text(*entry, "cell", at);
+        point.input = config::need_text(*entry, "input", at);
+        point.output = config::need_text(*entry, "output", at);
+        point.sense = config::need_text(*entry, "sense", at);
+        point.table = config::need_text(*entry, "table", at);
         point.slew = positive_key(*entry, "slew_ns", at);
         point.load = positive_key(*entry, "load_pf", at);
 

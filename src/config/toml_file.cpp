@@ -41,9 +41,11 @@ std::string expand_path(const std::string& text) {
 }
 
 std::string need_text(const toml::table& table, const std::string& key, const std::string& where) {
-    auto value = table[key].value<std::string>();
-    if (!value || value->empty()) throw std::runtime_error(where + ": needs '" + key + "'");
-    return *value;
+    if (!table.contains(key)) throw std::runtime_error(where + ": needs '" + key + "'");
+    if (!table[key].is_string()) throw std::runtime_error(where + ": '" + key + "' must be text");
+    std::string value = *table[key].value<std::string>();
+    if (value.empty()) throw std::runtime_error(where + ": '" + key + "' is empty");
+    return value;
 }
 
 }  // namespace esker::config

@@ -17,7 +17,8 @@ std::string line_of(const std::string& path, const toml::node& node);
 // Throws "where: unknown key 'KEY'" for a key of the table that is not in `keys`
 void allow_keys(const toml::table& table, const std::vector<std::string>& keys, const std::string& where);
 
-// A non-empty string under key, else "where: needs 'KEY'"
+// A non-empty string under key; throws "where: needs 'KEY'" when it is missing,
+// and says so when it is not text or is empty
 std::string need_text(const toml::table& table, const std::string& key, const std::string& where);
 
 // Expands $PDK_ROOT (default /opt/pdk) in a path

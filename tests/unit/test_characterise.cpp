@@ -2,6 +2,7 @@
 #include "characterise/characterise.h"
 #include "characterise/deck.h"
 #include "characterise/setup.h"
+#include "config/toml_file.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -102,6 +103,22 @@ TEST(Leakage, TwoGminsMustAgree) {
     EXPECT_NO_THROW(converged_leakage(3.0e-16, 2.01e-16, "floor"));
     EXPECT_THROW(converged_leakage(3.0e-16, 1.99e-16, "floor"), std::runtime_error);
     EXPECT_THROW(converged_leakage(1.99e-16, 3.0e-16, "floor"), std::runtime_error);
+}
+
+TEST(Setup, TextKeyNamesItsFault) {
+    const toml::table table = toml::parse("name = \"inv_2\"\nnumber = 2\nempty = \"\"\n");
+    EXPECT_EQ(esker::config::need_text(table, "name", "here"), "inv_2");
+    auto message = [&](const std::string& key) {
+        try {
+            esker::config::need_text(table, key, "here");
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    EXPECT_EQ(message("cell"), "here: needs 'cell'");
+    EXPECT_EQ(message("number"), "here: 'number' must be text");
+    EXPECT_EQ(message("empty"), "here: 'empty' is empty");
 }
 
 TEST(Setup, ProjectSetupReads) {
